@@ -1,0 +1,42 @@
+#!/usr/bin/env bash
+# Chopper clock logic bench
+set -euo pipefail
+
+cd "$(dirname "$0")/.."
+build=build/logic
+cells_verilog="${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+
+# Check the tools
+for tool in iverilog vvp yosys; do
+    command -v "$tool" > /dev/null || { echo "logic.sh: $tool is missing" >&2; exit 2; }
+done
+mkdir -p "$build/sim"
+
+# Synthesise
+echo "logic.sh: synthesising"
+ln -sf "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib" "$build/"
+TMPDIR=/tmp yosys -q -l "$build/yosys.log" -s syn/chop_clock.ys
+
+# Run one simulation and keep its two figures
+run_bench() {
+    local name=$1
+    shift
+    echo "logic.sh: $name simulation"
+    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$build/sim/$name.vvp" -s chop_clock_tb \
+        tb/chop_clock_tb.sv "$@" "$cells_verilog/primitives.v" "$cells_verilog/sky130_fd_sc_hd.v"
+    vvp -n "$build/sim/$name.vvp" > "$build/sim/$name.log" ||
+        { cat "$build/sim/$name.log"; echo "logic.sh: $name simulation failed" >&2; exit 1; }
+    sed 's/^/  /' "$build/sim/$name.log"
+    grep -q '^failures = [0-9]\+$' "$build/sim/$name.log" &&
+        grep -q '^unknown_outputs = [0-9]\+$' "$build/sim/$name.log" ||
+        { echo "logic.sh: $name simulation printed no figures" >&2; exit 1; }
+}
+
+run_bench rtl rtl/chop_clock.sv
+run_bench gate "$build/chop_clock.v"
+
+# Report the worse of the two runs
+figure() { sed -n "s/^$1 = \([0-9]\+\)$/\1/p" "$build/sim/$2.log"; }
+worse() { local a b; a=$(figure "$1" rtl); b=$(figure "$1" gate); echo $(( a > b ? a : b )); }
+echo "failures = $(worse failures)"
+echo "unknown_outputs = $(worse unknown_outputs)"

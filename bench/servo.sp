@@ -1,0 +1,46 @@
+output DC with the servo running against sensor DC
+.include $ROOT/netlist/ccia.sp
+.include $ROOT/bench/settings.inc
+.param trel=30u tchop=40u
+
+* supply and bias
+vdd vdd 0 {vdd}
+iib vdd ibias 5u
+iit vdd itune {itune_fast}
+
+* sensor with residual DC, 1 kOhm per side at mid-supply
+vcm scm 0 {vdd/2}
+vsp sp scm {vdc/2}
+vsn sn scm {-vdc/2}
+rsp sp inp 1k
+rsn sn inn 1k
+
+* chopping from tchop, servo running
+.include $ROOT/bench/chopping.inc
+vlo lo 0 0
+vhi hi 0 {vdd}
+rhold lo hold {rdrive}
+rholdb hi hold_b {rdrive}
+
+xdut inp inn outp outn p1 p1b p2 p2b rst_vg rst_vg_b hold hold_b ibias itune
++ vgp vgn vgp vgn cmc cmc vdd 0 ccia
+cloadp outp 0 5p
+cloadn outn 0 5p
+
+.save v(outp) v(outn) v(xdut.hpp) v(xdut.hpn)
+.tran 50n 4m 0 200n
+.control
+run
+* mean over the last five chopper periods
+meas tran outp_avg avg v(outp) from=3.9m to=4m
+meas tran outn_avg avg v(outn) from=3.9m to=4m
+meas tran hpp_avg avg v(xdut.hpp) from=3.9m to=4m
+meas tran hpn_avg avg v(xdut.hpn) from=3.9m to=4m
+let out_dc_signed_mv = (outp_avg-outn_avg)*1e3
+let out_dc_mv = abs(out_dc_signed_mv)
+let hp_diff_mv = (hpp_avg-hpn_avg)*1e3
+echo "out_dc_mv = $&out_dc_mv"
+echo "out_dc_signed_mv = $&out_dc_signed_mv"
+echo "hp_diff_mv = $&hp_diff_mv"
+.endc
+.end

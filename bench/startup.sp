@@ -1,0 +1,64 @@
+start-up from a supply ramp, whole circuit with its clock logic
+* A second run lifts the sensor common mode by 0.2 V, the worst case for the
+* input pair's tail headroom.
+.include $ROOT/netlist/ccia.sp
+.include $ROOT/netlist/jujchop.sp
+.include $ROOT/bench/settings.inc
+
+* supply ramp over 10 us
+vdd vdd 0 pwl(0 0 10u {vdd})
+vref vref 0 {vdd}
+iib vdd ibias 5u
+iit vdd itune {itune_slow}
+
+* sensor at mid-supply, no signal
+vcm scm 0 {vdd/2}
+rsp scm inp 1k
+rsn scm inn 1k
+
+* 100 kHz clock, reset released at 50 us, chopping, slow servo running
+vclk clks 0 pulse(0 {vdd} 1u {tedge} {tedge} {5u-tedge} 10u)
+vrst rsts 0 pwl(0 0 50u 0 {50u+tedge} {vdd})
+vlo lo 0 0
+rclk clks clk {rdrive}
+rrst rsts rst_n {rdrive}
+ren vdd chop_en {rdrive}
+rph lo phsel {rdrive}
+rsh lo servo_hold {rdrive}
+
+xdut inp inn outp outn clk rst_n chop_en phsel servo_hold ibias itune vdd 0 jujchop
+cloadp outp 0 5p
+cloadn outn 0 5p
+
+.save v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) v(xdut.xccia.xota.tail)
+.tran 50n 600u 0 200n
+* the kit's flip-flops need the tighter tolerance at the extreme corners
+.option reltol=1e-4
+
+.control
+let vh = @vref[dc]/2
+let cm_shift = 0
+while cm_shift < 0.3
+  run
+  * last time either output leaves mid-supply by 50 mV
+  let ep = abs(v(outp)-vh)
+  let en = abs(v(outn)-vh)
+  meas tran tp when ep=0.05 cross=last
+  meas tran tn when en=0.05 cross=last
+  let settle_us = tp*1e6
+  if tn > tp
+    let settle_us = tn*1e6
+  end
+  echo "settle_us = $&settle_us"
+  meas tran vg_cm_p avg v(xdut.vgp) from=550u to=600u
+  meas tran vg_cm_n avg v(xdut.vgn) from=550u to=600u
+  let vg_cm = (vg_cm_p+vg_cm_n)/2
+  meas tran tail_v avg v(xdut.xccia.xota.tail) from=550u to=600u
+  echo "vg_cm_v = $&vg_cm"
+  echo "tail_v = $&tail_v"
+  let cm_shift = cm_shift + 0.2
+  let vcm_next = vh+0.2
+  alter vcm dc=$&vcm_next
+end
+.endc
+.end

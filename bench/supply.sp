@@ -1,0 +1,43 @@
+supply current of the whole circuit while chopping
+.include $ROOT/netlist/ccia.sp
+.include $ROOT/netlist/jujchop.sp
+.include $ROOT/bench/settings.inc
+
+* supply and bias; the bias and tuning currents are drawn from vdd too
+vdd vdd 0 {vdd}
+iib vdd ibias 5u
+iit vdd itune {itune_slow}
+
+* sensor at mid-supply, no signal
+vcm scm 0 {vdd/2}
+rsp scm inp 1k
+rsn scm inn 1k
+
+* 100 kHz clock, reset released at 10 us, chopping, slow servo running
+vclk clks 0 pulse(0 {vdd} 1u {tedge} {tedge} {5u-tedge} 10u)
+vrst rsts 0 pwl(0 0 10u 0 {10u+tedge} {vdd})
+vhi hi 0 {vdd}
+vlo lo 0 0
+rclk clks clk {rdrive}
+rrst rsts rst_n {rdrive}
+ren hi chop_en {rdrive}
+rph lo phsel {rdrive}
+rsh lo servo_hold {rdrive}
+
+xdut inp inn outp outn clk rst_n chop_en phsel servo_hold ibias itune vdd 0 jujchop
+cloadp outp 0 5p
+cloadn outn 0 5p
+
+.save i(vdd)
+.tran 50n 300u 0 200n
+* the kit's flip-flops need the tighter tolerance at the extreme corners
+.option reltol=1e-4
+
+.control
+run
+* mean over ten chopper periods
+meas tran ivdd avg i(vdd) from=100u to=300u
+let idd_ua = -ivdd*1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,34 @@
+* Differential-difference CMFB
+
+.subckt cmfb vop von vcm cmc ib vdd vss
+
+* tail bias from ib
+xmpi0 ib   ib   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA reference
+xmpi1 vbt  ib   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA into tail diode
+xmni0 vbt  vbt  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail replica
+
+* split tails
+xmta1 sa1 vbt vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA, low vdsat
+xmta2 sa2 vbt vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA, low vdsat
+xmtb1 sb1 vbt vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA, low vdsat
+xmtb2 sb2 vbt vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA, low vdsat
+
+* degenerated pairs
+xma1 sense vop sa1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, low vgs
+xma2 ref   vcm sa2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, low vgs
+xmb1 sense von sb1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, low vgs
+xmb2 ref   vcm sb2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, low vgs
+xra sa1 sa2 vss sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kOhm, range I*R
+xrb sb1 sb2 vss sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kOhm, range I*R
+
+* loads and output mirror
+xmpa sense sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA nominal
+xmpb ref   ref   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps both drains alike
+xmpc cmc   sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of sensed current
+xmnc cmc   cmc   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of each ota steered sink
+
+* estimated wire loads
+cwcmc   cmc   vss 5f
+cwsense sense vss 3f
+
+.ends cmfb

@@ -1,0 +1,173 @@
+// Chopper clock logic
+
+module chop_clock (
+    input  wire clk,
+    input  wire rst_n,
+    input  wire chop_en,
+    input  wire phase,
+    input  wire servo_hold,
+    output wire p1,
+    output wire p1b,
+    output wire p2,
+    output wire p2b,
+    output wire rst_vg,
+    output wire rst_vg_b,
+    output wire hold,
+    output wire hold_b
+);
+
+    // Each chain sets the dead time between one phase falling and the other rising.
+    localparam int DELAY_CELLS = 32;
+
+    localparam logic [1:0] STEP_VG_1 = 2'd0;
+    localparam logic [1:0] STEP_VG_2 = 2'd1;
+    localparam logic [1:0] STEP_DONE = 2'd3;
+
+    // Buffer the clock
+    // The pin arrives from off the block with edges of a few ns, so one buffer gives
+    // every register the same sharp edge.
+    wire clk_buf;
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__clkbuf_2 clock_buf (.A(clk), .X(clk_buf));
+
+    // Synchronise reset release
+    logic sync_first;
+    logic ready;
+
+    always_ff @(posedge clk_buf or negedge rst_n)
+        if (!rst_n) {ready, sync_first} <= 2'b00;
+        else        {ready, sync_first} <= {sync_first, 1'b1};
+
+    // Sample chop_en
+    // enable_q is the only register that samples chop_en, so a late edge cannot split the
+    // start of the sequence between registers. The select register alone also sees the raw
+    // pin, which only lets a fall reach the static state one edge sooner.
+    logic enable_q;
+    logic enable_d;
+
+    always_ff @(posedge clk_buf or negedge rst_n)
+        if (!rst_n) {enable_d, enable_q} <= 2'b00;
+        else        {enable_d, enable_q} <= {enable_q, chop_en};
+
+    wire enable_rise = enable_q & ~enable_d;
+
+    // Step through the start sequence
+    logic [1:0] step;
+    logic [1:0] step_next;
+
+    always_comb begin
+        if (!ready || enable_rise)
+            step_next = STEP_VG_1;
+        else if (step != STEP_DONE)
+            step_next = step + 2'd1;
+        else
+            step_next = STEP_DONE;
+    end
+
+    always_ff @(posedge clk_buf or negedge rst_n)
+        if (!rst_n) step <= STEP_VG_1;
+        else        step <= step_next;
+
+    // Register the all-on and vg reset flags
+    logic all_on;
+    logic vg_reset;
+
+    always_ff @(posedge clk_buf or negedge rst_n)
+        if (!rst_n) begin
+            all_on   <= 1'b1;
+            vg_reset <= 1'b1;
+        end else begin
+            all_on   <= step_next != STEP_DONE;
+            vg_reset <= step_next == STEP_VG_1 || step_next == STEP_VG_2;
+        end
+
+    // Select the phase, 0 for phase 1
+    logic select;
+    logic select_next;
+    wire  chopping = chop_en & enable_q & enable_d;
+
+    always_comb begin
+        if (step_next != STEP_DONE)
+            select_next = 1'b0;
+        else if (chopping)
+            select_next = all_on ? 1'b0 : ~select;
+        else
+            select_next = phase;
+    end
+
+    always_ff @(posedge clk_buf or negedge rst_n)
+        if (!rst_n) select <= 1'b0;
+        else        select <= select_next;
+
+    // Combine the servo hold terms
+    // enable_d keeps the hold over the cycle in which chop_en is sampled but not yet acted on.
+    wire hold_n = ~(servo_hold | ~rst_n | ~chop_en | ~enable_d | all_on);
+
+    // Break before make
+    wire select_n;
+    wire phase1_on;
+    wire phase2_on;
+    wire [DELAY_CELLS:0] phase1_tap;
+    wire [DELAY_CELLS:0] phase2_tap;
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__inv_1 select_inv (.A(select), .Y(select_n));
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__nor2_1 phase1_nor (.A(select), .B(phase2_tap[DELAY_CELLS]), .Y(phase1_on));
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__nor2_1 phase2_nor (.A(select_n), .B(phase1_tap[DELAY_CELLS]), .Y(phase2_on));
+
+    assign phase1_tap[0] = phase1_on;
+    assign phase2_tap[0] = phase2_on;
+
+    for (genvar i = 0; i < DELAY_CELLS; i++) begin : delay
+        (* keep, dont_touch = "true" *)
+        sky130_fd_sc_hd__dlygate4sd3_1 phase1_dly (.A(phase1_tap[i]), .X(phase1_tap[i+1]));
+
+        (* keep, dont_touch = "true" *)
+        sky130_fd_sc_hd__dlygate4sd3_1 phase2_dly (.A(phase2_tap[i]), .X(phase2_tap[i+1]));
+    end
+
+    // Force both phases on in the start sequence
+    wire p1_n;
+    wire p2_n;
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__nor2_1 p1_gate (.A(phase1_on), .B(all_on), .Y(p1_n));
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__nor2_1 p2_gate (.A(phase2_on), .B(all_on), .Y(p2_n));
+
+    // Drive the chopper gates
+    // Each true and complement pair is driven from one node to keep the two edges together.
+    // Clock inverter and buffer cells are used because their balanced rise and fall keep the
+    // p to pb skew near 0.2 ns, where inv_4 and buf_4 gave 0.7 ns at tt and 1.4 ns at ss_cold.
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__clkinv_8 p1_drv (.A(p1_n), .Y(p1));
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__clkbuf_8 p1b_drv (.A(p1_n), .X(p1b));
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__clkinv_8 p2_drv (.A(p2_n), .Y(p2));
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__clkbuf_8 p2b_drv (.A(p2_n), .X(p2b));
+
+    // Drive the vg reset and servo hold lines
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__buf_2 rst_vg_drv (.A(vg_reset), .X(rst_vg));
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__inv_2 rst_vg_b_drv (.A(vg_reset), .Y(rst_vg_b));
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__inv_2 hold_drv (.A(hold_n), .Y(hold));
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__buf_2 hold_b_drv (.A(hold_n), .X(hold_b));
+
+endmodule

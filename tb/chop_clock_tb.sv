@@ -1,0 +1,296 @@
+// Chopper clock logic testbench
+
+`timescale 1ns / 1ps
+
+module chop_clock_tb;
+
+    localparam int PERIOD = 10000;
+    localparam int SETTLE = 1000;
+    localparam int EDGE_TOLERANCE = 2;
+    localparam int WATCHDOG = 5_000_000;
+
+    logic clk = 1'b0;
+    logic rst_n;
+    logic chop_en = 1'b1;
+    logic phase = 1'b0;
+    logic servo_hold = 1'b0;
+
+    wire p1, p1b, p2, p2b, rst_vg, rst_vg_b, hold, hold_b;
+
+    chop_clock dut (
+        .clk(clk), .rst_n(rst_n), .chop_en(chop_en), .phase(phase), .servo_hold(servo_hold),
+        .p1(p1), .p1b(p1b), .p2(p2), .p2b(p2b), .rst_vg(rst_vg), .rst_vg_b(rst_vg_b),
+        .hold(hold), .hold_b(hold_b)
+    );
+
+    int failures = 0;
+    int unknown_outputs = 0;
+    int samples = 0;
+    int overlap_checks = 0;
+    int period_checks = 0;
+    bit reset_seen = 1'b0;
+    bit all_on_allowed = 1'b1;
+    bit chopping = 1'b0;
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    task automatic check(input bit condition, input string what);
+        if (!condition) begin
+            failures++;
+            $display("FAIL at %0t: %s (p1=%b p2=%b rst_vg=%b hold=%b)",
+                     $time, what, p1, p2, rst_vg, hold);
+        end
+    endtask
+
+    // Compare the outputs with one expected state
+    task automatic expect_state(input bit want_p1, input bit want_p2, input bit want_vg,
+                                input bit want_hold, input string what);
+        check(p1 === want_p1 && p2 === want_p2, {what, ": phases"});
+        check(rst_vg === want_vg, {what, ": rst_vg"});
+        check(hold === want_hold, {what, ": hold"});
+    endtask
+
+    // Wait for clock edges and let the outputs settle
+    task automatic after_edges(input int count);
+        repeat (count) @(posedge clk);
+        #SETTLE;
+    endtask
+
+    // Walk the start sequence edge by edge
+    // first_all_on says whether the outputs are already all on after the first edge
+    // (reset release) or still static (chop_en rise).
+    task automatic expect_sequence(input bit first_all_on, input bit static_p1,
+                                   input bit enabled, input string what);
+        after_edges(1);
+        if (first_all_on) expect_state(1, 1, 1, 1, {what, ", edge 1"});
+        else              expect_state(static_p1, !static_p1, 0, 1, {what, ", edge 1"});
+        all_on_allowed = 1'b1;
+        after_edges(1);
+        expect_state(1, 1, 1, 1, {what, ", edge 2"});
+        after_edges(1);
+        expect_state(1, 1, 1, 1, {what, ", edge 3"});
+        after_edges(1);
+        expect_state(1, 1, 0, 1, {what, ", edge 4"});
+        @(posedge clk);
+        #10;
+        all_on_allowed = 1'b0;
+        #(SETTLE - 10);
+        if (enabled) expect_state(1, 0, 0, servo_hold, {what, ", edge 5"});
+        else         expect_state(!phase, phase, 0, 1, {what, ", edge 5"});
+    endtask
+
+    // Sample between events
+    // Stimuli change on multiples of 100 ns, so samples at 50 ns offsets never race them.
+    initial begin
+        #50;
+        forever begin
+            #100;
+            samples++;
+            if (reset_seen) begin
+                if ((^{p1, p1b, p2, p2b, rst_vg, rst_vg_b, hold, hold_b}) === 1'bx) begin
+                    unknown_outputs++;
+                    if (unknown_outputs <= 5)
+                        $display("UNKNOWN at %0t: %b", $time, {p1, p1b, p2, p2b, rst_vg, rst_vg_b, hold, hold_b});
+                end
+                check(p1b === ~p1 && p2b === ~p2, "phase complements");
+                check(rst_vg_b === ~rst_vg, "rst_vg complement");
+                check(hold_b === ~hold, "hold complement");
+            end
+        end
+    end
+
+    // Catch any overlap outside the all-on sequence
+    always @(p1 or p2) begin
+        if (reset_seen && !all_on_allowed) begin
+            overlap_checks++;
+            check(!(p1 === 1'b1 && p2 === 1'b1), "p1 and p2 high together");
+        end
+    end
+
+    // Check the chopping rate on both phases
+    realtime p1_rise_at = 0, p2_rise_at = 0, p1_high_from = 0;
+
+    always @(posedge p1) begin
+        if (chopping && p1_rise_at > 0) begin
+            period_checks++;
+            check($realtime - p1_rise_at >= 2 * PERIOD - EDGE_TOLERANCE &&
+                  $realtime - p1_rise_at <= 2 * PERIOD + EDGE_TOLERANCE, "p1 period");
+        end
+        p1_rise_at = $realtime;
+        p1_high_from = $realtime;
+    end
+
+    always @(negedge p1) begin
+        if (chopping && p1_high_from > 0) begin
+            check($realtime - p1_high_from >= PERIOD - 100 &&
+                  $realtime - p1_high_from <= PERIOD + EDGE_TOLERANCE, "p1 high time");
+        end
+    end
+
+    always @(posedge p2) begin
+        if (chopping && p2_rise_at > 0) begin
+            period_checks++;
+            check($realtime - p2_rise_at >= 2 * PERIOD - EDGE_TOLERANCE &&
+                  $realtime - p2_rise_at <= 2 * PERIOD + EDGE_TOLERANCE, "p2 period");
+        end
+        p2_rise_at = $realtime;
+    end
+
+    // Count phase edges over a window
+    int p1_edges = 0, p2_edges = 0;
+    always @(p1) p1_edges++;
+    always @(p2) p2_edges++;
+
+    task automatic expect_chopping(input int cycles, input string what);
+        int start_p1, start_p2;
+        p1_rise_at = 0;
+        p2_rise_at = 0;
+        p1_high_from = 0;
+        chopping = 1'b1;
+        start_p1 = p1_edges;
+        start_p2 = p2_edges;
+        repeat (cycles) @(posedge clk);
+        #SETTLE;
+        chopping = 1'b0;
+        check(p1_edges - start_p1 == cycles && p2_edges - start_p2 == cycles,
+              $sformatf("%s: %0d and %0d phase edges in %0d cycles", what,
+                        p1_edges - start_p1, p2_edges - start_p2, cycles));
+    endtask
+
+    // The first edge may still change the phase, the later ones must not.
+    task automatic expect_static(input int cycles, input string what);
+        int start_p1, start_p2;
+        after_edges(1);
+        expect_state(!phase, phase, 0, 1, what);
+        start_p1 = p1_edges;
+        start_p2 = p2_edges;
+        repeat (cycles) begin
+            after_edges(1);
+            expect_state(!phase, phase, 0, 1, what);
+        end
+        check(p1_edges == start_p1 && p2_edges == start_p2, {what, ": phases toggled"});
+    endtask
+
+    // Stop a stuck run
+    initial begin
+        #WATCHDOG;
+        $display("watchdog: the testbench did not finish");
+        $display("failures = %0d", failures + 1);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $fatal(1, "watchdog expired");
+    end
+
+    initial begin
+        $timeformat(-9, 0, " ns", 0);
+        $display("chop_clock_tb: start");
+
+        // Assert reset before any clock edge
+        // Driving rst_n at time 0 makes the edge that the asynchronous reset waits for.
+        rst_n = 1'b0;
+        #20;
+        reset_seen = 1'b1;
+        #980;
+        expect_state(1, 1, 1, 1, "reset before clock");
+        after_edges(3);
+        expect_state(1, 1, 1, 1, "reset with clock");
+        $display("reset: all on, vg reset and hold asserted");
+
+        // Release reset with chop_en high
+        @(negedge clk);
+        rst_n = 1'b1;
+        expect_sequence(1, 1, 1, "release, chopping");
+        expect_chopping(20, "chopping after release");
+        $display("release: sequence and 50 kHz chopping checked");
+
+        // Follow servo_hold while chopping
+        @(negedge clk);
+        servo_hold = 1'b1;
+        #10;
+        check(hold === 1'b1 && hold_b === 1'b0, "hold follows servo_hold high");
+        #1990;
+        expect_chopping(4, "chopping while held");
+        servo_hold = 1'b0;
+        #10;
+        check(hold === 1'b0 && hold_b === 1'b1, "hold follows servo_hold low");
+        $display("servo_hold: hold follows it");
+
+        // Drop chop_en while chopping
+        #2990;
+        chop_en = 1'b0;
+        #10;
+        check(hold === 1'b1, "hold follows chop_en low at once");
+        expect_static(5, "static after chop_en fall, phase 1");
+        $display("chop_en fall: static on the next edge");
+
+        // Change the static phase
+        @(negedge clk);
+        phase = 1'b1;
+        expect_static(4, "static, phase 2");
+        @(negedge clk);
+        phase = 1'b0;
+        expect_static(3, "static, back to phase 1");
+        @(negedge clk);
+        phase = 1'b1;
+        expect_static(2, "static, phase 2 again");
+        $display("static: phase selects p1 or p2");
+
+        // Raise chop_en from the static state
+        @(negedge clk);
+        chop_en = 1'b1;
+        expect_sequence(0, 0, 1, "chop_en rise");
+        expect_chopping(12, "chopping after chop_en rise");
+        $display("chop_en rise: sequence and chopping checked");
+
+        // Assert reset between edges while chopping
+        @(posedge clk);
+        #3000;
+        all_on_allowed = 1'b1;
+        rst_n = 1'b0;
+        #10;
+        expect_state(1, 1, 1, 1, "asynchronous reset");
+        check(hold_b === 1'b0, "hold_b low in reset");
+        chop_en = 1'b0;
+        after_edges(2);
+        expect_state(1, 1, 1, 1, "reset held");
+
+        // Release reset with chop_en low
+        @(negedge clk);
+        rst_n = 1'b1;
+        expect_sequence(1, 1, 0, "release, static");
+        expect_static(3, "static after release");
+        $display("reset while chopping: all on at once, release to static");
+
+        // Release reset with chop_en high and servo_hold high
+        @(negedge clk);
+        all_on_allowed = 1'b1;
+        rst_n = 1'b0;
+        #100;
+        chop_en = 1'b1;
+        servo_hold = 1'b1;
+        phase = 1'b0;
+        after_edges(2);
+        @(negedge clk);
+        rst_n = 1'b1;
+        expect_sequence(1, 1, 1, "release, held");
+        expect_chopping(6, "chopping under servo_hold");
+        servo_hold = 1'b0;
+        #10;
+        check(hold === 1'b0, "hold drops with servo_hold");
+        $display("release with servo_hold: hold kept, chopping checked");
+
+        // Make sure every kind of check ran
+        if (samples == 0 || overlap_checks == 0 || period_checks == 0) begin
+            $display("samples %0d, overlap checks %0d, period checks %0d",
+                     samples, overlap_checks, period_checks);
+            $display("failures = %0d", failures + 1);
+            $display("unknown_outputs = %0d", unknown_outputs);
+            $fatal(1, "a check did not run");
+        end
+        $display("chop_clock_tb: %0d samples, %0d overlap checks, %0d period checks",
+                 samples, overlap_checks, period_checks);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule
