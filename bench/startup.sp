@@ -32,8 +32,6 @@ cloadn outn 0 5p
 
 .save v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) v(xdut.xccia.xota.tail)
 .tran 50n 600u 0 200n
-* the kit's flip-flops need the tighter tolerance at the extreme corners
-.option reltol=1e-4
 
 .control
 let vh = @vref[dc]/2
@@ -48,6 +46,11 @@ while cm_shift < 0.3
   let settle_us = tp*1e6
   if tn > tp
     let settle_us = tn*1e6
+  end
+  * an output still outside the band at the end has not settled
+  let last = length(ep)-1
+  if ep[last] > 0.05 or en[last] > 0.05
+    let settle_us = 1e6
   end
   echo "settle_us = $&settle_us"
   meas tran vg_cm_p avg v(xdut.vgp) from=550u to=600u

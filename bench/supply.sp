@@ -30,8 +30,6 @@ cloadn outn 0 5p
 
 .save i(vdd)
 .tran 50n 300u 0 200n
-* the kit's flip-flops need the tighter tolerance at the extreme corners
-.option reltol=1e-4
 
 .control
 run

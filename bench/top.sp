@@ -33,8 +33,6 @@ cloadn outn 0 5p
 
 .save v(outp) v(outn) v(xdut.p1) v(xdut.p2)
 .tran 50n 1.2m 0 200n
-* the kit's flip-flops need the tighter tolerance at the extreme corners
-.option reltol=1e-4
 
 .control
 run

@@ -1,0 +1,142 @@
+Design notes
+============
+
+Each entry is a failure met while designing the first cut, with its cause and
+the fix that was taken. Figures are from schematic runs with ``signoff sim``.
+
+Simulation set-up
+-----------------
+
+Decks run by hand gave a wrong operating point
+   ngspice run without signoff's start-up file ignores the kit's
+   ``.option scale`` (it needs ``ngbehavior=hsa``), so every device came out a
+   million times larger. Run decks with ``signoff sim``, or copy the start-up
+   file from ``build/signoff/<run>/spice/.spiceinit`` beside a deck run by hand.
+
+Closed-loop gain was 0 dB
+   The kit's ``mult`` on ``cap_mim_m3_1`` (and on MOS devices) scales only the
+   mismatch term, so Cin came out equal to Cfb. Every multi-unit device now
+   gives ``m=N mult=N``.
+
+Measures failed in multi-run decks
+   A ``meas`` result lives in the plot of its own analysis, and ``meas``
+   cannot take ``vdb(a,b)``. The decks measure derived vectors such as
+   ``db(v(outp)-v(outn))`` and copy results into control variables before the
+   next analysis.
+
+The pseudo-resistor read 1 GOhm whatever its size
+   ngspice's default gmin (1e-12 S) sits across every junction. Block benches
+   of the servo lower gmin; the tuned Rfb below keeps vg in place with the
+   default gmin too.
+
+Flip-flops lost their state at the extreme corners
+   At ngspice's default ``reltol`` of 1e-3 the kit's flip-flops failed to
+   capture at ss_cold and ff_hot. Decks that simulate the logic's transistors
+   set ``reltol=1e-4``.
+
+The logic's transient never finished
+   A 0.5 ns print step capped ngspice's time step. The bench uses 20 ns and
+   leaves the step to the error estimate.
+
+ff_hot ran at 1.8 V
+   A deck's own ``.param vdd=1.8`` overrode the corner's value. Decks take
+   ``vdd`` from signoff only.
+
+OTA, CMFB and bias
+------------------
+
+Open-loop gain was 54 dB
+   The folding node sat at 0.19 V, so the sinks were in triode. The NMOS
+   cascode bias was raised (its diode lengthened from 4 to 9 um) and both
+   cascodes were lengthened.
+
+Outputs collapsed to 0.2 V
+   The sink replica (W = 1 um) and the sinks (W = 21 um) fell in different
+   model width bins, a 20% ratio error. Replica and sinks are now built from
+   one finger width.
+
+Output common mode moved by -69 to +98 mV over corners
+   The tail's output conductance and its reference's drain voltage made the
+   tail current drift with the corner. The tail and its replica are 4 um long
+   and the reference has a cascode. About -25 mV remains at ss_cold.
+
+Tail current doubled
+   The tail had 80 fingers where 40 match its replica. Fixed to 40.
+
+Pair gm was 316 uS
+   The pair was widened from 160 to 640 um at L = 0.5 um.
+
+Noise bench printed nan
+   Devices with an exactly zero differential transfer (tail, CMFB, bias) give
+   nan in ngspice's integrated per-device noise. The noise figure is taken
+   from the spectrum, and the ranking uses the densities at 50 kHz.
+
+Choppers, pseudo-resistors and servo
+------------------------------------
+
+Narrow mirror devices missed their ratio
+   A W = 9 um nfet_01v8 carried 12 times a W = 1 um unit. Every mirror is now
+   built from identical unit devices.
+
+No signal passed Rint
+   The stack devices had their gate on the chain node (pin order is d g s b).
+   Corrected.
+
+Servo output common mode was 30 to 48 mV low
+   Reference diodes ran at another Vds than their mirrors, and the
+   common-mode sinks were in triode at ss_cold. Each reference diode got an
+   lvt device on top. About 29 mV remains at ss_cold.
+
+Worst chopper Ron was off VCM
+   With equal widths the worst Ron at ss_cold lay at 0.9 V, not at VCM.
+   The PMOS is four times as wide as the NMOS.
+
+The virtual ground sat at 1.39 V
+   The fixed Rfb stack measured 4.4 TOhm at tt and over 1e17 Ohm at
+   ss_cold, so leakage set vg: the operating point had vg at 1.39 V against
+   outputs at 0.81 V, the output common mode 90 mV low and the fast servo
+   corner at 46 Hz. Rfb is now a current-tuned stack (20 GOhm at tt, 41 GOhm
+   at ss_cold, 5.2 GOhm at ff_hot) whose gate bias comes from the bias
+   block. vg now sits within 8 mV of the output common mode at every corner.
+
+Tuned Rfb with wells at vdd
+   About 0.9 pA of gmin current per reverse-biased junction reached vg. The
+   wells are tied to the stack ends and to vcm.
+
+Tuned Rfb reference out of headroom
+   A pfet_01v8 reference needs about 0.9 V of Vsg at ss_cold, above vcm.
+   The references are pfet_01v8_lvt.
+
+Rfb's reference coupled noise into vg
+   With the vg-side well on vg, the reference's noise reached vg through the
+   gate-to-well capacitance (4 to 6 nV/rtHz input-referred). That well is on
+   vcm now.
+
+Rfb rectifies the chopped swing
+   The inner node of the tuned stack cannot follow a +-0.3 V square wave, so
+   the stack rectifies it. The settled shift of vg is about -10 mV at tt and
+   depends on the inner node's capacitance (about -35 mV with 0.5 fF). The
+   layout must keep that node small. This is recorded as an open risk.
+
+Clock logic
+-----------
+
+Dead time was 6.3 ns at tt
+   16 delay cells a chain left too little margin above 5 ns at ff_hot. Each
+   chain has 32 cells (9.4 ns at ff_hot, 13.1 ns at tt).
+
+p to pb skew was 0.67 ns at tt
+   The high-Vt PMOS of inv_4 and buf_4 rises slower than the NMOS falls.
+   clkinv_8 and clkbuf_8 drivers bring it to 0.15 to 0.46 ns.
+
+Synthesis used low-power and weak cells
+   Yosys picked lpflow_inputiso and ``_0`` cells. They are excluded with
+   ``-dont_use``.
+
+conb_1 left an output unconnected
+   hilomap used only the HI pin. The generator treats a missing known output
+   pin as open and still fails on an unknown cell or an unparsed line.
+
+Icarus reported unknown outputs that were not
+   Icarus 13's ``$isunknown`` on a concatenation returns 1 with no X. The
+   testbench uses a reduction XOR compared with ``1'bx``.
