@@ -23,7 +23,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # Everything that CI runs
-test: logic $(VENV)/.done unit signoff pending
+test: logic $(VENV)/.done unit signoff
 
 unit: $(VENV)/.done
 	$(VPY) -m pytest -q tests
@@ -37,6 +37,18 @@ signoff: logic
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Block benches at every corner, outside CI; each log is kept in build/blocks
+BLOCK_BENCHES := ota_ol ota_noise cmfb_dc ota_startup ota_op ota_swing switch_ron \
+	servo_clear servo_tc rfb_tuned rfb_op clock servo_noise
+
+blocks: logic
+	@mkdir -p build/blocks
+	@set -e; for bench in $(BLOCK_BENCHES); do \
+	  echo "== block bench $$bench"; \
+	  signoff sim bench/blocks/blocks.toml $$bench -j 3 | tee build/blocks/$$bench.log; \
+	done
+	signoff sim bench/blocks/blocks.toml servo_range --at dcm=-0.1,0,0.1 -j 3 | tee build/blocks/servo_range.log
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ rp1 hi p1 200
 rp1b 0 p1b 200
 rp2 0 p2 200
 rp2b hi p2b 200
-.param itune_fast=13n
+.include $ROOT/bench/settings.inc
 
 * amplifier outputs feeding the servo: 1 kOhm and the 5 pF load per side
 vamp vamp 0 {vdd/2}
@@ -23,8 +23,8 @@ can_n inn 0 5p
 * differential loop, opened at the amplifier's gates
 iibd ibd 0 2u
 iitd vdd itd {itune_fast}
-xotad gdp gdn hdp hdn cmd cmd vcm ibd vdd 0 servo_ota
-xnetd inp inn sdp sdn hdp hdn hold hold_b itd vcm vdd 0 servo_network
+xotad gdp gdn odp odn cmd cmd vcm ibd vdd 0 servo_ota
+xnetd inp inn sdp sdn odp odn hdp hdn hold hold_b itd vcm vdd 0 servo_network
 lbdp sdp gdp 1e9
 lbdn sdn gdn 1e9
 vxdp xdp 0 dc 0 ac 0.5
@@ -43,8 +43,8 @@ rvgd vgd vref 1k
 * common-mode loop, opened between the sense node and the sources' gates
 iibc ibc 0 2u
 iitc vdd itc {itune_fast}
-xotac scp scn hcp hcn cmo cmi vcm ibc vdd 0 servo_ota
-xnetc inp inn scp scn hcp hcn hold hold_b itc vcm vdd 0 servo_network
+xotac scp scn ocp ocn cmo cmi vcm ibc vdd 0 servo_ota
+xnetc inp inn scp scn ocp ocn hcp hcn hold hold_b itc vcm vdd 0 servo_network
 lbc cmo cmi 1e9
 vxc xc 0 dc 0 ac 1
 cxc xc cmi 1

@@ -1,6 +1,6 @@
 start-up from a supply ramp, whole circuit with its clock logic
-* A second run lifts the sensor common mode by 0.2 V, the worst case for the
-* input pair's tail headroom.
+* A second, shorter run lifts the sensor common mode by 0.2 V, the worst case
+* for the input pair's tail headroom.
 .include $ROOT/netlist/ccia.sp
 .include $ROOT/netlist/jujchop.sp
 .include $ROOT/bench/settings.inc
@@ -35,33 +35,51 @@ cloadn outn 0 5p
 
 .control
 let vh = @vref[dc]/2
-let cm_shift = 0
-while cm_shift < 0.3
-  run
-  * last time either output leaves mid-supply by 50 mV
-  let ep = abs(v(outp)-vh)
-  let en = abs(v(outn)-vh)
-  meas tran tp when ep=0.05 cross=last
-  meas tran tn when en=0.05 cross=last
-  let settle_us = tp*1e6
-  if tn > tp
-    let settle_us = tn*1e6
-  end
-  * an output still outside the band at the end has not settled
-  let last = length(ep)-1
-  if ep[last] > 0.05 or en[last] > 0.05
-    let settle_us = 1e6
-  end
-  echo "settle_us = $&settle_us"
-  meas tran vg_cm_p avg v(xdut.vgp) from=550u to=600u
-  meas tran vg_cm_n avg v(xdut.vgn) from=550u to=600u
-  let vg_cm = (vg_cm_p+vg_cm_n)/2
-  meas tran tail_v avg v(xdut.xccia.xota.tail) from=550u to=600u
-  echo "vg_cm_v = $&vg_cm"
-  echo "tail_v = $&tail_v"
-  let cm_shift = cm_shift + 0.2
-  let vcm_next = vh+0.2
-  alter vcm dc=$&vcm_next
+run
+* last time either output leaves mid-supply by 50 mV
+let ep = abs(v(outp)-vh)
+let en = abs(v(outn)-vh)
+meas tran tp when ep=0.05 cross=last
+meas tran tn when en=0.05 cross=last
+let settle_us = tp*1e6
+if tn > tp
+  let settle_us = tn*1e6
 end
+* an output still outside the band at the end has not settled
+let last = length(ep)-1
+if ep[last] > 0.05 or en[last] > 0.05
+  let settle_us = 1e6
+end
+echo "settle_us = $&settle_us"
+meas tran vgp_end avg v(xdut.vgp) from=550u to=600u
+meas tran vgn_end avg v(xdut.vgn) from=550u to=600u
+meas tran tail_v avg v(xdut.xccia.xota.tail) from=550u to=600u
+let vg_cm_v = (vgp_end+vgn_end)/2
+echo "vg_cm_v = $&vg_cm_v"
+echo "tail_v = $&tail_v"
+
+* sensor common mode 0.2 V higher, a shorter run for the headroom figures
+let vcm_high = vh+0.2
+alter vcm dc=$&vcm_high
+tran 50n 300u 0 200n
+let ep = abs(v(outp)-vh)
+let en = abs(v(outn)-vh)
+meas tran tph when ep=0.05 cross=last
+meas tran tnh when en=0.05 cross=last
+let settle_cm_us = tph*1e6
+if tnh > tph
+  let settle_cm_us = tnh*1e6
+end
+let last = length(ep)-1
+if ep[last] > 0.05 or en[last] > 0.05
+  let settle_cm_us = 1e6
+end
+echo "settle_cm_us = $&settle_cm_us"
+meas tran vgp_high avg v(xdut.vgp) from=250u to=300u
+meas tran vgn_high avg v(xdut.vgn) from=250u to=300u
+meas tran tail_cm_v avg v(xdut.xccia.xota.tail) from=250u to=300u
+let vg_cm_high_v = (vgp_high+vgn_high)/2
+echo "vg_cm_high_v = $&vg_cm_high_v"
+echo "tail_cm_v = $&tail_cm_v"
 .endc
 .end

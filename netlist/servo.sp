@@ -1,8 +1,8 @@
 * DC servo integrator
 
 .subckt servo inp inn hpp hpn hold hold_b itune vcm ib vdd vss
-xota sp sn hpp hpn cmfb cmfb vcm ib vdd vss servo_ota
-xnet inp inn sp sn hpp hpn hold hold_b itune vcm vdd vss servo_network
+xota sp sn op on cmfb cmfb vcm ib vdd vss servo_ota
+xnet inp inn sp sn op on hpp hpn hold hold_b itune vcm vdd vss servo_network
 .ends servo
 
 * Integrator amplifier: folded cascode with its own common-mode loop. The
@@ -81,7 +81,7 @@ cw_tail tail vss 5f
 .ends servo_ota
 
 * Tuned input stacks, integrating capacitors, clear and hold switches, reservoirs
-.subckt servo_network inp inn sp sn hpp hpn hold hold_b itune vcm vdd vss
+.subckt servo_network inp inn sp sn op on hpp hpn hold hold_b itune vcm vdd vss
 * tuned input stacks, gate from a replica at the inputs' common mode
 * Rint is about 6 n UT / (itune / 7): the replica is 7 times wider than a stack device.
 * The stack devices are wide and short for a low Vsg: at 1.62 V, -40 C and an
@@ -122,16 +122,25 @@ xrn5 r4n vgt r5n vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.5
 xrn6 r5n vgt sn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; stack of 6
 
 * integrating capacitors, 5 units of 1 pF, bottom plate on the output
-xcip sp hpp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=5 mult=5 ; 5 pF
-xcin sn hpn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=5 mult=5 ; 5 pF
+xcip sp op sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=5 mult=5 ; 5 pF
+xcin sn on sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=5 mult=5 ; 5 pF
 
 * clear T-switches, middle node held at vcm while the servo runs
-xtp sp hpp hold hold_b vcm vdd vss servo_tswitch
-xtn sn hpn hold hold_b vcm vdd vss servo_tswitch
+xtp sp op hold hold_b vcm vdd vss servo_tswitch
+xtn sn on hold hold_b vcm vdd vss servo_tswitch
 
-* hold switch shorting the outputs
-xmhn hpp hold hpn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a few kOhm at VCM
-xmhp hpp hold_b hpn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a few kOhm at VCM
+* output switches and hold to vcm
+* While held, the cleared integrator follows its own offset, so its outputs
+* are disconnected and both injection nodes are tied to vcm: the correction
+* is then exactly zero, whatever the amplifier's offset.
+xmop op hold_b hpp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 2 kOhm with the pmos
+xmpp op hold hpp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; four times the nmos, flat Ron
+xmon on hold_b hpn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xmop
+xmpn on hold hpn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches xmpp
+xmhpn hpp hold vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a few kOhm at VCM
+xmhpp hpp hold_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four times the nmos
+xmhnn hpn hold vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xmhpn
+xmhnp hpn hold_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xmhpp
 
 * reservoirs for the injection chopper's charge, 20 units each
 xcrp hpp vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=20 mult=20 ; 20 pF
@@ -142,6 +151,8 @@ cw_sp sp vss 5f
 cw_sn sn vss 5f
 cw_hpp hpp vss 10f
 cw_hpn hpn vss 10f
+cw_op op vss 5f
+cw_on on vss 5f
 cw_vgt vgt vss 5f
 cw_cm cm vss 3f
 .ends servo_network

@@ -1,0 +1,102 @@
+# jujchopfrontend
+
+jujchopfrontend is a capacitively coupled chopper instrumentation amplifier
+(CCIA) with a DC servo loop, designed at transistor level in the SKY130 1.8 V
+devices. It is the preamplifier of an eddy-current inspection chip that reads
+multiplexed magnetoresistive sensors: 20 dB of gain set by Cin/Cfb = 10 pF /
+1 pF, about 20 nV/rtHz of input noise at the chopping frequency, up to
++-100 mV of sensor DC removed by the servo, and 87 uA from one 1.62 to 1.98 V
+supply. The topology follows the 0.35 um, 3.3 V design of "Integrated Eddy
+Current based Non-destructive Testing System for High-end Applications: A
+Capacitively Coupled Chopper Instrumentation Amplifier" (Sections III.B to
+III.D), moved to 1.8 V.
+
+```
+                CH_in      Cin 10p              OTA             CH_out
+ inp/inn --1k--[ TG x4 ]--||--+-vg--[ folded cascode ]--[ TG x4 ]--+-- outp/outn
+ (sensor)                     |      PMOS lvt pair   ^              |   (5 pF each)
+                              |  reset to VCM        | cmc          |
+                              |               [ DDA CMFB ]          |
+                              +--||-- Cfb 1p --+--[ CH_fb ]---------+
+                              +-- Rfb (tuned) -+                    |
+                              +--||-- Chp 2p --[ CH_hp ]--< hp <--[ servo: Rint(itune), Cint 5p ]
+ clk 100 kHz --[ chop_clock: /2, non-overlap, reset sequence ]--> p1 p1b p2 p2b rst_vg hold
+ ibias 5 uA  --[ bias: mirrors, VCM divider, Rfb gate bias ]--> every block
+```
+
+## Results
+
+Worst figure over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
+R and C) and ff_hot (1.98 V, 85 C, low R and C). Every figure comes from the
+schematic (no layout is drawn yet), from one run of
+`signoff run signoff/ccia.toml` (configuration ccia, kind models) on the
+committed netlists; the bench is named in each row.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+RESULTS_TABLE
+
+Rows not yet built are listed in `signoff/pending` with their reasons: the
+behavioural model (thd, model_agreement), the logic's OpenROAD flow (flow
+violations and slack), the drawn core, and the planted faults. The current
+verdict is therefore SIGNOFF OPEN.
+
+## Getting started
+
+The project needs these tools, all present on the `chip` machines it is
+built on:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off command: runs every bench at every corner and judges each figure against the locked limits |
+| ngspice 45 | every analog bench |
+| Yosys with `read_slang`, Icarus Verilog | clock logic synthesis and its testbench |
+| SKY130 (`$PDK_ROOT/sky130A`) | device models and standard cells |
+| Python 3 with `venv` | measurement and plot scripts; numpy, matplotlib and pytest come from PyPI into `build/venv` |
+
+Two commands do all the set-up and work on a fresh machine:
+
+```
+make        # whole circuit at typical: prints its gain, writes doc/top_tt.png
+make test   # what CI runs: unit tests, then signoff run on each configuration in signoff/
+```
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
+`make blocks` runs the block benches of `bench/blocks/` at every corner
+(outside CI) and keeps their logs in `build/blocks/`.
+
+![Whole-circuit outputs at tt](doc/top_tt.png)
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, one supply for analog and logic |
+| inp, inn | input | sensor, differential, residual DC up to +-100 mV, band to 5 kHz |
+| outp, outn | output | differential, common mode VDD/2, 5 pF per side |
+| clk | input | 100 kHz clock |
+| rst_n | input | low: every chopper gate on, vg tied to VCM, servo held |
+| chop_en, phase | input | chop_en low holds the choppers static in the phase that `phase` selects (0: phase 1) and holds the servo |
+| servo_hold | input | high holds the servo at zero correction |
+| ibias | input | 5 uA into the chip |
+| itune | input | servo tuning current into the chip: 13 nA fast (corner about 490 Hz), 0.4 nA slow (about 15 Hz) |
+
+After `rst_n` rises, the logic keeps vg tied for two more clock periods,
+releases it with every chopper gate still on for one period, and then starts
+chopping in phase 1. The same sequence runs whenever `chop_en` rises. Switch
+sensors with `rst_n` low, settle at the fast servo setting, then measure at
+the slow one.
+
+## Bench CPU time at tt
+
+CPU_TABLE
+
+## Documents
+
+- `doc/datasheet.rst`: the design, its figures per corner, and what changed
+  from the 3.3 V design.
+- `doc/design_review.rst`: the faults found in the plan and the tests that
+  cover them.
+- `doc/design_notes.rst`: each design failure met, with its cause and fix.
+- `signoff/pending`: every row not met and every part not built yet.
