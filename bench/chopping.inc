@@ -2,9 +2,9 @@
 * All gates conduct and vg is shorted until trel, vg is released at trel,
 * and chopping starts at tchop in phase 2; each phase lasts 10 us.
 vp1 p1s 0 pulse({vdd} 0 {tchop} {tedge} {tedge} {10u+tdead-tedge} 20u)
-vp1b p1bs 0 pulse(0 {vdd} {tchop} {tedge} {tedge} {10u+tdead-tedge} 20u)
+vp1b p1bs 0 pulse(0 {vdd} {tchop+tskew} {tedge} {tedge} {10u+tdead-tedge} 20u)
 vp2 p2s 0 pulse({vdd} 0 {tchop+10u} {tedge} {tedge} {10u+tdead-tedge} 20u)
-vp2b p2bs 0 pulse(0 {vdd} {tchop+10u} {tedge} {tedge} {10u+tdead-tedge} 20u)
+vp2b p2bs 0 pulse(0 {vdd} {tchop+10u+tskew} {tedge} {tedge} {10u+tdead-tedge} 20u)
 vrst rsts 0 pwl(0 {vdd} {trel} {vdd} {trel+tedge} 0)
 vrstb rstbs 0 pwl(0 0 {trel} 0 {trel+tedge} {vdd})
 rp1 p1s p1 {rdrive}

@@ -2,8 +2,11 @@
 * servo tuning currents: fixed bench values, the same at every corner
 .param itune_fast=13n
 .param itune_slow=0.4n
-* edges and dead time of the phase drive, copied from the clock logic's drivers
-.param tedge=2n
+* edges, dead time and p to pb skew of the phase drive, from the clock
+* logic's transistor bench (0.7 to 1.3 ns edges, 9.4 to 13 ns dead time,
+* 0.15 to 0.46 ns skew over the corners)
+.param tedge=1n
 .param tdead=10n
+.param tskew=0.3n
 * source impedance of every logic-level drive
 .param rdrive=200
