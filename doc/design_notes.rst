@@ -30,9 +30,20 @@ The pseudo-resistor read 1 GOhm whatever its size
    default gmin too.
 
 Flip-flops lost their state at the extreme corners
-   At ngspice's default ``reltol`` of 1e-3 the kit's flip-flops failed to
-   capture at ss_cold and ff_hot. Decks that simulate the logic's transistors
-   set ``reltol=1e-4``.
+   In the clock logic's own bench, at ngspice's default ``reltol`` of 1e-3
+   and before junction areas were given, the kit's flip-flops failed to
+   capture at ss_cold and ff_hot; that bench keeps ``reltol=1e-4``. In the
+   whole circuit, with junction areas, the logic chops correctly at the
+   default ``reltol`` at every corner (checked by counting phase edges in
+   0.2 ms runs), while ``reltol=1e-4`` made the whole-circuit transient more
+   than 2.5 times slower. The whole-circuit decks keep the default; a
+   failing logic would show in the top bench's gain and dead time.
+
+The start-up bench timed out
+   Two 0.6 ms whole-circuit transients took longer than the bench's 15
+   minutes when eight runs shared the machine. The run with the sensor common
+   mode 0.2 V higher is 0.3 ms long, and the whole-circuit benches allow 45
+   minutes.
 
 The logic's transient never finished
    A 0.5 ns print step capped ngspice's time step. The bench uses 20 ns and
@@ -87,6 +98,36 @@ Servo output common mode was 30 to 48 mV low
    common-mode sinks were in triode at ss_cold. Each reference diode got an
    lvt device on top. About 29 mV remains at ss_cold.
 
+Servo noise was three times its share
+   The servo's folding sinks (nfet_01v8, 144 um2) gave 7.7 nV/rtHz each,
+   referred to the input through Chp/Cin, so the noise row read 25.7 nV/rtHz
+   at ff_hot. Every NMOS source of the servo is now a unit over 400 kOhm of
+   res_high_po, the pair runs nearer weak inversion, and the PMOS sources
+   carry less current: the servo's share is 4.2 to 5.0 nV/rtHz.
+
+Servo output common mode was 29 mV low at ss_cold
+   The tail was near triode and the degenerated sense pairs could not stay
+   linear from 0.56 to 1.06 V at 1.62 V. The common mode is sensed with two
+   8 MOhm res_high_po resistors and compared with vcm by a separate
+   pfet_01v8_lvt pair. The resistors lower the integrator's DC gain to about
+   54 dB.
+
+Rint moved by a factor of 20 to 100 per 0.1 V of input common mode
+   Rint's replica sat at vcm while its stacks sat at the amplifier outputs'
+   common mode, and the stacks conduct as exp(Vsg / n UT). Followers on the
+   servo inputs place the replica at the inputs' own level. Copying the
+   summing nodes instead made the copy follow leakage times Rint, and
+   averaging the inputs with 2 MOhm resistors loaded the amplifier outputs
+   (gain 19.71 dB at ff_hot); neither was kept.
+
+The slow servo corner read 207 Hz at ff_hot
+   With the Rint stacks' wells at vcm, the lvt stacks carried 0.4 nA at
+   zero Vsg. The wells are on vdd again, with devices of lower W/L.
+
+A DC sweep of the servo stalled
+   With the slow-setting instance present, gmin stepping stalled at every
+   point. The sweep runs both instances at the fast setting.
+
 Worst chopper Ron was off VCM
    With equal widths the worst Ron at ss_cold lay at 0.9 V, not at VCM.
    The PMOS is four times as wide as the NMOS.
@@ -111,6 +152,15 @@ Rfb's reference coupled noise into vg
    With the vg-side well on vg, the reference's noise reached vg through the
    gate-to-well capacitance (4 to 6 nV/rtHz input-referred). That well is on
    vcm now.
+
+The residual offset was 96 uV at 3 sigma
+   With the servo held, the cleared integrator followed its own offset, and
+   the switch that shorted its outputs together left part of it between the
+   correction nodes, which Chp/Cin = 0.2 carried to the input. Mismatch runs
+   with mismatch in one block group at a time showed that the servo group
+   gave all of it (28 uV sigma; OTA 0.23 uV, choppers 0.49 uV). While held,
+   the integrator's outputs are now disconnected and both correction nodes
+   are tied to VCM: 1.7 uV at 3 sigma.
 
 Rfb rectifies the chopped swing
    The inner node of the tuned stack cannot follow a +-0.3 V square wave, so

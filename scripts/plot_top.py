@@ -22,7 +22,7 @@ def main(table, image):
     lower.set_ylabel("outp - outn (mV)")
     lower.set_xlabel("time (ms)")
     upper.set_title("Whole circuit, schematic, tt: 10 mV peak at 1 kHz, chopping at 50 kHz", fontsize=10)
-    figure.text(0.01, 0.005, "made by scripts/plot_top.py from signoff sim signoff/ccia.toml top --corner tt", fontsize=7)
+    figure.text(0.01, 0.005, "made by scripts/plot_top.py from the top bench at tt", fontsize=7)
     figure.tight_layout()
     figure.savefig(image, dpi=90)
     print(f"plot written to {image}")

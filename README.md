@@ -4,7 +4,7 @@ jujchopfrontend is a capacitively coupled chopper instrumentation amplifier
 (CCIA) with a DC servo loop, designed at transistor level in the SKY130 1.8 V
 devices. It is the preamplifier of an eddy-current inspection chip that reads
 multiplexed magnetoresistive sensors: 20 dB of gain set by Cin/Cfb = 10 pF /
-1 pF, about 20 nV/rtHz of input noise at the chopping frequency, up to
+1 pF, 17 to 22 nV/rtHz of input noise at the chopping frequency, up to
 +-100 mV of sensor DC removed by the servo, and 87 uA from one 1.62 to 1.98 V
 supply. The topology follows the 0.35 um, 3.3 V design of "Integrated Eddy
 Current based Non-destructive Testing System for High-end Applications: A
@@ -26,20 +26,37 @@ III.D), moved to 1.8 V.
 
 ## Results
 
-Worst figure over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
-R and C) and ff_hot (1.98 V, 85 C, low R and C). Every figure comes from the
-schematic (no layout is drawn yet), from one run of
+Figures at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and
+C) and ff_hot (1.98 V, 85 C, low R and C); where a row has two cases (both
+chopper phases, both signs of DC), the worse is shown. Every figure comes from
+the schematic (no layout is drawn yet), from one run of
 `signoff run signoff/ccia.toml` (configuration ccia, kind models) on the
 committed netlists; the bench is named in each row.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-RESULTS_TABLE
+| Gain at 1 kHz, static phases 1 and 2 | 19.7 to 20.3 dB | 19.97 | 19.96 | 19.92 | gain | met |
+| Input noise, 45 to 55 kHz, static (.noise estimate) | <= 25 nV/rtHz | 18.6 | 16.6 | 21.5 | noise | met |
+| Output DC after 4 ms at +-100 mV input DC, fast servo | <= 10 mV | 5.37 | 5.03 | 5.68 | servo | met |
+| Servo corner, fast setting | >= 400 Hz | 486 | 448 | 533 | servo_corner | met |
+| Servo corner, slow setting | reported | 14.5 | 13.2 | 20.8 | servo_corner | reported |
+| Residual offset, servo held, mean +- 3 sigma, 20 samples | +-50 uV | -1.73 to 1.63 |  |  | offset | met |
+| Phase margin, main loop, both phases | >= 55 deg | 92.0 | 93.6 | 91.5 | loop | met |
+| Phase margin, common-mode loop, both phases | >= 55 deg | 78.4 | 81.1 | 76.2 | loop | met |
+| Phase margin, servo amplifier | >= 55 deg | 73.7 | 76.0 | 74.5 | servo_loop | met |
+| Start-up from the supply ramp to +-50 mV of VDD/2 | <= 500 us | 49.2 | 67.3 | 38.9 | startup | met |
+| Supply current, chopping | <= 140 uA | 86.7 |  |  | supply | met |
+| Whole circuit with logic, gain of 1 kHz while chopping | 19.7 to 20.3 dB | 19.85 | 19.85 | 19.84 | top | met |
+| Clock logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | logic | met |
+| THD on the model | <= -60 dB |  |  |  | model | not built |
+| Model against transistors, midband gain | <= 0.2 dB |  |  |  | model | not built |
+| Logic flow: violations, slack slow and fast | 0, >= 0 ns |  |  |  | flow | not built |
 
 Rows not yet built are listed in `signoff/pending` with their reasons: the
 behavioural model (thd, model_agreement), the logic's OpenROAD flow (flow
 violations and slack), the drawn core, and the planted faults. The current
-verdict is therefore SIGNOFF OPEN.
+verdict is therefore SIGNOFF OPEN. Of the stretch rows, the residual offset
+meets 10 uV and the noise misses 20 nV/rtHz at ff_hot.
 
 ## Getting started
 
@@ -90,7 +107,23 @@ the slow one.
 
 ## Bench CPU time at tt
 
-CPU_TABLE
+Elapsed time of each single-threaded ngspice run at tt during the whole
+`signoff run` on eight cores (eight runs at once, so close to CPU time). The
+whole run took 20 minutes of wall time and 110 minutes of CPU time.
+
+| Bench | Runs at tt | Time per run |
+|---|---|---|
+| top | 1 | 16 min |
+| startup | 1 (two transients) | 10 min |
+| servo | 2 (the positive run adds the run without DC) | 2.0 and 3.6 min |
+| supply | 1 | 3.1 min |
+| offset | 20 mismatch samples | 17 s |
+| loop | 2 | 8 s |
+| servo_corner | 1 | 4 s |
+| servo_loop | 1 | 4 s |
+| gain | 2 | 2 s |
+| noise | 2 | 2 s |
+| logic (command, no corner) | 1 | 2 s |
 
 ## Documents
 
