@@ -175,13 +175,6 @@ Dead time was 6.3 ns at tt
    16 delay cells a chain left too little margin above 5 ns at ff_hot. Each
    chain has 32 cells (9.4 ns at ff_hot, 13.1 ns at tt).
 
-Dead time was 6 ns at ss_cold in the whole circuit
-   The delay chains started from the NOR outputs, ahead of the drivers, and
-   the four choppers load each phase line with about 1.1 pF rather than the
-   0.6 pF first assumed, so the slow edge of one line ate into the gap. Each
-   chain now starts from the driven line itself: 9 ns at ss_cold in the
-   whole circuit, 14.5 ns in the clock bench with 1.1 pF.
-
 p to pb skew was 0.67 ns at tt
    The high-Vt PMOS of inv_4 and buf_4 rises slower than the NMOS falls.
    clkinv_8 and clkbuf_8 drivers bring it to 0.15 to 0.46 ns.

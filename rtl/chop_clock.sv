@@ -120,10 +120,8 @@ module chop_clock (
     (* keep, dont_touch = "true" *)
     sky130_fd_sc_hd__nor2_1 phase2_nor (.A(select_n), .B(phase1_tap[DELAY_CELLS]), .Y(phase2_on));
 
-    // Take each chain from the driven gate line, so the dead time starts once
-    // the chopper gates themselves have switched, whatever their load.
-    assign phase1_tap[0] = p1;
-    assign phase2_tap[0] = p2;
+    assign phase1_tap[0] = phase1_on;
+    assign phase2_tap[0] = phase2_on;
 
     for (genvar i = 0; i < DELAY_CELLS; i++) begin : delay
         (* keep, dont_touch = "true" *)

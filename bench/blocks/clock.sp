@@ -24,11 +24,11 @@ Rservo servo_src servo_hold 1k
 
 Xdut clk rst_n chop_en phase servo_hold p1 p1b p2 p2b rst_vg rst_vg_b hold hold_b vdd vss chop_clock
 
-* Chopper gate loads, about what the four choppers present
-Cp1 p1 0 1.1p
-Cp1b p1b 0 1.1p
-Cp2 p2 0 1.1p
-Cp2b p2b 0 1.1p
+* Chopper gate loads
+Cp1 p1 0 0.6p
+Cp1b p1b 0 0.6p
+Cp2 p2 0 0.6p
+Cp2b p2b 0 0.6p
 Crst rst_vg 0 0.1p
 Crstb rst_vg_b 0 0.1p
 Chold hold 0 0.1p
@@ -50,39 +50,39 @@ let edge_lo = 0.2*mid
 let edge_hi = 1.8*mid
 
 * Time the chopping edges
-* Reset is released at 12 us and chopping starts at 55 us; from 60 us on, the
-* clock edges at 65, 75, 85 and 95 us each swap the phases.
-meas tran p1_fall_1 when v(p1)=$&mid fall=1 td=60u
-meas tran p2_rise_1 when v(p2)=$&mid rise=1 td=60u
-meas tran p2_fall_1 when v(p2)=$&mid fall=1 td=60u
-meas tran p1_rise_1 when v(p1)=$&mid rise=1 td=60u
-meas tran p1_fall_2 when v(p1)=$&mid fall=2 td=60u
-meas tran p2_rise_2 when v(p2)=$&mid rise=2 td=60u
-meas tran p2_fall_2 when v(p2)=$&mid fall=2 td=60u
-meas tran p1_rise_2 when v(p1)=$&mid rise=2 td=60u
+* Reset is released at 12 us, chopping starts at 55 us with p2 falling, and every
+* later clock edge at 65, 75, ... 115 us swaps the phases.
+meas tran p1_fall_1 when v(p1)=$&mid fall=1 td=50u
+meas tran p2_rise_1 when v(p2)=$&mid rise=1 td=50u
+meas tran p2_fall_2 when v(p2)=$&mid fall=2 td=50u
+meas tran p1_rise_1 when v(p1)=$&mid rise=1 td=50u
+meas tran p1_fall_2 when v(p1)=$&mid fall=2 td=50u
+meas tran p2_rise_2 when v(p2)=$&mid rise=2 td=50u
+meas tran p2_fall_3 when v(p2)=$&mid fall=3 td=50u
+meas tran p1_rise_2 when v(p1)=$&mid rise=2 td=50u
 
 let gaps = vector(4)
 let gaps[0] = p2_rise_1 - p1_fall_1
-let gaps[1] = p1_rise_1 - p2_fall_1
+let gaps[1] = p1_rise_1 - p2_fall_2
 let gaps[2] = p2_rise_2 - p1_fall_2
-let gaps[3] = p1_rise_2 - p2_fall_2
+let gaps[3] = p1_rise_2 - p2_fall_3
 let dead_ns = vecmin(gaps)*1e9
 
 * Time the complements
-meas tran p1b_rise_1 when v(p1b)=$&mid rise=1 td=60u
-meas tran p1b_fall_1 when v(p1b)=$&mid fall=1 td=60u
-meas tran p2b_fall_1 when v(p2b)=$&mid fall=1 td=60u
-meas tran p2b_rise_1 when v(p2b)=$&mid rise=1 td=60u
+meas tran p1b_rise_1 when v(p1b)=$&mid rise=1 td=50u
+meas tran p1b_fall_1 when v(p1b)=$&mid fall=1 td=50u
+meas tran p2b_fall_1 when v(p2b)=$&mid fall=1 td=50u
+meas tran p2b_rise_2 when v(p2b)=$&mid rise=2 td=50u
 let skews = vector(4)
 let skews[0] = abs(p1b_rise_1 - p1_fall_1)
 let skews[1] = abs(p1b_fall_1 - p1_rise_1)
 let skews[2] = abs(p2b_fall_1 - p2_rise_1)
-let skews[3] = abs(p2b_rise_1 - p2_fall_1)
+let skews[3] = abs(p2b_rise_2 - p2_fall_2)
 let skew_ns = vecmax(skews)*1e9
 
 * Time the p1 edges, 10 to 90 percent
-meas tran p1_rise_time trig v(p1) val=$&edge_lo rise=1 td=60u targ v(p1) val=$&edge_hi rise=1 td=60u
-meas tran p1_fall_time trig v(p1) val=$&edge_hi fall=1 td=60u targ v(p1) val=$&edge_lo fall=1 td=60u
+meas tran p1_rise_time trig v(p1) val=$&edge_lo rise=1 td=50u targ v(p1) val=$&edge_hi rise=1 td=50u
+meas tran p1_fall_time trig v(p1) val=$&edge_hi fall=1 td=50u targ v(p1) val=$&edge_lo fall=1 td=50u
 let rise_ns = p1_rise_time*1e9
 let fall_ns = p1_fall_time*1e9
 
