@@ -175,6 +175,22 @@ Dead time was 6.3 ns at tt
    16 delay cells a chain left too little margin above 5 ns at ff_hot. Each
    chain has 32 cells (9.4 ns at ff_hot, 13.1 ns at tt).
 
+Dead time was 6 ns at ss_cold in the whole circuit
+   The delay chains start from the NOR outputs, ahead of the drivers, and the
+   four choppers load each phase line with about 1.1 pF rather than the
+   0.6 pF first assumed. Starting each chain from the driven line gave 9 ns
+   at ss_cold and 14.5 ns in the clock bench with 1.1 pF, but the run that
+   also moved the benches to 2 ns clock edges showed a flip-flop losing its
+   state at tt (next note), so the change is not committed yet.
+
+A flip-flop lost its state in the whole circuit at tt
+   With 2 ns clock edges in the top bench, a register of the clock logic
+   flipped at about 0.27 ms, the start sequence ran again and shorted the
+   outputs for about 50 us (gain 18.97 dB). The same run with
+   ``method=gear`` flipped too. The committed benches use 1 ns edges and
+   pass at every corner; ``reltol=1e-4`` is the known cure at 2.5 times the
+   CPU time. This stays open on the pending list.
+
 p to pb skew was 0.67 ns at tt
    The high-Vt PMOS of inv_4 and buf_4 rises slower than the NMOS falls.
    clkinv_8 and clkbuf_8 drivers bring it to 0.15 to 0.46 ns.
