@@ -187,7 +187,8 @@ A flip-flop lost its state in the whole circuit at tt
    With 2 ns clock edges in the top bench, a register of the clock logic
    flipped at about 0.27 ms, the start sequence ran again and shorted the
    outputs for about 50 us (gain 18.97 dB). The same run with
-   ``method=gear`` flipped too. The committed benches use 1 ns edges and
+   ``method=gear`` flipped too; with ``trtol=1`` it did not, at four times
+   the CPU time. The committed benches use 1 ns edges and
    pass at every corner; ``reltol=1e-4`` is the known cure at 2.5 times the
    CPU time. This stays open on the pending list.
 
