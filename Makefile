@@ -6,7 +6,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic test unit signoff pending clean blocks
+.PHONY: all logic test unit signoff clean blocks crossings large-signal
 
 # Run the whole circuit at typical and plot its outputs
 all: logic $(VENV)/.done
@@ -34,10 +34,6 @@ signoff: logic
 	  signoff run $$config; \
 	done
 
-pending:
-	@echo "== signoff/pending"
-	@cat signoff/pending
-
 # Block benches at every corner, outside CI; each log is kept in build/blocks
 BLOCK_BENCHES := ota_ol ota_noise cmfb_dc ota_startup ota_op ota_swing switch_ron \
 	servo_clear servo_tc rfb_tuned rfb_op clock servo_noise
@@ -49,6 +45,21 @@ blocks: logic
 	  signoff sim bench/blocks/blocks.toml $$bench -j 3 | tee build/blocks/$$bench.log; \
 	done
 	signoff sim bench/blocks/blocks.toml servo_range --at dcm=-0.1,0,0.1 -j 3 | tee build/blocks/servo_range.log
+
+# Crossings outside CI; each log is kept in build/crossings
+CROSSING_BENCHES := ota_ol cmfb_dc switch_ron rfb_op servo_tc gain loop noise servo_corner servo
+
+crossings: logic
+	@mkdir -p build/crossings
+	@set -e; for bench in $(CROSSING_BENCHES); do \
+	  echo "== crossing bench $$bench"; \
+	  signoff sim bench/crossings.toml $$bench -j 3 | tee build/crossings/$$bench.log; \
+	done
+
+# Large-signal gain and THD at the three corners and both signs of sensor DC
+large-signal: logic
+	@mkdir -p build/large_signal
+	signoff sim signoff/ccia.toml large_signal --at vdc=-0.1,0.1 -j 3 | tee build/large_signal/large_signal.log
 
 clean:
 	rm -rf build

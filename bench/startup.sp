@@ -1,9 +1,9 @@
-start-up from a supply ramp, whole circuit with its clock logic
+start-up from a supply ramp, chopping with the block phase drive
 * A second, shorter run lifts the sensor common mode by 0.2 V, the worst case
 * for the input pair's tail headroom.
 .include $ROOT/netlist/ccia.sp
-.include $ROOT/netlist/jujchop.sp
 .include $ROOT/bench/settings.inc
+.param trel=70u tchop=80u
 
 * supply ramp over 10 us
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -16,70 +16,63 @@ vcm scm 0 {vdd/2}
 rsp scm inp 1k
 rsn scm inn 1k
 
-* 100 kHz clock, reset released at 50 us, chopping, slow servo running
-vclk clks 0 pulse(0 {vdd} 1u {tedge} {tedge} {5u-tedge} 10u)
-vrst rsts 0 pwl(0 0 50u 0 {50u+tedge} {vdd})
-vlo lo 0 0
-rclk clks clk {rdrive}
-rrst rsts rst_n {rdrive}
-ren vdd chop_en {rdrive}
-rph lo phsel {rdrive}
-rsh lo servo_hold {rdrive}
+* reset released at 50 us as the logic does it: vg two periods later, chopping one after
+.include $ROOT/bench/chopping.inc
+vhold holds vdd pwl(0 0 {tchop} 0 {tchop+tedge} {-vdd})
+vholdb holdbs 0 pwl(0 0 {tchop} 0 {tchop+tedge} {vdd})
+rhold holds hold {rdrive}
+rholdb holdbs hold_b {rdrive}
 
-xdut inp inn outp outn clk rst_n chop_en phsel servo_hold ibias itune vdd 0 jujchop
+xdut inp inn outp outn p1 p1b p2 p2b rst_vg rst_vg_b hold hold_b ibias itune
++ vgp vgn vgp vgn cmc cmc vdd 0 ccia
 cloadp outp 0 5p
 cloadn outn 0 5p
 
-.save v(outp) v(outn) v(xdut.vgp) v(xdut.vgn) v(xdut.xccia.xota.tail)
+.save v(outp) v(outn) v(vgp) v(vgn) v(xdut.xota.tail)
 .tran 50n 600u 0 200n
 
 .control
 let vh = @vref[dc]/2
-run
-* last time either output leaves mid-supply by 50 mV
-let ep = abs(v(outp)-vh)
-let en = abs(v(outn)-vh)
-meas tran tp when ep=0.05 cross=last
-meas tran tn when en=0.05 cross=last
-let settle_us = tp*1e6
-if tn > tp
-  let settle_us = tn*1e6
-end
-* an output still outside the band at the end has not settled
-let last = length(ep)-1
-if ep[last] > 0.05 or en[last] > 0.05
-  let settle_us = 1e6
-end
-echo "settle_us = $&settle_us"
-meas tran vgp_end avg v(xdut.vgp) from=550u to=600u
-meas tran vgn_end avg v(xdut.vgn) from=550u to=600u
-meas tran tail_v avg v(xdut.xccia.xota.tail) from=550u to=600u
-let vg_cm_v = (vgp_end+vgn_end)/2
-echo "vg_cm_v = $&vg_cm_v"
-echo "tail_v = $&tail_v"
-
-* sensor common mode 0.2 V higher, a shorter run for the headroom figures
 let vcm_high = vh+0.2
-alter vcm dc=$&vcm_high
-tran 50n 300u 0 200n
-let ep = abs(v(outp)-vh)
-let en = abs(v(outn)-vh)
-meas tran tph when ep=0.05 cross=last
-meas tran tnh when en=0.05 cross=last
-let settle_cm_us = tph*1e6
-if tnh > tph
-  let settle_cm_us = tnh*1e6
+foreach case 1 2
+
+  * run at VDD/2, then 0.3 ms with the sensor 0.2 V higher
+  if $case = 1
+    run
+    let tend = 600u
+    set names = ( settle_us vg_cm_v tail_v )
+  else
+    alter vcm dc=$&vcm_high
+    tran 50n 300u 0 200n
+    let tend = 300u
+    set names = ( settle_cm_us vg_cm_high_v tail_cm_v )
+  end
+
+  * last time either output leaves mid-supply by 50 mV
+  let ep = abs(v(outp)-vh)
+  let en = abs(v(outn)-vh)
+  meas tran tp when ep=0.05 cross=last
+  meas tran tn when en=0.05 cross=last
+  let settle = tp*1e6
+  if tn > tp
+    let settle = tn*1e6
+  end
+
+  * an output still outside the band at the end has not settled
+  let last = length(ep)-1
+  if ep[last] > 0.05 or en[last] > 0.05
+    let settle = 1e6
+  end
+
+  * vg common mode and tail over the last 50 us
+  let tfrom = tend-50u
+  meas tran vgp_end avg v(vgp) from=$&tfrom to=$&tend
+  meas tran vgn_end avg v(vgn) from=$&tfrom to=$&tend
+  meas tran tail_end avg v(xdut.xota.tail) from=$&tfrom to=$&tend
+  let vg_cm = (vgp_end+vgn_end)/2
+  echo "$names[1] = $&settle"
+  echo "$names[2] = $&vg_cm"
+  echo "$names[3] = $&tail_end"
 end
-let last = length(ep)-1
-if ep[last] > 0.05 or en[last] > 0.05
-  let settle_cm_us = 1e6
-end
-echo "settle_cm_us = $&settle_cm_us"
-meas tran vgp_high avg v(xdut.vgp) from=250u to=300u
-meas tran vgn_high avg v(xdut.vgn) from=250u to=300u
-meas tran tail_cm_v avg v(xdut.xccia.xota.tail) from=250u to=300u
-let vg_cm_high_v = (vgp_high+vgn_high)/2
-echo "vg_cm_high_v = $&vg_cm_high_v"
-echo "tail_cm_v = $&tail_cm_v"
 .endc
 .end

@@ -32,21 +32,10 @@ cloadp outp 0 5p
 cloadn outn 0 5p
 
 .save v(outp) v(outn) v(xdut.p1) v(xdut.p2)
-.tran 50n 1.2m 0 200n
+.tran 50n 1.1m 0 200n
 
 .control
 run
-
-* first Fourier coefficients over the last millisecond
-let vd = v(outp)-v(outn)
-let ws = vd*sin(2*pi*1e3*time)
-let wc = vd*cos(2*pi*1e3*time)
-meas tran ints integ ws from=0.2m to=1.2m
-meas tran intc integ wc from=0.2m to=1.2m
-let amp = 2*sqrt(ints^2+intc^2)/1e-3
-let gain_db = 20*log10(amp/(2*5m))
-echo "gain_db = $&gain_db"
-meas tran out_cm_avg avg v(outp) from=0.2m to=1.2m
 
 * dead time at the chopper gates, both directions
 let vh = @vdd[dc]/2
@@ -62,9 +51,9 @@ if d21 < d12
 end
 echo "dead_ns = $&dead_ns"
 
-* outputs for the datasheet plot
+* outputs for the gain fit and the datasheet plot
 set wr_singlescale
 set wr_vecnames
-wrdata top_out.txt v(outp) v(outn)
+wrdata top_out.txt v(outp) v(outn) v(xdut.p1)
 .endc
 .end

@@ -7,6 +7,14 @@ the fix that was taken. Figures are from schematic runs with ``signoff sim``.
 Simulation set-up
 -----------------
 
+A gain fit over half a period moved by 0.1 dB
+   Fitting a 1 kHz sine, an offset and a drift over 0.5 ms of the
+   transient gave 19.77 to 19.85 dB for one run, depending on the window,
+   because the third harmonic and the settling after reset are not
+   orthogonal to the fit over half a period. The fit script refuses a window
+   shorter than one period, and the top and gain_after_reset benches fit
+   exactly 1 ms.
+
 Decks run by hand gave a wrong operating point
    ngspice run without signoff's start-up file ignores the kit's
    ``.option scale`` (it needs ``ngbehavior=hsa``), so every device came out a
@@ -14,9 +22,14 @@ Decks run by hand gave a wrong operating point
    file from ``build/signoff/<run>/spice/.spiceinit`` beside a deck run by hand.
 
 Closed-loop gain was 0 dB
-   The kit's ``mult`` on ``cap_mim_m3_1`` (and on MOS devices) scales only the
-   mismatch term, so Cin came out equal to Cfb. Every multi-unit device now
-   gives ``m=N mult=N``.
+   In the kit's combined models, which signoff simulates, ``mult`` on
+   ``cap_mim_m3_1`` (and on MOS devices) scales only the mismatch term, so Cin
+   came out equal to Cfb. ``m=N`` multiplies the instance. The kit's separate
+   ngspice model of ``cap_mim_m3_1`` (libs.ref) scales its mismatch with
+   ``mf`` instead, so every multi-unit capacitor gives ``m=N mult=N mf=N`` and
+   gets the sigma of N units under either model. The combined models divide
+   the capacitor's mismatch term by sqrt(w l mult), the libs.ref model by
+   sqrt(w l mf), as their files read.
 
 Measures failed in multi-run decks
    A ``meas`` result lives in the plot of its own analysis, and ``meas``
@@ -55,6 +68,11 @@ ff_hot ran at 1.8 V
 
 OTA, CMFB and bias
 ------------------
+
+Two bias devices had one name
+   The reference cascode and the first device of the Rfb bias string were
+   both ``xmr1``. The string is ``xmq1`` to ``xmq4`` now. The gain bench gives
+   the same 19.97 dB at tt before and after.
 
 Open-loop gain was 54 dB
    The folding node sat at 0.19 V, so the sinks were in triode. The NMOS

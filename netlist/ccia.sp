@@ -11,8 +11,8 @@ xbias ibias vcm ib_ota ib_cmfb ib_servo vrfb vdd vss bias
 
 * input chopper and input capacitors (bottom plate on the chopper side)
 xchin inp inn ap an p1 p1b p2 p2b vdd vss chopper wn=12 wp=48 l=0.5
-xcinp vgp ap sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=10 m=10
-xcinn vgn an sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=10 m=10
+xcinp vgp ap sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=10 mf=10 m=10
+xcinn vgn an sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=10 mf=10 m=10
 
 * amplifier and its common-mode loop
 xota gp gn oap oan cmi ib_ota vdd vss ota
@@ -31,8 +31,8 @@ xrfbn vgn fbn vcm vrfb vss pseudo_resistor
 * DC servo and its injection capacitors
 xservo outp outn hpp hpn hold hold_b itune vcm ib_servo vdd vss servo
 xchhp hpp hpn cp cn p1 p1b p2 p2b vdd vss chopper wn=1 wp=4 l=0.5
-xchpp vgp cp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=2 m=2
-xchpn vgn cn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=2 m=2
+xchpp vgp cp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=2 mf=2 m=2
+xchpn vgn cn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=2 mf=2 m=2
 
 * vg reset switches to VCM
 xrsnp vgp rst_vg vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
