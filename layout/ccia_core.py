@@ -1,0 +1,400 @@
+# Layout of the chopped OTA core
+
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "met2_text": (69, 5), "met3_text": (70, 5),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+    "lvtn": (125, 44), "boundary": (235, 4),
+}
+
+# Pitches and widths in nm
+SD = 290          # source/drain diffusion between gates
+CUT = 170         # licon and mcon
+TAP_W = 410
+TAP_GAP = 500     # tap to device diffusion, implants meet halfway
+ISLAND_GAP = 500
+TRACK = 700       # met2 track pitch under and over a row
+TRACK_W = 300
+TRUNK = 1000      # met3 trunk pitch in a channel
+TRUNK_W = 400
+ROW_GAP = 1500
+BAND = 800        # met2 line pitch in the band over the columns
+RES_PITCH = 1500
+
+# Device table: (name, kind, w, l, strips, gates), sizes in um, nets by core name.
+# A strip list runs left to right over the fingers of one diffusion island.
+
+
+def fingers(first, second, count):
+    return [first if i % 2 == 0 else second for i in range(count + 1)]
+
+
+OTA_BIAS = [
+    ("p", "vdd", [("xmpb0", 3.5, 14, fingers("vdd", "ib_ota", 2), ["ib_ota"] * 2),
+                  ("xmpb1", 3.5, 14, ["vbn", "vdd"], ["ib_ota"]),
+                  ("xmpb2", 3.5, 14, ["vbnc", "vdd"], ["ib_ota"])]),
+    ("p", "vdd", [("xmpt0", 16, 4, ["vbt", "vdd"], ["vbt"]),
+                  ("xmpc0", 0.5, 4, ["vbpc", "vdd"], ["vbpc"])]),
+    ("n", "vss", [("xmnb0", 2, 8, ["vbn", "vss"], ["vbn"]),
+                  ("xmnb1", 2, 8, ["vbtc", "vss"], ["vbn"]),
+                  ("xmnb2", 2, 8, ["vbpc", "vss"], ["vbn"])]),
+    ("n", "vss", [("xmnb3", 2, 1, ["vbt", "vbtc"], ["vbnc"]),
+                  ("xmnc0", 0.5, 9, ["vbnc", "vss"], ["vbnc"])]),
+]
+
+# tail, 40 fingers of 16 um in four rows
+OTA_TAIL = [("p", "vdd", [("xmpt", 16, 4, fingers("vdd", "tail", 10), ["vbt"] * 10)])] * 4
+
+# folding sinks, xmn1 and xmn2 in three rows of 6, 6 and 5 fingers
+OTA_FOLD = [("n", "vss", [("xmn1", 2, 8, fingers("vss", "foldn", n), ["vbn"] * n),
+                          ("xmn2", 2, 8, fingers("vss", "foldp", n), ["vbn"] * n)])
+            for n in (6, 6, 5)]
+OTA_FOLD.append(("n", "vss", [("xmn3", 2, 8, fingers("vss", "foldn", 4), ["cmi"] * 4),
+                              ("xmn4", 2, 8, fingers("vss", "foldp", 4), ["cmi"] * 4)]))
+
+OTA_OUT = [
+    ("n", "vss", [("xmn5", 30, 1.5, ["oan", "foldn"], ["vbnc"]),
+                  ("xmn6", 30, 1.5, ["oap", "foldp"], ["vbnc"])]),
+    ("p", "vdd", [("xmp5", 20, 1, ["oan", "srcn"], ["vbpc"]),
+                  ("xmp6", 20, 1, ["oap", "srcp"], ["vbpc"])]),
+    ("p", "vdd", [("xmp3", 3.5, 14, fingers("vdd", "srcn", 5), ["ib_ota"] * 5)]),
+    ("p", "vdd", [("xmp4", 3.5, 14, fingers("vdd", "srcp", 5), ["ib_ota"] * 5)]),
+]
+
+CMFB = [
+    ("res", [("xra", "sa1", "sa2", 300, 10), ("xrb", "sb1", "sb2", 300, 10)]),
+    ("n", "vss", [("xma1", 10, 1, ["sense", "sa1"], ["oap"]),
+                  ("xma2", 10, 1, ["ref", "sa2"], ["vcm"]),
+                  ("xmb1", 10, 1, ["sense", "sb1"], ["oan"]),
+                  ("xmb2", 10, 1, ["ref", "sb2"], ["vcm"])]),
+    ("n", "vss", [("xmni0", 4, 2, ["cmbt", "vss"], ["cmbt"]),
+                  ("xmta1", 4, 2, ["sa1", "vss"], ["cmbt"]),
+                  ("xmta2", 4, 2, ["sa2", "vss"], ["cmbt"]),
+                  ("xmtb1", 4, 2, ["sb1", "vss"], ["cmbt"]),
+                  ("xmtb2", 4, 2, ["sb2", "vss"], ["cmbt"]),
+                  ("xmnc", 2, 8, ["cmo", "vss"], ["cmo"])]),
+    ("p", "vdd", [("xmpi0", 2, 4, ["ib_cmfb", "vdd"], ["ib_cmfb"]),
+                  ("xmpi1", 2, 4, ["cmbt", "vdd"], ["ib_cmfb"]),
+                  ("xmpa", 4, 4, ["sense", "vdd"], ["sense"]),
+                  ("xmpb", 4, 4, ["ref", "vdd"], ["ref"]),
+                  ("xmpc", 4, 4, ["cmo", "vdd"], ["sense"])]),
+]
+
+# chopper sizes (wn, wp) and the core nets on ip in op on
+CHOPPERS = [
+    ("xchin", 12, 48, ["inp", "inn", "ap", "an"]),
+    ("xchhp", 1, 4, ["hpp", "hpn", "cp", "cn"]),
+    ("xchfb", 2, 8, ["outn", "outp", "fbp", "fbn"]),
+    ("xchout", 8, 32, ["oap", "oan", "outp", "outn"]),
+]
+CHOP_L = 0.5
+PHASES = ["p1", "p1b", "p2", "p2b"]
+
+PORTS = ("inp inn ap an gp gn outp outn fbp fbn hpp hpn cp cn cmo cmi vcm ib_ota "
+         "ib_cmfb p1 p1b p2 p2b vdd vss").split()
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+class Canvas:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def cuts(self, layer, x, y1, y2, size, space):
+        """A column of square cuts centred on x within y1..y2."""
+        count = max(1, (y2 - y1 + space) // (size + space))
+        start = y1 + ((y2 - y1) - (count * size + (count - 1) * space)) // 2
+        start -= start % 5
+        for i in range(count):
+            y = start + i * (size + space)
+            self.box(layer, x - size // 2, y, x + size // 2, y + size)
+
+    def via1(self, x, y):
+        self.box("via1", x - 75, y - 75, x + 75, y + 75)
+
+    def via2(self, x, y):
+        self.box("via2", x - 100, y - 100, x + 100, y + 100)
+
+    def text(self, layer, name, x, y):
+        index = self.layout.layer(*LAYERS[layer])
+        self.cell.shapes(index).insert(db.Text(name, db.Trans(x, y)))
+
+
+# Drawing functions
+
+def mos_row(canvas, x, y, kind, bulk, islands, order=None):
+    """One row of MOS islands over a shared tap, with met2 tracks below
+    (source, drain, bulk) and above (gates). Returns the tracks and the
+    row's extent."""
+    sd_nets, gate_nets = [bulk], []
+    for _, _, _, strips, gates in islands:
+        sd_nets += [n for n in strips if n not in sd_nets]
+        gate_nets += [n for n in gates if n not in gate_nets]
+    if order:
+        sd_nets = sorted(sd_nets, key=lambda n: order.index(n) if n in order else -1)
+        gate_nets = sorted(gate_nets, key=lambda n: order.index(n) if n in order else -1)
+    sd_y = {n: y + 500 + i * TRACK for i, n in enumerate(sd_nets)}
+    y_diff = y + 500 + (len(sd_nets) - 1) * TRACK + 800
+    w_max = max(nm(w) for _, w, _, _, _ in islands)
+    gate_y = {n: y_diff + w_max + 900 + i * TRACK for i, n in enumerate(gate_nets)}
+    top = y_diff + w_max + 900 + (len(gate_nets) - 1) * TRACK + 500
+
+    # tap strip
+    tap_h = min(max(w_max, 500), 5000)
+    contact_strip(canvas, x + TAP_W // 2, y_diff, y_diff + tap_h, sd_y[bulk], margin=120)
+    canvas.box("tap", x, y_diff, x + TAP_W, y_diff + tap_h)
+    implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+    split = x + TAP_W + TAP_GAP // 2
+    canvas.box(tap_implant, x - 125, y_diff - 125, split, y_diff + tap_h + 125)
+
+    # islands
+    x_island = x + TAP_W + TAP_GAP
+    gate_pads = []
+    for _, w, l, strips, gates in islands:
+        w, l = nm(w), nm(l)
+        for i, net in enumerate(strips):
+            contact_strip(canvas, x_island + SD // 2 + i * (l + SD), y_diff, y_diff + w, sd_y[net])
+        for i, net in enumerate(gates):
+            x_poly = x_island + SD + i * (l + SD)
+            canvas.box("poly", x_poly, y_diff - 130, x_poly + l, gate_y[net] + 185)
+            gate_pads.append((x_poly + l // 2, gate_y[net]))
+        x_end = x_island + SD + len(gates) * (l + SD)
+        canvas.box("diff", x_island, y_diff, x_end, y_diff + w)
+        canvas.box("lvtn", x_island + SD - 180, y_diff - 180, x_end - SD + 180, y_diff + w + 180)
+        x_island = x_end + ISLAND_GAP
+    x_end = x_island - ISLAND_GAP
+    canvas.box(implant, split, y_diff - 125, x_end + 125, y_diff + w_max + 125)
+    if kind == "p":
+        canvas.box("nwell", x - 300, y_diff - 300, x_end + 300, y_diff + max(w_max, tap_h) + 300)
+
+    # gate contacts at their tracks
+    for xc, yc in gate_pads:
+        canvas.box("licon", xc - 85, yc - 85, xc + 85, yc + 85)
+        canvas.box("li", xc - 115, yc - 165, xc + 115, yc + 165)
+        canvas.box("mcon", xc - 85, yc - 85, xc + 85, yc + 85)
+        canvas.box("met1", xc - 160, yc - 160, xc + 160, yc + 160)
+        canvas.via1(xc, yc)
+    if gate_pads:
+        canvas.box("npc", x + TAP_W + TAP_GAP, min(gate_y.values()) - 300, x_end, max(gate_y.values()) + 300)
+
+    tracks = list(sd_y.items()) + list(gate_y.items())
+    return tracks, x_end + 200, top
+
+
+def contact_strip(canvas, xc, y1, y2, y_track, margin=80):
+    """Licons, li1, mcons and a met1 strip down to the net's track."""
+    canvas.cuts("licon", xc, y1 + margin, y2 - margin, CUT, 170)
+    canvas.box("li", xc - 85, y1, xc + 85, y2)
+    canvas.cuts("mcon", xc, y1 + 80, y2 - 80, CUT, 190)
+    canvas.box("met1", xc - 130, y_track - 160, xc + 130, y2)
+    canvas.via1(xc, y_track)
+
+
+def res_row(canvas, x, y, resistors):
+    """res_high_po of 0.35 um as straight segments in series, joined by met1
+    at alternate ends, both terminals at the bottom."""
+    nets = []
+    for _, a, b, _, _ in resistors:
+        nets += [a, b]
+    track_y = {n: y + 500 + i * TRACK for i, n in enumerate(nets)}
+    y_body = y + 500 + (len(nets) - 1) * TRACK + 3500
+    x_res = x + 1000
+    top = y_body
+    for _, a, b, length, segments in resistors:
+        body = nm(length / segments)
+        top = max(top, y_body + body + 3500)
+        centres = [x_res + i * RES_PITCH for i in range(segments)]
+        for cx in centres:
+            canvas.box("poly", cx - 175, y_body - 2080, cx + 175, y_body + body + 2080)
+            canvas.box("polyres", cx - 175, y_body, cx + 175, y_body + body)
+            canvas.box("npc", cx - 270, y_body - 2175, cx + 270, y_body + body + 2175)
+            for end, sign in ((y_body, -1), (y_body + body, 1)):
+                head = sorted((end, end + sign * 2000))
+                canvas.box("licon", cx - 95, head[0], cx + 95, head[1])
+                canvas.box("li", cx - 175, head[0] - 80, cx + 175, head[1] + 80)
+                canvas.cuts("mcon", cx, head[0] + 10, head[1] - 10, CUT, 190)
+                canvas.box("met1", cx - 125, head[0] - 55, cx + 125, head[1] + 55)
+        canvas.box("rpm", centres[0] - 635, y_body - 2280, centres[-1] + 635, y_body + body + 2280)
+        canvas.box("psdm", centres[0] - 950, y_body - 2855, centres[-1] + 950, y_body + body + 2855)
+
+        # joints, then both terminals down to their tracks
+        for i in range(segments - 1):
+            y_joint = y_body + body if i % 2 == 0 else y_body - 2055
+            canvas.box("met1", centres[i] - 125, y_joint, centres[i + 1] + 125, y_joint + 2055)
+        for cx, net in ((centres[0], a), (centres[-1], b)):
+            canvas.box("met1", cx - 130, track_y[net] - 160, cx + 130, y_body - 2000)
+            canvas.via1(cx, track_y[net])
+        x_res = centres[-1] + 3000
+    return list(track_y.items()), x_res - 3000 + 400, top
+
+
+def column(canvas, x, y, rows, order=None):
+    """Rows stacked upwards, right of a channel of met3 trunks, one per net."""
+    nets = []
+    for row in rows:
+        if row[0] == "res":
+            names = [n for r in row[1] for n in r[1:3]]
+        else:
+            names = [row[1]] + [n for i in row[2] for n in i[3] + i[4]]
+        nets += [n for n in names if n not in nets]
+    if order:
+        nets.sort(key=lambda n: order.index(n) if n in order else len(order))
+    trunk_x = {n: x + 500 + i * TRUNK for i, n in enumerate(nets)}
+    x_rows = x + len(nets) * TRUNK + 1000
+    reach = {}
+    y_row, x_max = y, x_rows
+    for row in rows:
+        if row[0] == "res":
+            tracks, x_end, top = res_row(canvas, x_rows, y_row, row[1])
+        else:
+            tracks, x_end, top = mos_row(canvas, x_rows, y_row, *row[:3], row[3] if len(row) > 3 else order)
+        for net, yt in tracks:
+            xt = trunk_x[net]
+            canvas.box("met2", xt - 300, yt - TRACK_W // 2, x_end, yt + TRACK_W // 2)
+            canvas.via2(xt, yt)
+            low, high = reach.get(net, (yt, yt))
+            reach[net] = (min(low, yt), max(high, yt))
+        y_row, x_max = top + ROW_GAP, max(x_max, x_end)
+    trunks = {}
+    for net, (low, high) in reach.items():
+        xt = trunk_x[net]
+        canvas.box("met3", xt - TRUNK_W // 2, low - 300, xt + TRUNK_W // 2, high + 300)
+        trunks[net] = [xt, low - 300, high + 300]
+    return trunks, x_max, y_row - ROW_GAP
+
+
+def pair_rows():
+    """ABBA over BAAB of two-finger units, a dummy at each end of a row.
+    Track orders swap between the rows so A and B see equal wiring."""
+    nets = {"A": ("foldn", "gp"), "B": ("foldp", "gn")}
+    rows = []
+    for pattern, order in (("ABBA", ["tail", "foldn", "foldp", "gp", "gn"]),
+                           ("BAAB", ["tail", "foldp", "foldn", "gn", "gp"])):
+        strips, gates = ["tail", "tail"], ["tail"]
+        for unit in pattern:
+            drain, gate = nets[unit]
+            strips += [drain, "tail"]
+            gates += [gate, gate]
+        strips.append("tail")
+        gates.append("tail")
+        rows.append(("p", "tail", [("xmp12", 80, 0.5, strips, gates)], order))
+    return rows
+
+
+def chopper_cell(layout, name, wn, wp):
+    """Both phases' transmission gates, each main device in two fingers and
+    each half-size dummy in one, NMOS row under PMOS row."""
+    cell = layout.create_cell(name)
+    gates = [("ip", "op", "p1", "p1b"), ("in", "on", "p1", "p1b"),
+             ("ip", "on", "p2", "p2b"), ("in", "op", "p2", "p2b")]
+    n_islands, p_islands = [], []
+    for a, b, on, off in gates:
+        n_islands += [("dummy", wn / 2, CHOP_L, [a, a], [off]),
+                      ("main", wn / 2, CHOP_L, [a, b, a], [on, on]),
+                      ("dummy", wn / 2, CHOP_L, [b, b], [off])]
+        p_islands += [("dummy", wp / 2, CHOP_L, [a, a], [on]),
+                      ("main", wp / 2, CHOP_L, [a, b, a], [off, off]),
+                      ("dummy", wp / 2, CHOP_L, [b, b], [on])]
+    order = ["vss", "vdd", "ip", "in", "op", "on"] + PHASES
+    rows = [("n", "vss", n_islands), ("p", "vdd", p_islands)]
+    trunks, width, height = column(Canvas(layout, cell), 0, 0, [r + (order,) for r in rows], order)
+    return cell, trunks, width, height
+
+
+def build(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ccia_core")
+    canvas = Canvas(layout, top)
+    trunks = {}   # net -> list of [x, y_low, y_high]
+
+    def keep(found, dx=0, dy=0, rename=None):
+        for net, (xt, low, high) in found.items():
+            net = rename.get(net, net) if rename else net
+            trunks.setdefault(net, []).append([xt + dx, low + dy, high + dy])
+
+    # chopper row over the phase bus, capacitor side on the left
+    bus_y = 0
+    vss_line_y = bus_y + len(PHASES) * 1000 + 500
+    y0 = vss_line_y + 3000
+    x = 0
+    chopper_phase_trunks = []
+    for name, wn, wp, nets in CHOPPERS:
+        cell, found, width, _ = chopper_cell(layout, f"chopper_{name[3:]}", wn, wp)
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y0)))
+        rename = dict(zip(["ip", "in", "op", "on"], nets))
+        for phase in PHASES:
+            xt, low, _ = found.pop(phase)
+            chopper_phase_trunks.append((phase, xt + x, low + y0))
+        keep(found, x, y0, rename)
+        x += width + 3000
+
+    # OTA and CMFB columns
+    for rows in (CMFB, OTA_OUT, pair_rows(), OTA_TAIL, OTA_FOLD, OTA_BIAS):
+        found, width, _ = column(canvas, x, y0, rows)
+        keep(found)
+        x = width + 3000
+    x_right = x - 3000
+
+    # phase bus on met3 under the chopper row, vss line between it and the rest
+    x_bus_end = max(xt for _, xt, _ in chopper_phase_trunks) + 1000
+    for i, phase in enumerate(PHASES):
+        yb = bus_y + i * 1000
+        canvas.box("met3", -1000, yb - 250, x_bus_end, yb + 250)
+        canvas.text("met3_text", phase, -800, yb)
+        for name, xt, low in chopper_phase_trunks:
+            if name == phase:
+                canvas.box("met3", xt - 200, y0 - 1000, xt + 200, low + 300)
+                canvas.via2(xt, y0 - 800)
+                canvas.box("met2", xt - 150, yb - 200, xt + 150, y0 - 600)
+                canvas.via2(xt, yb)
+    canvas.box("met3", -1000, vss_line_y - 500, x_bus_end, vss_line_y + 500)
+    for xt, low, _ in trunks["vss"]:
+        if xt < x_bus_end:
+            canvas.box("met3", xt - 200, vss_line_y, xt + 200, low + 300)
+
+    # band of met2 lines over the columns joins every net with more than one trunk
+    y_band = max(high for runs in trunks.values() for _, _, high in runs) + 2000
+    shared = [n for n, runs in trunks.items() if len(runs) > 1]
+    for i, net in enumerate(sorted(shared)):
+        yl = y_band + i * BAND
+        runs = trunks[net]
+        canvas.box("met2", min(r[0] for r in runs) - 300, yl - 200, max(r[0] for r in runs) + 300, yl + 200)
+        for run in runs:
+            canvas.box("met3", run[0] - 200, run[2] - 300, run[0] + 200, yl + 300)
+            canvas.via2(run[0], yl)
+            run[2] = yl + 300
+        if net in PORTS:
+            canvas.text("met2_text", net, min(r[0] for r in runs), yl)
+
+    # ports on a single trunk are labelled at its top
+    for net in PORTS:
+        if net in PHASES or net in shared:
+            continue
+        xt, _, high = trunks[net][0]
+        canvas.box("met3", xt - 200, high - 600, xt + 200, high)
+        canvas.text("met3_text", net, xt, high - 300)
+
+    bbox = top.bbox()
+    canvas.box("boundary", bbox.left, bbox.bottom, bbox.right, bbox.top)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    layout.write(path)
+    print(f"ccia_core: {bbox.width() / 1000:.1f} x {bbox.height() / 1000:.1f} um written to {path}")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/layout/ccia_core.gds")

@@ -1,0 +1,21 @@
+* Chopped OTA core
+
+.subckt ccia_core inp inn ap an gp gn outp outn fbp fbn hpp hpn cp cn cmo cmi
++ vcm ib_ota ib_cmfb p1 p1b p2 p2b vdd vss
+
+* input chopper, sensor side to the Cin bottom plates
+xchin inp inn ap an p1 p1b p2 p2b vdd vss chopper wn=12 wp=48 l=0.5
+
+* amplifier and its common-mode loop
+xota gp gn oap oan cmi ib_ota vdd vss ota
+xcmfb oap oan vcm cmo ib_cmfb vdd vss cmfb
+
+* output chopper
+xchout oap oan outp outn p1 p1b p2 p2b vdd vss chopper wn=8 wp=32 l=0.5
+
+* feedback chopper, crossed so the closed loop is non-inverting
+xchfb outn outp fbp fbn p1 p1b p2 p2b vdd vss chopper wn=2 wp=8 l=0.5
+
+* servo injection chopper
+xchhp hpp hpn cp cn p1 p1b p2 p2b vdd vss chopper wn=1 wp=4 l=0.5
+.ends ccia_core
