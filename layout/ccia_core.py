@@ -27,6 +27,7 @@ TRUNK_W = 400
 ROW_GAP = 1500
 BAND = 800        # met2 line pitch in the band over the columns
 RES_PITCH = 1500
+TAP_RUN = 27000   # diffusion between taps, for the 15 um latch-up distance
 
 # Device table: (name, kind, w, l, strips, gates), sizes in um, nets by core name.
 # A strip list runs left to right over the fingers of one diffusion island.
@@ -153,33 +154,40 @@ def mos_row(canvas, x, y, kind, bulk, islands, order=None):
     gate_y = {n: y_diff + w_max + 900 + i * TRACK for i, n in enumerate(gate_nets)}
     top = y_diff + w_max + 900 + (len(gate_nets) - 1) * TRACK + 500
 
-    # tap strip
-    tap_h = min(max(w_max, 500), 5000)
-    contact_strip(canvas, x + TAP_W // 2, y_diff, y_diff + tap_h, sd_y[bulk], margin=120)
-    canvas.box("tap", x, y_diff, x + TAP_W, y_diff + tap_h)
+    # taps at both ends and wherever a run of islands grows too wide
+    tap_h = max(w_max, 500)
     implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
-    split = x + TAP_W + TAP_GAP // 2
-    canvas.box(tap_implant, x - 125, y_diff - 125, split, y_diff + tap_h + 125)
 
-    # islands
-    x_island = x + TAP_W + TAP_GAP
+    def tap(x_tap):
+        contact_strip(canvas, x_tap + TAP_W // 2, y_diff, y_diff + tap_h, sd_y[bulk], margin=120)
+        canvas.box("tap", x_tap, y_diff, x_tap + TAP_W, y_diff + tap_h)
+        canvas.box(tap_implant, x_tap - TAP_GAP // 2, y_diff - 125, x_tap + TAP_W + TAP_GAP // 2, y_diff + tap_h + 125)
+        return x_tap + TAP_W + TAP_GAP
+
+    x_island = tap(x)
+    run = 0
     gate_pads = []
-    for _, w, l, strips, gates in islands:
+    for _, w, l, strips, gates in split_islands(islands):
         w, l = nm(w), nm(l)
+        width = SD + len(gates) * (l + SD)
+        if run and run + width > TAP_RUN:
+            x_island = tap(x_island - ISLAND_GAP + TAP_GAP)
+            run = 0
+        run += width + ISLAND_GAP
         for i, net in enumerate(strips):
             contact_strip(canvas, x_island + SD // 2 + i * (l + SD), y_diff, y_diff + w, sd_y[net])
         for i, net in enumerate(gates):
             x_poly = x_island + SD + i * (l + SD)
             canvas.box("poly", x_poly, y_diff - 130, x_poly + l, gate_y[net] + 185)
             gate_pads.append((x_poly + l // 2, gate_y[net]))
-        x_end = x_island + SD + len(gates) * (l + SD)
+        x_end = x_island + width
         canvas.box("diff", x_island, y_diff, x_end, y_diff + w)
         canvas.box("lvtn", x_island + SD - 180, y_diff - 180, x_end - SD + 180, y_diff + w + 180)
+        canvas.box(implant, x_island - TAP_GAP // 2, y_diff - 125, x_end + TAP_GAP // 2, y_diff + w_max + 125)
         x_island = x_end + ISLAND_GAP
-    x_end = x_island - ISLAND_GAP
-    canvas.box(implant, split, y_diff - 125, x_end + 125, y_diff + w_max + 125)
+    x_end = tap(x_island - ISLAND_GAP + TAP_GAP) - TAP_GAP
     if kind == "p":
-        canvas.box("nwell", x - 300, y_diff - 300, x_end + 300, y_diff + max(w_max, tap_h) + 300)
+        canvas.box("nwell", x - 300, y_diff - 300, x_end + 300, y_diff + tap_h + 300)
 
     # gate contacts at their tracks
     for xc, yc in gate_pads:
@@ -193,6 +201,14 @@ def mos_row(canvas, x, y, kind, bulk, islands, order=None):
 
     tracks = list(sd_y.items()) + list(gate_y.items())
     return tracks, x_end + 200, top
+
+
+def split_islands(islands):
+    """Islands wider than a tap run are cut into parallel pieces."""
+    for name, w, l, strips, gates in islands:
+        per = max(1, int((TAP_RUN / 1000 - SD / 1000) // (l + SD / 1000)))
+        for start in range(0, len(gates), per):
+            yield name, w, l, strips[start:start + per + 1], gates[start:start + per]
 
 
 def contact_strip(canvas, xc, y1, y2, y_track, margin=80):
