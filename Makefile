@@ -6,7 +6,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic test unit signoff pending clean blocks
+.PHONY: all logic test unit signoff pending clean blocks layout layout-png
 
 # Run the whole circuit at typical and plot its outputs
 all: logic $(VENV)/.done
@@ -49,6 +49,15 @@ blocks: logic
 	  signoff sim bench/blocks/blocks.toml $$bench -j 3 | tee build/blocks/$$bench.log; \
 	done
 	signoff sim bench/blocks/blocks.toml servo_range --at dcm=-0.1,0,0.1 -j 3 | tee build/blocks/servo_range.log
+
+# Core layout; the script runs in about a second, so it always runs
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout:
+	$(LAYOUT_PYTHON) layout/ccia_core.py build/layout/ccia_core.gds
+
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/render_png.py build/layout/ccia_core.gds doc/ccia_core_layout.png
 
 clean:
 	rm -rf build

@@ -258,15 +258,16 @@ def res_row(canvas, x, y, resistors):
     return list(track_y.items()), x_res - 3000 + 400, top
 
 
-def column(canvas, x, y, rows, order=None):
-    """Rows stacked upwards, right of a channel of met3 trunks, one per net."""
+def column(canvas, x, y, rows, order=None, matched=()):
+    """Rows stacked upwards, right of a channel of met3 trunks, one per net.
+    Each pair of matched nets gets tracks and trunks of equal length."""
     nets = []
     for row in rows:
         if row[0] == "res":
             names = [n for r in row[1] for n in r[1:3]]
         else:
             names = [row[1]] + [n for i in row[2] for n in i[3] + i[4]]
-        nets += [n for n in names if n not in nets]
+        nets += [n for n in dict.fromkeys(names) if n not in nets]
     if order:
         nets.sort(key=lambda n: order.index(n) if n in order else len(order))
     trunk_x = {n: x + 500 + i * TRUNK for i, n in enumerate(nets)}
@@ -280,11 +281,16 @@ def column(canvas, x, y, rows, order=None):
             tracks, x_end, top = mos_row(canvas, x_rows, y_row, *row[:3], row[3] if len(row) > 3 else order)
         for net, yt in tracks:
             xt = trunk_x[net]
-            canvas.box("met2", xt - 300, yt - TRACK_W // 2, x_end, yt + TRACK_W // 2)
+            x_start = min(trunk_x[n] for pair in matched if net in pair for n in pair) if any(net in pair for pair in matched) else xt
+            canvas.box("met2", x_start - 300, yt - TRACK_W // 2, x_end, yt + TRACK_W // 2)
             canvas.via2(xt, yt)
             low, high = reach.get(net, (yt, yt))
             reach[net] = (min(low, yt), max(high, yt))
         y_row, x_max = top + ROW_GAP, max(x_max, x_end)
+    for pair in matched:
+        low, high = min(reach[n][0] for n in pair), max(reach[n][1] for n in pair)
+        for net in pair:
+            reach[net] = (low, high)
     trunks = {}
     for net, (low, high) in reach.items():
         xt = trunk_x[net]
@@ -331,6 +337,11 @@ def chopper_cell(layout, name, wn, wp):
     return cell, trunks, width, height
 
 
+PAIR = pair_rows()
+XCHIN, XCHHP, XCHFB, XCHOUT = CHOPPERS
+FLOORPLAN = [XCHIN, XCHHP, OTA_BIAS, OTA_TAIL, PAIR, OTA_FOLD, OTA_OUT, CMFB, XCHOUT, XCHFB]
+
+
 def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -343,44 +354,44 @@ def build(path):
             net = rename.get(net, net) if rename else net
             trunks.setdefault(net, []).append([xt + dx, low + dy, high + dy])
 
-    # chopper row over the phase bus, capacitor side on the left
+    # columns left to right over the phase bus, capacitor side on the left
     bus_y = 0
     vss_line_y = bus_y + len(PHASES) * 1000 + 500
     y0 = vss_line_y + 3000
     x = 0
     chopper_phase_trunks = []
-    for name, wn, wp, nets in CHOPPERS:
-        cell, found, width, _ = chopper_cell(layout, f"chopper_{name[3:]}", wn, wp)
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y0)))
-        rename = dict(zip(["ip", "in", "op", "on"], nets))
-        for phase in PHASES:
-            xt, low, _ = found.pop(phase)
-            chopper_phase_trunks.append((phase, xt + x, low + y0))
-        keep(found, x, y0, rename)
-        x += width + 3000
-
-    # OTA and CMFB columns
-    for rows in (CMFB, OTA_OUT, pair_rows(), OTA_TAIL, OTA_FOLD, OTA_BIAS):
-        found, width, _ = column(canvas, x, y0, rows)
-        keep(found)
+    for entry in FLOORPLAN:
+        if entry in CHOPPERS:
+            name, wn, wp, nets = entry
+            cell, found, width, _ = chopper_cell(layout, f"chopper_{name[3:]}", wn, wp)
+            top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y0)))
+            for phase in PHASES:
+                xt, low, _ = found.pop(phase)
+                chopper_phase_trunks.append((phase, xt + x, low + y0))
+            keep(found, x, y0, dict(zip(["ip", "in", "op", "on"], nets)))
+            width += x
+        else:
+            matched = [("foldn", "foldp"), ("gp", "gn")] if entry is PAIR else ()
+            found, width, _ = column(canvas, x, y0, entry, matched=matched)
+            keep(found)
         x = width + 3000
-    x_right = x - 3000
 
     # phase bus on met3 under the chopper row, vss line between it and the rest
     x_bus_end = max(xt for _, xt, _ in chopper_phase_trunks) + 1000
+    x_bus_start = min(xt for _, xt, _ in chopper_phase_trunks) - 1000
     for i, phase in enumerate(PHASES):
         yb = bus_y + i * 1000
-        canvas.box("met3", -1000, yb - 250, x_bus_end, yb + 250)
-        canvas.text("met3_text", phase, -800, yb)
+        canvas.box("met3", x_bus_start, yb - 250, x_bus_end, yb + 250)
+        canvas.text("met3_text", phase, x_bus_start + 200, yb)
         for name, xt, low in chopper_phase_trunks:
             if name == phase:
                 canvas.box("met3", xt - 200, y0 - 1000, xt + 200, low + 300)
                 canvas.via2(xt, y0 - 800)
                 canvas.box("met2", xt - 150, yb - 200, xt + 150, y0 - 600)
                 canvas.via2(xt, yb)
-    canvas.box("met3", -1000, vss_line_y - 500, x_bus_end, vss_line_y + 500)
+    canvas.box("met3", x_bus_start, vss_line_y - 500, x_bus_end, vss_line_y + 500)
     for xt, low, _ in trunks["vss"]:
-        if xt < x_bus_end:
+        if x_bus_start < xt < x_bus_end:
             canvas.box("met3", xt - 200, vss_line_y, xt + 200, low + 300)
 
     # band of met2 lines over the columns joins every net with more than one trunk
