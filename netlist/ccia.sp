@@ -9,20 +9,15 @@
 * bias and mid-supply reference
 xbias ibias vcm ib_ota ib_cmfb ib_servo vrfb vdd vss bias
 
-* input chopper and input capacitors (bottom plate on the chopper side)
-xchin inp inn ap an p1 p1b p2 p2b vdd vss chopper wn=12 wp=48 l=0.5
+* drawn core: OTA, CMFB and the four choppers
+xcore inp inn ap an gp gn outp outn fbp fbn hpp hpn cp cn cmo cmi vcm ib_ota ib_cmfb
++ p1 p1b p2 p2b vdd vss ccia_core
+
+* input capacitors (bottom plate on the chopper side)
 xcinp vgp ap sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=10 m=10
 xcinn vgn an sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=10 m=10
 
-* amplifier and its common-mode loop
-xota gp gn oap oan cmi ib_ota vdd vss ota
-xcmfb oap oan vcm cmo ib_cmfb vdd vss cmfb
-
-* output chopper
-xchout oap oan outp outn p1 p1b p2 p2b vdd vss chopper wn=8 wp=32 l=0.5
-
-* feedback chopper, crossed so the closed loop is non-inverting
-xchfb outn outp fbp fbn p1 p1b p2 p2b vdd vss chopper wn=2 wp=8 l=0.5
+* feedback capacitors and pseudo-resistors
 xcfbp vgp fbp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=1
 xcfbn vgn fbn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=1
 xrfbp vgp fbp vcm vrfb vss pseudo_resistor
@@ -30,7 +25,6 @@ xrfbn vgn fbn vcm vrfb vss pseudo_resistor
 
 * DC servo and its injection capacitors
 xservo outp outn hpp hpn hold hold_b itune vcm ib_servo vdd vss servo
-xchhp hpp hpn cp cn p1 p1b p2 p2b vdd vss chopper wn=1 wp=4 l=0.5
 xchpp vgp cp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=2 m=2
 xchpn vgn cn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=2 m=2
 
@@ -40,13 +34,11 @@ xrspp vgp rst_vg_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=
 xrsnn vgn rst_vg vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrspn vgn rst_vg_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire loads (dropped once the core is drawn)
+* estimated wire loads of the routes outside the core
 cwvgp vgp vss 20f
 cwvgn vgn vss 20f
 cwap ap vss 40f
 cwan an vss 40f
-cwoap oap vss 30f
-cwoan oan vss 30f
 cwoutp outp vss 30f
 cwoutn outn vss 30f
 cwfbp fbp vss 15f
