@@ -16,5 +16,7 @@ view.load_layout(gds, True)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1600, 440)
+box = view.active_cellview().cell.dbbox()
+width = 1000
+view.save_image(png, width, int(width * box.height() / box.width()) + 20)
 print(f"wrote {png}")
