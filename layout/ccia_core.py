@@ -29,59 +29,64 @@ BAND = 800        # met2 line pitch in the band over the columns
 RES_PITCH = 1500
 TAP_RUN = 27000   # diffusion between taps, for the 15 um latch-up distance
 
-# Device table: (name, kind, w, l, strips, gates), sizes in um, nets by core name.
-# A strip list runs left to right over the fingers of one diffusion island.
+# Device table, as in ota.sp and cmfb.sp. A row is (model, bulk, islands) or
+# ("res", resistors). An island is (device, w, l, strips, gates) in um, with
+# the diffusion strips and the gates from left to right, nets by core name.
+NLVT, PLVT = "nfet_01v8_lvt", "pfet_01v8_lvt"
 
 
 def fingers(first, second, count):
     return [first if i % 2 == 0 else second for i in range(count + 1)]
 
 
+# OTA bias
 OTA_BIAS = [
-    ("p", "vdd", [("xmpb0", 3.5, 14, fingers("vdd", "ib_ota", 2), ["ib_ota"] * 2),
+    (PLVT, "vdd", [("xmpb0", 3.5, 14, fingers("vdd", "ib_ota", 2), ["ib_ota"] * 2),
                   ("xmpb1", 3.5, 14, ["vbn", "vdd"], ["ib_ota"]),
                   ("xmpb2", 3.5, 14, ["vbnc", "vdd"], ["ib_ota"])]),
-    ("p", "vdd", [("xmpt0", 16, 4, ["vbt", "vdd"], ["vbt"]),
+    (PLVT, "vdd", [("xmpt0", 16, 4, ["vbt", "vdd"], ["vbt"]),
                   ("xmpc0", 0.5, 4, ["vbpc", "vdd"], ["vbpc"])]),
-    ("n", "vss", [("xmnb0", 2, 8, ["vbn", "vss"], ["vbn"]),
+    (NLVT, "vss", [("xmnb0", 2, 8, ["vbn", "vss"], ["vbn"]),
                   ("xmnb1", 2, 8, ["vbtc", "vss"], ["vbn"]),
                   ("xmnb2", 2, 8, ["vbpc", "vss"], ["vbn"])]),
-    ("n", "vss", [("xmnb3", 2, 1, ["vbt", "vbtc"], ["vbnc"]),
+    (NLVT, "vss", [("xmnb3", 2, 1, ["vbt", "vbtc"], ["vbnc"]),
                   ("xmnc0", 0.5, 9, ["vbnc", "vss"], ["vbnc"])]),
 ]
 
 # tail, 40 fingers of 16 um in four rows
-OTA_TAIL = [("p", "vdd", [("xmpt", 16, 4, fingers("vdd", "tail", 10), ["vbt"] * 10)])] * 4
+OTA_TAIL = [(PLVT, "vdd", [("xmpt", 16, 4, fingers("vdd", "tail", 10), ["vbt"] * 10)])] * 4
 
 # folding sinks, xmn1 and xmn2 in three rows of 6, 6 and 5 fingers
-OTA_FOLD = [("n", "vss", [("xmn1", 2, 8, fingers("vss", "foldn", n), ["vbn"] * n),
+OTA_FOLD = [(NLVT, "vss", [("xmn1", 2, 8, fingers("vss", "foldn", n), ["vbn"] * n),
                           ("xmn2", 2, 8, fingers("vss", "foldp", n), ["vbn"] * n)])
             for n in (6, 6, 5)]
-OTA_FOLD.append(("n", "vss", [("xmn3", 2, 8, fingers("vss", "foldn", 4), ["cmi"] * 4),
+OTA_FOLD.append((NLVT, "vss", [("xmn3", 2, 8, fingers("vss", "foldn", 4), ["cmi"] * 4),
                               ("xmn4", 2, 8, fingers("vss", "foldp", 4), ["cmi"] * 4)]))
 
+# cascodes and output sources
 OTA_OUT = [
-    ("n", "vss", [("xmn5", 30, 1.5, ["oan", "foldn"], ["vbnc"]),
+    (NLVT, "vss", [("xmn5", 30, 1.5, ["oan", "foldn"], ["vbnc"]),
                   ("xmn6", 30, 1.5, ["oap", "foldp"], ["vbnc"])]),
-    ("p", "vdd", [("xmp5", 20, 1, ["oan", "srcn"], ["vbpc"]),
+    (PLVT, "vdd", [("xmp5", 20, 1, ["oan", "srcn"], ["vbpc"]),
                   ("xmp6", 20, 1, ["oap", "srcp"], ["vbpc"])]),
-    ("p", "vdd", [("xmp3", 3.5, 14, fingers("vdd", "srcn", 5), ["ib_ota"] * 5)]),
-    ("p", "vdd", [("xmp4", 3.5, 14, fingers("vdd", "srcp", 5), ["ib_ota"] * 5)]),
+    (PLVT, "vdd", [("xmp3", 3.5, 14, fingers("vdd", "srcn", 5), ["ib_ota"] * 5)]),
+    (PLVT, "vdd", [("xmp4", 3.5, 14, fingers("vdd", "srcp", 5), ["ib_ota"] * 5)]),
 ]
 
+# CMFB, whose vbt is named cmbt to keep it apart from the OTA's
 CMFB = [
     ("res", [("xra", "sa1", "sa2", 300, 10), ("xrb", "sb1", "sb2", 300, 10)]),
-    ("n", "vss", [("xma1", 10, 1, ["sense", "sa1"], ["oap"]),
+    (NLVT, "vss", [("xma1", 10, 1, ["sense", "sa1"], ["oap"]),
                   ("xma2", 10, 1, ["ref", "sa2"], ["vcm"]),
                   ("xmb1", 10, 1, ["sense", "sb1"], ["oan"]),
                   ("xmb2", 10, 1, ["ref", "sb2"], ["vcm"])]),
-    ("n", "vss", [("xmni0", 4, 2, ["cmbt", "vss"], ["cmbt"]),
+    (NLVT, "vss", [("xmni0", 4, 2, ["cmbt", "vss"], ["cmbt"]),
                   ("xmta1", 4, 2, ["sa1", "vss"], ["cmbt"]),
                   ("xmta2", 4, 2, ["sa2", "vss"], ["cmbt"]),
                   ("xmtb1", 4, 2, ["sb1", "vss"], ["cmbt"]),
                   ("xmtb2", 4, 2, ["sb2", "vss"], ["cmbt"]),
                   ("xmnc", 2, 8, ["cmo", "vss"], ["cmo"])]),
-    ("p", "vdd", [("xmpi0", 2, 4, ["ib_cmfb", "vdd"], ["ib_cmfb"]),
+    (PLVT, "vdd", [("xmpi0", 2, 4, ["ib_cmfb", "vdd"], ["ib_cmfb"]),
                   ("xmpi1", 2, 4, ["cmbt", "vdd"], ["ib_cmfb"]),
                   ("xmpa", 4, 4, ["sense", "vdd"], ["sense"]),
                   ("xmpb", 4, 4, ["ref", "vdd"], ["ref"]),
@@ -154,9 +159,9 @@ def mos_row(canvas, x, y, kind, bulk, islands, order=None):
     gate_y = {n: y_diff + w_max + 900 + i * TRACK for i, n in enumerate(gate_nets)}
     top = y_diff + w_max + 900 + (len(gate_nets) - 1) * TRACK + 500
 
-    # taps at both ends and wherever a run of islands grows too wide
+    # Tap both ends and wherever a run of islands grows too wide
     tap_h = max(w_max, 500)
-    implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+    implant, tap_implant = ("nsdm", "psdm") if kind.startswith("n") else ("psdm", "nsdm")
 
     def tap(x_tap):
         contact_strip(canvas, x_tap + TAP_W // 2, y_diff, y_diff + tap_h, sd_y[bulk], margin=120)
@@ -182,14 +187,15 @@ def mos_row(canvas, x, y, kind, bulk, islands, order=None):
             gate_pads.append((x_poly + l // 2, gate_y[net]))
         x_end = x_island + width
         canvas.box("diff", x_island, y_diff, x_end, y_diff + w)
-        canvas.box("lvtn", x_island + SD - 180, y_diff - 180, x_end - SD + 180, y_diff + w + 180)
+        if kind.endswith("_lvt"):
+            canvas.box("lvtn", x_island + SD - 180, y_diff - 180, x_end - SD + 180, y_diff + w + 180)
         canvas.box(implant, x_island - TAP_GAP // 2, y_diff - 125, x_end + TAP_GAP // 2, y_diff + w_max + 125)
         x_island = x_end + ISLAND_GAP
     x_end = tap(x_island - ISLAND_GAP + TAP_GAP) - TAP_GAP
-    if kind == "p":
+    if kind.startswith("p"):
         canvas.box("nwell", x - 300, y_diff - 300, x_end + 300, y_diff + tap_h + 300)
 
-    # gate contacts at their tracks
+    # Contact each gate at its track
     for xc, yc in gate_pads:
         canvas.box("licon", xc - 85, yc - 85, xc + 85, yc + 85)
         canvas.box("li", xc - 115, yc - 165, xc + 115, yc + 165)
@@ -247,7 +253,7 @@ def res_row(canvas, x, y, resistors):
         canvas.box("rpm", centres[0] - 635, y_body - 2280, centres[-1] + 635, y_body + body + 2280)
         canvas.box("psdm", centres[0] - 950, y_body - 2855, centres[-1] + 950, y_body + body + 2855)
 
-        # joints, then both terminals down to their tracks
+        # Join the segments, then take both terminals down to their tracks
         for i in range(segments - 1):
             y_joint = y_body + body if i % 2 == 0 else y_body - 2055
             canvas.box("met1", centres[i] - 125, y_joint, centres[i + 1] + 125, y_joint + 2055)
@@ -272,6 +278,7 @@ def column(canvas, x, y, rows, order=None, matched=()):
         nets.sort(key=lambda n: order.index(n) if n in order else len(order))
     trunk_x = {n: x + 500 + i * TRUNK for i, n in enumerate(nets)}
     x_rows = x + len(nets) * TRUNK + 1000
+    start_x = {n: min(trunk_x[m] for m in pair) for pair in matched for n in pair}
     reach = {}
     y_row, x_max = y, x_rows
     for row in rows:
@@ -281,8 +288,7 @@ def column(canvas, x, y, rows, order=None, matched=()):
             tracks, x_end, top = mos_row(canvas, x_rows, y_row, *row[:3], row[3] if len(row) > 3 else order)
         for net, yt in tracks:
             xt = trunk_x[net]
-            x_start = min(trunk_x[n] for pair in matched if net in pair for n in pair) if any(net in pair for pair in matched) else xt
-            canvas.box("met2", x_start - 300, yt - TRACK_W // 2, x_end, yt + TRACK_W // 2)
+            canvas.box("met2", start_x.get(net, xt) - 300, yt - TRACK_W // 2, x_end, yt + TRACK_W // 2)
             canvas.via2(xt, yt)
             low, high = reach.get(net, (yt, yt))
             reach[net] = (min(low, yt), max(high, yt))
@@ -313,7 +319,7 @@ def pair_rows():
             gates += [gate, gate]
         strips.append("tail")
         gates.append("tail")
-        rows.append(("p", "tail", [("xmp12", 80, 0.5, strips, gates)], order))
+        rows.append((PLVT, "tail", [("xmp12", 80, 0.5, strips, gates)], order))
     return rows
 
 
@@ -332,7 +338,7 @@ def chopper_cell(layout, name, wn, wp):
                       ("main", wp / 2, CHOP_L, [a, b, a], [off, off]),
                       ("dummy", wp / 2, CHOP_L, [b, b], [on])]
     order = ["vss", "vdd", "ip", "in", "op", "on"] + PHASES
-    rows = [("n", "vss", n_islands), ("p", "vdd", p_islands)]
+    rows = [(NLVT, "vss", n_islands), (PLVT, "vdd", p_islands)]
     trunks, width, height = column(Canvas(layout, cell), 0, 0, [r + (order,) for r in rows], order)
     return cell, trunks, width, height
 
@@ -354,7 +360,7 @@ def build(path):
             net = rename.get(net, net) if rename else net
             trunks.setdefault(net, []).append([xt + dx, low + dy, high + dy])
 
-    # columns left to right over the phase bus, capacitor side on the left
+    # Place the columns left to right over the phase bus, capacitor side on the left
     bus_y = 0
     vss_line_y = bus_y + len(PHASES) * 1000 + 500
     y0 = vss_line_y + 3000
@@ -376,7 +382,7 @@ def build(path):
             keep(found)
         x = width + 3000
 
-    # phase bus on met3 under the chopper row, vss line between it and the rest
+    # Run the phase bus on met3 under the columns, a vss line between it and the rest
     x_bus_end = max(xt for _, xt, _ in chopper_phase_trunks) + 1000
     x_bus_start = min(xt for _, xt, _ in chopper_phase_trunks) - 1000
     for i, phase in enumerate(PHASES):
@@ -394,7 +400,7 @@ def build(path):
         if x_bus_start < xt < x_bus_end:
             canvas.box("met3", xt - 200, vss_line_y, xt + 200, low + 300)
 
-    # band of met2 lines over the columns joins every net with more than one trunk
+    # Join every net with more than one trunk by a met2 line in a band over the columns
     y_band = max(high for runs in trunks.values() for _, _, high in runs) + 2000
     shared = [n for n, runs in trunks.items() if len(runs) > 1]
     for i, net in enumerate(sorted(shared)):
@@ -408,7 +414,7 @@ def build(path):
         if net in PORTS:
             canvas.text("met2_text", net, min(r[0] for r in runs), yl)
 
-    # ports on a single trunk are labelled at its top
+    # Label each port that has a single trunk at its top
     for net in PORTS:
         if net in PHASES or net in shared:
             continue
