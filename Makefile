@@ -28,7 +28,7 @@ test: logic $(VENV)/.done unit signoff
 unit: $(VENV)/.done
 	$(VPY) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
