@@ -207,3 +207,43 @@ conb_1 left an output unconnected
 Icarus reported unknown outputs that were not
    Icarus 13's ``$isunknown`` on a concatenation returns 1 with no X. The
    testbench uses a reduction XOR compared with ``1'bx``.
+
+Drawn core
+----------
+
+The core is drawn by ``layout/ccia_core.py`` (``make layout``) and signed off
+with ``signoff/ccia_core.toml``. Figures below are from its extracted netlist.
+
+Magic found 237 latch-up errors that the KLayout deck passed
+   Magic's full rules (LU.2, LU.3) want every diffusion within 15 um of a tap
+   of the other type, and each row had a single 5 um tap at its left end. Every
+   row now has a full-height tap at both ends and another wherever the
+   diffusion since the last tap would pass 27 um. Devices wider than that are
+   cut into parallel pieces.
+
+Netgen on its own misreads the chopper's sizes
+   Run directly, netgen evaluates ``w={wn/2}`` in ``chopper.sp`` with the
+   subcircuit's default parameters rather than the instance's, and reports
+   property errors (W = 2 against 4 in a one-gate test). signoff's lvs
+   flattens the schematic and evaluates each instance's parameters itself
+   before netgen sees it, so ``chopper.sp`` keeps its single parameterised
+   definition. Drawing CH_in with wn = 11 makes lvs report W = 12 against 11
+   on the main devices and 6 against 5.5 on the dummies, so every chopper
+   size, dummies included, is compared.
+
+Chopper devices are drawn in fingers of half the width
+   Each main switch is two fingers of w/2 and each dummy one finger of w/2,
+   so the three devices of a gate share one finger width and the dummies stay
+   at half of the main device. lvs merges the fingers. The extracted netlist
+   simulates them as fingers, which the schematic does not.
+
+Extraction reports 68 devices missing a terminal
+   These are the shorted dummies, 64 in the choppers and 4 at the ends of the
+   input pair rows. Magic extracts each with source and drain on one net and
+   keeps it, so they stay in the simulated netlist.
+
+Probes of inner nets change name on the extracted core
+   The extracted core is flat, so the OTA's tail is ``xcore.xota_tail`` in
+   the extracted netlist and ``xcore.xota.tail`` in the schematic. A bench
+   that probes an inner net of the core must use the extracted name for the
+   locked rows.
