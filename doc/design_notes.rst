@@ -212,7 +212,7 @@ Drawn core
 ----------
 
 The core is drawn by ``layout/ccia_core.py`` (``make layout``) and signed off
-with ``signoff/ccia_core.toml``. Figures below are from its extracted netlist.
+with ``signoff/ccia_core.toml``.
 
 Magic found 237 latch-up errors that the KLayout deck passed
    Magic's full rules (LU.2, LU.3) want every diffusion within 15 um of a tap
