@@ -241,8 +241,9 @@ The CMFB's resistors read 1.6% higher than drawn in the schematic
    Each res_high_po_0p35 segment carries the kit's end resistance (590 Ohm)
    once, so ten segments of 30 um give 339.6 kOhm against 334.3 kOhm for one
    300 um device. lvs compares the summed length, which is exactly 300 um.
-   The degenerated pairs' range grows by as much, which the CMFB tolerates,
-   so the segments keep the schematic's length.
+   The degenerated pairs' range grows by as much. On the extracted core the
+   common-mode loop keeps 76 to 82 degrees of phase margin over the three
+   corners, so the segments keep the schematic's length.
 
 Extraction reports 68 devices missing a terminal
    These are the shorted dummies, 64 in the choppers and 4 at the ends of the
