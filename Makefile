@@ -6,10 +6,10 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic test unit signoff clean blocks crossings large-signal
+.PHONY: all logic test unit signoff clean blocks crossings large-signal layout layout-png
 
 # Run the whole circuit at typical and plot its outputs
-all: logic $(VENV)/.done
+all: logic layout $(VENV)/.done
 	signoff sim signoff/ccia.toml top --corner tt
 	$(VPY) scripts/plot_top.py build/signoff/ccia.sim.top/spec/top/tt/top_out.txt doc/top_tt.png
 
@@ -28,7 +28,7 @@ test: logic $(VENV)/.done unit signoff
 unit: $(VENV)/.done
 	$(VPY) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
@@ -60,6 +60,15 @@ crossings: logic
 large-signal: logic
 	@mkdir -p build/large_signal
 	signoff sim signoff/ccia.toml large_signal --at vdc=-0.1,0.1 -j 3 | tee build/large_signal/large_signal.log
+
+# Core layout; the script runs in about a second, so it always runs
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout:
+	$(LAYOUT_PYTHON) layout/ccia_core.py build/layout/ccia_core.gds
+
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/render_png.py build/layout/ccia_core.gds doc/ccia_core_layout.png
 
 clean:
 	rm -rf build

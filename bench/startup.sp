@@ -28,7 +28,7 @@ xdut inp inn outp outn p1 p1b p2 p2b rst_vg rst_vg_b hold hold_b ibias itune
 cloadp outp 0 5p
 cloadn outn 0 5p
 
-.save v(outp) v(outn) v(vgp) v(vgn) v(xdut.xota.tail)
+.save v(outp) v(outn) v(vgp) v(vgn) v(xdut.xcore.xota_tail)
 .tran 50n 600u 0 200n
 
 .control
@@ -68,7 +68,7 @@ foreach case 1 2
   let tfrom = tend-50u
   meas tran vgp_end avg v(vgp) from=$&tfrom to=$&tend
   meas tran vgn_end avg v(vgn) from=$&tfrom to=$&tend
-  meas tran tail_end avg v(xdut.xota.tail) from=$&tfrom to=$&tend
+  meas tran tail_end avg v(xdut.xcore.xota_tail) from=$&tfrom to=$&tend
   let vg_cm = (vgp_end+vgn_end)/2
   echo "$names[1] = $&settle"
   echo "$names[2] = $&vg_cm"
