@@ -28,6 +28,8 @@ cloadp outp 0 5p
 cloadn outn 0 5p
 
 .save v(outp) v(outn) v(p1)
+* Use KLU: sparse LU takes 1.7 times as long here. KLU breaks .noise, so noise decks keep sparse LU.
+.options klu
 .tran 50n 1.1m 0 200n
 
 .control

@@ -26,6 +26,8 @@ cloadp outp 0 5p
 cloadn outn 0 5p
 
 .save v(outp) v(outn)
+* Use KLU: sparse LU takes 1.7 times as long here. KLU breaks .noise, so noise decks keep sparse LU.
+.options klu
 .tran 20n 450u 0 100n
 .control
 run
