@@ -28,7 +28,5 @@ xmpc cmc   sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=
 xmnc cmc   cmc   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of each ota steered sink
 
 * estimated wire loads
-cwcmc   cmc   vss 5f
-cwsense sense vss 3f
 
 .ends cmfb

@@ -36,12 +36,5 @@ xmp3  srcn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.5 l=14 nf=5 ad=3.045 as=3
 xmp4  srcp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.5 l=14 nf=5 ad=3.045 as=3.045 pd=22.74 ps=22.74 $ 5 uA, 245 um2 for 1/f
 
 * estimated wire loads
-cwfoldn foldn vss 5f
-cwfoldp foldp vss 5f
-cwtail  tail  vss 5f
-cwvop   vop   vss 5f
-cwvon   von   vss 5f
-cwvip   vip   vss 3f
-cwvin   vin   vss 3f
 
 .ends ota

@@ -1,4 +1,6 @@
 CMFB range and common-mode loop margin
+.include $ROOT/bench/blocks/ota_wires.inc
+.include $ROOT/bench/blocks/cmfb_wires.inc
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -8,6 +10,7 @@ vsrv vdd ibs 0.6
 
 * cmfb alone, outputs forced about vcm
 xcm  fop fon vcm fcmc ibc vdd 0 cmfb
+xwcm fcmc xcm.sense 0 cmfb_wires
 vdx dx 0 dc 0
 vcx cx 0 dc 0
 ec mid vcm cx 0 1
@@ -20,7 +23,9 @@ iref2 vdd ibias2 5u
 xbias2 ibias2 vcm2 ibo2 ibc2 ibs2 vrfb2 vdd 0 bias
 vsrv2 vdd ibs2 0.6
 xotb gp gn bop bon cmcx ibo2 vdd 0 ota
+xwotb xotb.foldn xotb.foldp xotb.tail bop bon gp gn 0 ota_wires
 xcmb bop bon vcm2 cmcy ibc2 vdd 0 cmfb
+xwcmb cmcy xcmb.sense 0 cmfb_wires
 vz cmcx cmcy dc 0 ac 0
 iz 0 cmcx dc 0 ac 0
 rchp bop outp 1.5k

@@ -1,4 +1,6 @@
 OTA noise in the closed capacitive loop
+.include $ROOT/bench/blocks/ota_wires.inc
+.include $ROOT/bench/blocks/cmfb_wires.inc
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -8,7 +10,9 @@ vsrv vdd ibs 0.6
 
 * amplifier, output chopper and load
 xota vgp vgn bop bon cmc ibo vdd 0 ota
+xwota xota.foldn xota.foldp xota.tail bop bon vgp vgn 0 ota_wires
 xcm  bop bon vcm cmc ibc vdd 0 cmfb
+xwcm cmc xcm.sense 0 cmfb_wires
 rchp bop outp 1.5k
 rchn bon outn 1.5k
 clp outp 0 5p

@@ -1,4 +1,6 @@
 OTA open loop and main loop margin
+.include $ROOT/bench/blocks/ota_wires.inc
+.include $ROOT/bench/blocks/cmfb_wires.inc
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -8,7 +10,9 @@ vsrv vdd ibs 0.6
 
 * open-loop copy, dc closed by inductors, 6 pF per side
 xota vip vin vop von cmc ibo vdd 0 ota
+xwota xota.foldn xota.foldp xota.tail vop von vip vin 0 ota_wires
 xcm  vop von vcm cmc ibc vdd 0 cmfb
+xwcm cmc xcm.sense 0 cmfb_wires
 lfp vop vin 1g
 lfn von vip 1g
 vacp acp 0 dc 0 ac 0.5
@@ -20,7 +24,9 @@ cln von 0 6p
 
 * short-circuit output current, for the folding pole
 xots sip sin sop son scmc ibo3 vdd 0 ota
+xwots xots.foldn xots.foldp xots.tail sop son sip sin 0 ota_wires
 xcms sop son vcm scmc ibc3 vdd 0 cmfb
+xwcms scmc xcms.sense 0 cmfb_wires
 iref3 vdd ibias3 5u
 xbias3 ibias3 vcm3 ibo3 ibc3 ibs3 vrfb3 vdd 0 bias
 vsrv3 vdd ibs3 0.6
@@ -35,7 +41,9 @@ cshn shn 0 1
 
 * closed capacitive loop, broken at the gates
 xotb gp gn bop bon bcmc ibo2 vdd 0 ota
+xwotb xotb.foldn xotb.foldp xotb.tail bop bon gp gn 0 ota_wires
 xcmb bop bon vcm bcmc ibc2 vdd 0 cmfb
+xwcmb bcmc xcmb.sense 0 cmfb_wires
 iref2 vdd ibias2 5u
 xbias2 ibias2 vcm2 ibo2 ibc2 ibs2 vrfb2 vdd 0 bias
 vsrv2 vdd ibs2 0.6

@@ -1,4 +1,6 @@
 OTA operating point
+.include $ROOT/bench/blocks/ota_wires.inc
+.include $ROOT/bench/blocks/cmfb_wires.inc
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -8,7 +10,9 @@ vsrv vdd ibs 0.6
 
 * amplifier with dc feedback through inductors
 xota vip vin vop von cmc ibo vdd 0 ota
+xwota xota.foldn xota.foldp xota.tail vop von vip vin 0 ota_wires
 xcm  vop von vcm cmc ibc vdd 0 cmfb
+xwcm cmc xcm.sense 0 cmfb_wires
 lfp vop vin 1g
 lfn von vip 1g
 clp vop 0 6p

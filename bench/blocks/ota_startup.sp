@@ -1,4 +1,6 @@
 OTA start-up from a supply ramp
+.include $ROOT/bench/blocks/ota_wires.inc
+.include $ROOT/bench/blocks/cmfb_wires.inc
 
 * supply ramp and bias current
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -8,7 +10,9 @@ xsrv ibs ibs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58
 
 * amplifier in its capacitive loop, 5 pF per side
 xota vgp vgn bop bon cmc ibo vdd 0 ota
+xwota xota.foldn xota.foldp xota.tail bop bon vgp vgn 0 ota_wires
 xcm  bop bon vcm cmc ibc vdd 0 cmfb
+xwcm cmc xcm.sense 0 cmfb_wires
 rchp bop outp 1.5k
 rchn bon outn 1.5k
 clp outp 0 5p

@@ -1,4 +1,6 @@
 OTA output swing
+.include $ROOT/bench/blocks/ota_wires.inc
+.include $ROOT/bench/blocks/cmfb_wires.inc
 
 * supply and bias
 vdd vdd 0 {vdd}
@@ -8,7 +10,9 @@ vsrv vdd ibs 0.6
 
 * inverting gain of 10 with resistors, input about vcm
 xota gp gn bop bon cmc ibo vdd 0 ota
+xwota xota.foldn xota.foldp xota.tail bop bon gp gn 0 ota_wires
 xcm  bop bon vcm cmc ibc vdd 0 cmfb
+xwcm cmc xcm.sense 0 cmfb_wires
 clp bop 0 6p
 cln bon 0 6p
 rfp bop gn 10meg
