@@ -82,6 +82,47 @@ Noise bench printed nan
    nan in ngspice's integrated per-device noise. The noise figure is taken
    from the spectrum, and the ranking uses the densities at 50 kHz.
 
+Output common mode spread 33 mV sigma under mismatch
+   The CMFB mirrors its sensed current, not the difference between sensed
+   and reference current, into the OTA's steered sinks. Every error in that
+   current, and every imbalance between the OTA's tail, sinks and sources,
+   therefore moves the output common mode by the error over the loop's
+   transconductance (about 0.37 V per unit of relative error in the CMFB).
+   Mismatch runs of ``bench/output_cm.sp`` with one device group at a time
+   (30 samples at tt) gave, in mV sigma: the OTA's bias chain 21.5 (tail
+   replica xmpt0 17, its 1 uA mirror xmnb1 13), the CMFB's tail bias 20.4
+   (tail diode xmni0 18.7), the CMFB tails 9.2, its loads and output mirror
+   6.4, the bias block 5.4, and under 2.3 for the pairs, sinks, cascodes and
+   sources. The CMFB's tail bias devices and tails now have 16 times the area
+   at the same W/L, and the steered sinks carry 12 of the 25 uA instead of 8,
+   which divides the OTA's own imbalance by 1.5. The spread is 17.9 mV sigma
+   at tt. The rest comes from the tail's reference chain (xmnb1 and xmpt0),
+   the sink replica xmnb0 and the bias block's ratio of ib_ota to ib_cmfb.
+
+A longer tail replica moved the output common mode by 130 mV
+   A tail replica of 28/7 um and a tail mirror of 3.5/14 um, each at its
+   original W/L with three times the area, shifted the nominal output common
+   mode to +131 mV at ss_cold and +94 mV at ff_hot. The tail fingers are 4 um long and the sink unit
+   8 um, and the ratio does not hold across lengths. Both keep the length
+   of the devices that they copy.
+
+Steering twice the share cost common-mode phase margin
+   With the steered sinks at 16 of the 25 uA, the common-mode phase margin
+   fell to 54.1 degrees at ff_hot, because the larger gate area on cmc
+   brings its pole near the doubled crossover. Twelve of the 25 uA keeps
+   65.6 degrees at ff_hot.
+
+HD3 was -57 dB in the main path with the servo held
+   The held servo's input stacks (Rint) stay connected to the outputs and
+   conduct as exp(V / n UT) into the cleared integrator, so the outputs carry
+   a load current that rises steeply with the swing. With 80 mVppd at
+   1 kHz, chopping, at tt, HD3 is -56.8 dB as built and -107 dB with the
+   servo inputs moved to vcm in a scratch copy. A linear 20 GOhm in place of
+   Rfb left HD3 at -57.8 dB in a static phase, and the OTA's open-loop DC
+   gain falls by only 4% at 0.4 V differential. The chopper edge glitch
+   (up to 0.18 V for 0.3 us at the peak) costs gain but scales with the
+   level. The fix belongs to Rint's linearisation in the servo.
+
 Choppers, pseudo-resistors and servo
 ------------------------------------
 

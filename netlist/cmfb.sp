@@ -3,15 +3,15 @@
 .subckt cmfb vop von vcm cmc ib vdd vss
 
 * tail bias from ib
-xmpi0 ib   ib   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA reference
-xmpi1 vbt  ib   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA into tail diode
-xmni0 vbt  vbt  vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail replica
+xmpi0 ib   ib   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA reference, area for the tails' ratio
+xmpi1 vbt  ib   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA into tail diode, matches xmpi0
+xmni0 vbt  vbt  vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ tail replica, one tail's size
 
 * split tails
-xmta1 sa1 vbt vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA, low vdsat
-xmta2 sa2 vbt vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA, low vdsat
-xmtb1 sb1 vbt vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA, low vdsat
-xmtb2 sb2 vbt vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA, low vdsat
+xmta1 sa1 vbt vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 1 uA, low vdsat, area for matching
+xmta2 sa2 vbt vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 1 uA, low vdsat, area for matching
+xmtb1 sb1 vbt vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 1 uA, low vdsat, area for matching
+xmtb2 sb2 vbt vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 1 uA, low vdsat, area for matching
 
 * degenerated pairs
 xma1 sense vop sa1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, low vgs
@@ -25,7 +25,7 @@ xrb sb1 sb2 vss sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kOhm, range I
 xmpa sense sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA nominal
 xmpb ref   ref   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps both drains alike
 xmpc cmc   sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of sensed current
-xmnc cmc   cmc   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of each ota steered sink
+xmnc cmc   cmc   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a sixth of each ota steered sink
 
 * estimated wire loads
 

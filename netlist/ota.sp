@@ -5,7 +5,7 @@
 * bias generation from ib
 xmpb0 ib   ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=14 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ 2 uA unit, matches sources
 xmpb1 vbn  ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=14 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 1 uA into sink replica
-xmnb0 vbn  vbn  vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink replica, 1/17 of sink
+xmnb0 vbn  vbn  vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink replica, 1/13 of sink
 xmnb1 vbtc vbn  vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA for tail reference
 xmnb3 vbt  vbnc vbtc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, keeps vds near the replica's
 xmpt0 vbt  vbt  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ tail replica, 1/40 of tail
@@ -20,10 +20,10 @@ xmp1  foldn vip tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=0.5 nf=8 ad=92.8 a
 xmp2  foldp vin tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=0.5 nf=8 ad=92.8 as=116 pd=642.3 ps=802.9 $ weak inversion for gm, area for 1/f
 
 * folding sinks
-xmn1  foldn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=34 l=8 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22 $ high overdrive, large area for 1/f
-xmn2  foldp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=34 l=8 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22 $ high overdrive, large area for 1/f
-xmn3  foldn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ steered share, 4x the cmfb diode
-xmn4  foldp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ steered share, 4x the cmfb diode
+xmn1  foldn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=26 l=8 nf=13 ad=4.06 as=4.06 pd=32.06 ps=32.06 $ fixed share, high overdrive, area for 1/f
+xmn2  foldp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=26 l=8 nf=13 ad=4.06 as=4.06 pd=32.06 ps=32.06 $ fixed share, high overdrive, area for 1/f
+xmn3  foldn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=8 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ steered share, 6x the cmfb diode for cm loop gain
+xmn4  foldp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=8 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ steered share, 6x the cmfb diode for cm loop gain
 
 * cascodes
 xmn5  von vbnc foldn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ gain against fold pole

@@ -47,8 +47,8 @@ chpn gn 0 2p
 
 * load the forced cmfb like the ota steering pair
 .subckt steerload cmc vdd vss
-xma vss cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-xmb vss cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xma vss cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=8 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+xmb vss cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=8 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 .ends steerload
 
 .control
@@ -70,7 +70,7 @@ print slope
 
 * differential sweep, error referred to the output common mode
 alter vcx = 0
-dc vdx 0 0.45 0.005
+dc vdx 0 0.6 0.005
 let cm_err_mv = 1000*(fcmc - {$op_centre}.cmc0)/{$op_slope}.slope
 let cm_err_abs = abs(cm_err_mv)
 meas dc diff_range_v when cm_err_abs=10 cross=1
