@@ -96,8 +96,12 @@ Output common mode spread 33 mV sigma under mismatch
    sources. The CMFB's tail bias devices and tails now have 16 times the area
    at the same W/L, and the steered sinks carry 12 of the 25 uA instead of 8,
    which divides the OTA's own imbalance by 1.5. The spread is 17.9 mV sigma
-   at tt. The rest comes from the tail's reference chain (xmnb1 and xmpt0),
-   the sink replica xmnb0 and the bias block's ratio of ib_ota to ib_cmfb.
+   at tt and 21.0 mV at ss_cold (30 samples), still over the 25 mV that
+   3 sigma may take. The largest remaining terms at tt (12 samples each) are
+   the tail replica xmpt0 (10.8 mV), its mirror xmnb1 (9.4 mV), the CMFB's
+   sense diode xmpa (6.0 mV) and the bias block's ratio of ib_ota to ib_cmfb
+   (5.1 mV). Larger copies of xmpt0 and xmnb1 need more fingers of the same
+   length, which costs current beyond the OTA's 56 uA.
 
 A longer tail replica moved the output common mode by 130 mV
    A tail replica of 28/7 um and a tail mirror of 3.5/14 um, each at its
