@@ -27,6 +27,4 @@ xmpb ref   ref   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=
 xmpc cmc   sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy of sensed current
 xmnc cmc   cmc   vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a sixth of each ota steered sink
 
-* estimated wire loads
-
 .ends cmfb

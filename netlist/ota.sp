@@ -35,6 +35,4 @@ xmp6  vop vbpc srcp vdd  sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=4
 xmp3  srcn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.5 l=14 nf=5 ad=3.045 as=3.045 pd=22.74 ps=22.74 $ 5 uA, 245 um2 for 1/f
 xmp4  srcp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.5 l=14 nf=5 ad=3.045 as=3.045 pd=22.74 ps=22.74 $ 5 uA, 245 um2 for 1/f
 
-* estimated wire loads
-
 .ends ota
