@@ -1,7 +1,7 @@
 * bench settings shared by the decks
 * servo tuning currents: fixed bench values, the same at every corner
-.param itune_fast=13n
-.param itune_slow=0.4n
+.param itune_fast=11n
+.param itune_slow=0.2n
 * edges, dead time and p to pb skew of the phase drive, from the clock
 * logic's transistor bench (0.7 to 1.3 ns edges, 9.4 to 13 ns dead time,
 * 0.15 to 0.46 ns skew over the corners)

@@ -82,44 +82,12 @@ cw_tail tail vss 5f
 
 * Tuned input stacks, integrating capacitors, clear and hold switches, reservoirs
 .subckt servo_network inp inn sp sn op on hpp hpn hold hold_b itune vcm vdd vss
-* tuned input stacks, gate from a replica at the inputs' common mode
-* Rint is about 6 n UT / (itune / 7): the replica is 7 times wider than a stack device.
-* The stack devices are wide and short for a low Vsg: at 1.62 V, -40 C and an
-* input common mode of VCM - 0.1 V the replica's gate sits close to vss, where
-* its nA sink begins to leave saturation.
-xmt1 itune itune vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long, nA mirror
-xmt2 vgt itune vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xmt1
-xmr vgt vgt cm vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=7 mult=7 ; 7 stack devices wide
-xcg vgt cm sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=1 mult=1 ; one unit, filters the gate
-
-* common-mode copy of the inputs for the replica
-* The stacks conduct as exp(Vsg / n UT), so the replica must sit at the
-* inputs' own level: 0.1 V of input common mode would otherwise move Rint by
-* a factor of 20 to 100. The followers' gates draw no current from the
-* amplifier outputs and put no load on them.
-xmt3 um itune vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; itune into the pmos mirror
-xmu1 um um vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nA mirror
-xmu2 cmt um vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4 ; 4 itune
-xmf1 fd inp cmt cmt sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; follower, itune
-xmf2 fd inn cmt cmt sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xmf1
-xmfd cm cm cmt cmt sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 ; 2 itune at the followers' density
-xmt4 cm itune vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; itune beside the replica's
-* Hold the followers' drains at the level of cm, so that all three devices
-* run at the same Vsd and cm settles within a few mV of the inputs.
-xmfc vss vgt fd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=14 mult=14 ; replica density at 2 itune
-
-xrp1 inp vgt r1p vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; weak inversion at nA, low density for a low Vsg
-xrp2 r1p vgt r2p vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; stack of 6
-xrp3 r2p vgt r3p vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; stack of 6
-xrp4 r3p vgt r4p vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; stack of 6
-xrp5 r4p vgt r5p vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; stack of 6
-xrp6 r5p vgt sp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; stack of 6
-xrn1 inn vgt r1n vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; matches xrp1
-xrn2 r1n vgt r2n vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; stack of 6
-xrn3 r2n vgt r3n vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; stack of 6
-xrn4 r3n vgt r4n vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; stack of 6
-xrn5 r4n vgt r5n vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; stack of 6
-xrn6 r5n vgt sn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; stack of 6
+* tuned input stacks
+* Each stack runs from its input to its summing node; both share one ladder
+* from inp to inn, whose middle sits at the summing nodes' level.
+xbias itune bp vdd vss servo_rint_bias
+xrp inp sp ctr bp itune vdd vss servo_rint
+xrn inn sn ctr bp itune vdd vss servo_rint
 
 * integrating capacitors, 5 units of 1 pF, bottom plate on the output
 xcip sp op sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=5 mult=5 ; 5 pF
@@ -153,8 +121,7 @@ cw_hpp hpp vss 10f
 cw_hpn hpn vss 10f
 cw_op op vss 5f
 cw_on on vss 5f
-cw_vgt vgt vss 5f
-cw_cm cm vss 3f
+cw_ctr ctr vss 3f
 .ends servo_network
 
 * Clear switch across one integrating capacitor. Both series gates are on
@@ -168,3 +135,45 @@ xp2 mid hold_b out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 
 xn3 mid hold_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 xp3 mid hold vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 .ends servo_tswitch
+
+* Mirror references for the stack cells, itune in
+.subckt servo_rint_bias itune bp vdd vss
+xmt1 itune itune vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 ; 8 units, so a unit copies itune/8
+xmt2 bp itune vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xmt1
+xmu1 bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nA mirror
+cw_bp bp vss 20f
+cw_itune itune vss 20f
+.ends servo_rint_bias
+
+* One side of Rint: ten cells from the input to the summing node, with the
+* half ladder from the input to the ladder's middle
+.subckt servo_rint in sum ctr bp bn vdd vss
+xc1  in  n1  in  l1  bp bn vdd vss servo_rint_cell
+xc2  n1  n2  l1  l2  bp bn vdd vss servo_rint_cell
+xc3  n2  n3  l2  l3  bp bn vdd vss servo_rint_cell
+xc4  n3  n4  l3  l4  bp bn vdd vss servo_rint_cell
+xc5  n4  n5  l4  l5  bp bn vdd vss servo_rint_cell
+xc6  n5  n6  l5  l6  bp bn vdd vss servo_rint_cell
+xc7  n6  n7  l6  l7  bp bn vdd vss servo_rint_cell
+xc8  n7  n8  l7  l8  bp bn vdd vss servo_rint_cell
+xc9  n8  n9  l8  l9  bp bn vdd vss servo_rint_cell
+xc10 n9  sum l9  ctr bp bn vdd vss servo_rint_cell
+.ends servo_rint
+
+* One stack device with its own gate and well bias
+* The ladder tap sits at the device's middle. The diode hangs from the tap and
+* puts the gate one reference Vsg below it, and the matched source above it
+* returns the diode's current, so the ladder carries no net current. Gate and
+* well then ride on the device's own middle, and its current goes as
+* sinh(V / 2 UT) of its own share of the swing rather than as exp(V / n UT)
+* of the whole.
+.subckt servo_rint_cell a b la lb bp bn vdd vss
+xla la tap vss sky130_fd_pr__res_high_po w=0.35 l=500 ; 0.5 MOhm, half a cell of the ladder
+xlb tap lb vss sky130_fd_pr__res_high_po w=0.35 l=500 ; matches xla
+xsrc tap bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; itune/8 into the tap
+xd2 g g tap tap sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; density reference, long for a low zero-Vsg current at ff_hot
+xsnk g bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; itune/8 out of the diode
+xr a g b tap sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 ; twice xd2, sets Rint
+cw_tap tap vss 10f
+cw_g g vss 3f
+.ends servo_rint_cell
