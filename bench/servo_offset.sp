@@ -38,11 +38,11 @@ let off_mv = 1e3*v(vd)
 set off_mv = $&off_mv
 
 * full correction, both signs, stepped from zero so each point starts near the last
-dc vtarget 0 0.5 0.05
-let pos_mv = 1e3*v(vd)[10]
+dc vtarget 0 0.5 0.125
+let pos_mv = 1e3*v(vd)[4]
 set pos_mv = $&pos_mv
-dc vtarget 0 -0.5 -0.05
-let neg_mv = 1e3*v(vd)[10]
+dc vtarget 0 -0.5 -0.125
+let neg_mv = 1e3*v(vd)[4]
 
 let servo_offset_mv = $off_mv
 let res_pos = abs($pos_mv - $off_mv)

@@ -168,6 +168,40 @@ Rfb rectifies the chopped swing
    depends on the inner node's capacitance (about -35 mV with 0.5 fF). The
    layout must keep that node small. This is recorded as an open risk.
 
+The slow servo acted as a high-pass near 1 kHz
+   Rint's stack devices shared one gate, so the device at the output end
+   saw the whole swing in its Vsg and conducted as exp(V / n UT): with
+   80 mVppd at 1 kHz the gain was 17.0 dB and HD3 -18 dB at tt. Each of the
+   fourteen devices a side now takes its gate and well from a poly ladder
+   tap at its own middle, through a diode at the tuned density, so its
+   current goes as sinh of its own share of the swing. The ladder runs from
+   inp to inn and carries no DC current. ``rint_sweep`` gives the figures.
+
+Rint's conductance rose by 22% at +0.2 V
+   A follower and a matched diode returned each tap's level to the wells.
+   The follower's drain sat 1 V lower than the diode's and its current
+   source lost current as the tap rose, so the well fell up to 20 mV below
+   the tap at the input end. The diode now hangs from the tap itself and a
+   matched source returns its current, at an eighth of itune, into a ladder
+   of 14 MOhm a side.
+
+The slow servo corner stayed near 300 Hz at ff_hot
+   With the wells on the taps, lvt stack devices of W/L 2.75 carried more at
+   zero Vsg than the slow setting asks at ff_hot, whatever itune was. The
+   devices are now W = 1 um, L = 8 um, which brings that floor down about
+   eightfold. The same densities leave the fast setting in moderate
+   inversion at ss_cold, where the conductance falls by up to 6% at 0.2 V.
+
+The output DC was the average of the chopper's kicks
+   The integrator's DC gain with the injection chopper's 100 nA load was
+   44 dB in a DC run, yet 0.5 V of correction left 7 to 10 mV between the
+   summing nodes in the chopping transient. Each edge took 1 pC from the
+   reservoirs, which op returned within 40 ns through the output switches.
+   The step reached the summing nodes through Cint and made the amplifier
+   slew, and the kicks, all of one sign at a given correction, averaged to
+   several mV. A 200 kOhm resistor now spreads the recharge over
+   microseconds, and 10 pF at op takes over the dominant-pole load.
+
 Clock logic
 -----------
 

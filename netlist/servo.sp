@@ -5,8 +5,10 @@ xota sp sn op on cmfb cmfb vcm ib vdd vss servo_ota
 xnet inp inn sp sn op on hpp hpn hold hold_b itune vcm vdd vss servo_network
 .ends servo
 
-* Integrator amplifier: folded cascode with its own common-mode loop. The
-* output on each side falls as that side's gate rises. The common-mode loop
+* Integrator amplifier: a gain stage on diode loads ahead of a folded cascode
+* with its own common-mode loop. The output on each side falls as that side's
+* gate rises. The folded cascode's output node is the dominant pole, with the
+* reservoirs behind the output switches as its load. The common-mode loop
 * closes from cmo to cmi, which are split only so that a testbench can open it.
 * Every nmos current source is a degenerated unit (W=2 L=8 over 400 kOhm,
 * 0.5 uA, about 0.2 V across the resistor), which keeps the folding sinks'
@@ -25,16 +27,36 @@ xmnd vpc vnb sd vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4
 xrnd sd vss vss sky130_fd_pr__res_high_po w=0.35 l=400 ; unit degeneration
 xmpd vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak W/L leaves the sources 0.35 to 0.5 V
 
-* input pair in its own well, tail 11 uA
-xmpt tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=22 mult=22 ; 22 units, 11 uA
-xmp1 f1 gp tail tail sky130_fd_pr__pfet_01v8_lvt w=480 l=0.75 ad=139.2 as=139.2 pd=960.6 ps=960.6 ; 360 um2 for sigma(Vos) < 1 mV, near weak inversion
-xmp2 f2 gn tail tail sky130_fd_pr__pfet_01v8_lvt w=480 l=0.75 ad=139.2 as=139.2 pd=960.6 ps=960.6 ; matches xmp1
+* input pair in its own well, tail 9 uA
+xmpt tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=18 mult=18 ; 18 units, 9 uA
+xmp1 d1 gp tail tail sky130_fd_pr__pfet_01v8_lvt w=480 l=0.75 ad=139.2 as=139.2 pd=960.6 ps=960.6 ; 360 um2 for sigma(Vos) < 1 mV, near weak inversion
+xmp2 d2 gn tail tail sky130_fd_pr__pfet_01v8_lvt w=480 l=0.75 ad=139.2 as=139.2 pd=960.6 ps=960.6 ; matches xmp1
+
+* first-stage loads: fixed sinks take 4 of the 4.5 uA, diodes the rest
+* Each diode has a cross-coupled device of a fifth of its size beside it, so
+* the first stage's differential gain is about 12 while its common mode is
+* still held by the diodes, and the stage needs no common-mode loop.
+xml1 d1 vnb sl1 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 ; 8 units, 4 uA
+xrl1 sl1 vss vss sky130_fd_pr__res_high_po w=0.35 l=400 m=8 mult=8 ; 50 kOhm
+xml2 d2 vnb sl2 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 ; matches xml1
+xrl2 sl2 vss vss sky130_fd_pr__res_high_po w=0.35 l=400 m=8 mult=8 ; matches xrl1
+xmd1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5 ; 5 units, 0.42 uA
+xmd2 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5 ; matches xmd1
+xmx1 d1 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit, a fifth of the diode's gm
+xmx2 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xmx1
+
+* second-stage pair, folded into the output branches, tail 2 uA
+* Each side's first-stage drain drives the far side's second-stage device,
+* so the output on each side still falls as that side's gate rises.
+xmqt tq ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 ; 4 units, 2 uA
+xmq1 f1 d2 tq tq sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; its offset divides by the first stage's gain
+xmq2 f2 d1 tq tq sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches xmq1
 
 * folding sinks and nmos cascodes
-xmn1 f1 vnb s1 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10 ; 10 units, 5 uA
-xrn1 s1 vss vss sky130_fd_pr__res_high_po w=0.35 l=400 m=10 mult=10 ; 40 kOhm
-xmn2 f2 vnb s2 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10 ; matches xmn1
-xrn2 s2 vss vss sky130_fd_pr__res_high_po w=0.35 l=400 m=10 mult=10 ; matches xrn1
+xmn1 f1 vnb s1 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 ; 2 units, 1 uA
+xrn1 s1 vss vss sky130_fd_pr__res_high_po w=0.35 l=400 m=2 mult=2 ; 200 kOhm
+xmn2 f2 vnb s2 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 ; matches xmn1
+xrn2 s2 vss vss sky130_fd_pr__res_high_po w=0.35 l=400 m=2 mult=2 ; matches xrn1
 * The lvt cascodes share the sinks' gate: the Vgs gap between the two device
 * types keeps the sinks saturated without a bias branch of their own.
 xmn3 op vnb f1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xmnac, 0.5 uA
@@ -46,16 +68,17 @@ xmp4 pc2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 xmp5 op vpc pc1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low Vsg for output swing
 xmp6 on vpc pc2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xmp5
 
-* nmos sinks under common-mode control, 1 uA each at rest
-xmn5 f1 cmi s5 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 ; 2 units
-xrn5 s5 vss vss sky130_fd_pr__res_high_po w=0.35 l=400 m=2 mult=2 ; 2 units
-xmn6 f2 cmi s6 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 ; matches xmn5
-xrn6 s6 vss vss sky130_fd_pr__res_high_po w=0.35 l=400 m=2 mult=2 ; matches xrn5
+* nmos sinks under common-mode control, 0.5 uA each at rest
+xmn5 f1 cmi s5 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit
+xrn5 s5 vss vss sky130_fd_pr__res_high_po w=0.35 l=400 ; one unit
+xmn6 f2 cmi s6 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xmn5
+xrn6 s6 vss vss sky130_fd_pr__res_high_po w=0.35 l=400 ; matches xrn5
 
 * common-mode sense, resistors with a capacitive bypass, bottom plates on the outputs
 * Sense the output common mode with resistors rather than with pairs on the
 * outputs: at 1.62 V and -40 C no pair stays linear from 0.56 V to 1.06 V.
-* The 8 MOhm load sets the integrator's DC gain near 53 dB at 85 C.
+* At full correction the injection chopper draws about 100 nA from each
+* output, the load of 2.5 MOhm per side that sets the integrator's DC gain.
 xrs1 op cms vss sky130_fd_pr__res_high_po w=0.35 l=8000 ; 8 MOhm
 xrs2 on cms vss sky130_fd_pr__res_high_po w=0.35 l=8000 ; matches xrs1
 xcs1 cms op sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1 mult=1 ; 0.2 pF
@@ -66,7 +89,7 @@ xmct ct ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 xmc1 vcd cms ct ct sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; weak inversion
 xmc2 cmo vcm ct ct sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches xmc1
 xmcc cmo cmo rc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xmnac, so rc sits at the folding nodes' level
-xmcn rc cmo sc vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit, copied 1:2 by xmn5 and xmn6
+xmcn rc cmo sc vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit, copied 1:1 by xmn5 and xmn6
 xrcn sc vss vss sky130_fd_pr__res_high_po w=0.35 l=400 ; unit degeneration
 xmec vcd vcd re vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xmcc
 xmen re vcd se vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xmcn
@@ -78,6 +101,9 @@ cw_f2 f2 vss 10f
 cw_cmo cmo vss 3f
 cw_cms cms vss 5f
 cw_tail tail vss 5f
+cw_d1 d1 vss 5f
+cw_d2 d2 vss 5f
+cw_tq tq vss 3f
 .ends servo_ota
 
 * Tuned input stacks, integrating capacitors, clear and hold switches, reservoirs
@@ -97,14 +123,26 @@ xcin sn on sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=5 mult=5 ; 5 pF
 xtp sp op hold hold_b vcm vdd vss servo_tswitch
 xtn sn on hold hold_b vcm vdd vss servo_tswitch
 
+* output isolation and compensation
+* Every chopper edge takes 1 pC from each reservoir. Through the switches
+* alone that charge came back from op within 40 ns, kicked the summing nodes
+* through Cint and made the amplifier slew, and the kicks' average reached the
+* output. The resistors spread the recharge over microseconds, well inside
+* the amplifier's current, and the capacitors take over the reservoirs' role
+* as the dominant-pole load.
+xrip op opr vss sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 kOhm, 20 mV at full correction
+xrin on onr vss sky130_fd_pr__res_high_po w=0.35 l=200 ; matches xrip
+xccp op vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=10 mult=10 ; 10 pF
+xccn on vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=10 mult=10 ; matches xccp
+
 * output switches and hold to vcm
 * While held, the cleared integrator follows its own offset, so its outputs
 * are disconnected and both injection nodes are tied to vcm: the correction
 * is then exactly zero, whatever the amplifier's offset.
-xmop op hold_b hpp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 2 kOhm with the pmos
-xmpp op hold hpp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; four times the nmos, flat Ron
-xmon on hold_b hpn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xmop
-xmpn on hold hpn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches xmpp
+xmop opr hold_b hpp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 2 kOhm with the pmos
+xmpp opr hold hpp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; four times the nmos, flat Ron
+xmon onr hold_b hpn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xmop
+xmpn onr hold hpn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches xmpp
 xmhpn hpp hold vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a few kOhm at VCM
 xmhpp hpp hold_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four times the nmos
 xmhnn hpn hold vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xmhpn
@@ -145,8 +183,8 @@ cw_bp bp vss 20f
 cw_itune itune vss 20f
 .ends servo_rint_bias
 
-* One side of Rint: ten cells from the input to the summing node, with the
-* half ladder from the input to the ladder's middle
+* One side of Rint: fourteen cells from the input to the summing node, with
+* the half ladder from the input to the ladder's middle
 .subckt servo_rint in sum ctr bp bn vdd vss
 xc1  in  n1  in  l1  bp bn vdd vss servo_rint_cell
 xc2  n1  n2  l1  l2  bp bn vdd vss servo_rint_cell
@@ -157,7 +195,11 @@ xc6  n5  n6  l5  l6  bp bn vdd vss servo_rint_cell
 xc7  n6  n7  l6  l7  bp bn vdd vss servo_rint_cell
 xc8  n7  n8  l7  l8  bp bn vdd vss servo_rint_cell
 xc9  n8  n9  l8  l9  bp bn vdd vss servo_rint_cell
-xc10 n9  sum l9  ctr bp bn vdd vss servo_rint_cell
+xc10 n9  n10 l9  l10 bp bn vdd vss servo_rint_cell
+xc11 n10 n11 l10 l11 bp bn vdd vss servo_rint_cell
+xc12 n11 n12 l11 l12 bp bn vdd vss servo_rint_cell
+xc13 n12 n13 l12 l13 bp bn vdd vss servo_rint_cell
+xc14 n13 sum l13 ctr bp bn vdd vss servo_rint_cell
 .ends servo_rint
 
 * One stack device with its own gate and well bias
@@ -173,7 +215,7 @@ xlb tap lb vss sky130_fd_pr__res_high_po w=0.35 l=500 ; matches xla
 xsrc tap bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; itune/8 into the tap
 xd2 g g tap tap sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; density reference, long for a low zero-Vsg current at ff_hot
 xsnk g bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; itune/8 out of the diode
-xr a g b tap sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2 ; twice xd2, sets Rint
+xr a g b tap sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3 ; three times xd2, sets Rint
 cw_tap tap vss 10f
 cw_g g vss 3f
 .ends servo_rint_cell

@@ -11,7 +11,8 @@ vhi hi 0 {vdd}
 rhold 0 hold 200
 rholdb hi hold_b 200
 iib ib 0 2u
-iit vdd itune 13n
+.include $ROOT/bench/settings.inc
+iit vdd itune {itune_fast}
 
 * amplifier outputs at VCM, ammeters carry all the summing-node leakage
 vamp vamp 0 {vdd/2}

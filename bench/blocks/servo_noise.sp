@@ -12,7 +12,8 @@ rp1b 0 p1b 200
 rp2 0 p2 200
 rp2b hi p2b 200
 iib ib 0 2u
-iit vdd itune 0.4n
+.include $ROOT/bench/settings.inc
+iit vdd itune {itune_slow}
 
 * amplifier outputs at VCM through 1 kOhm and 5 pF per side
 vamp vamp 0 dc {vdd/2} ac 1

@@ -12,6 +12,7 @@ rp1b 0 p1b 200
 rp2 0 p2 200
 rp2b hi p2b 200
 .param dcm=0
+.include $ROOT/bench/settings.inc
 
 * amplifier outputs at VCM + dcm, differential step on the positive side
 vcmi cmx 0 dc {vdd/2+dcm}
@@ -23,7 +24,7 @@ can_n inn 0 5p
 
 * fast setting
 iibf ibf 0 2u
-iitf vdd itf 13n
+iitf vdd itf {itune_fast}
 xsf inp inn hfp hfn hold hold_b itf vcm ibf vdd 0 servo
 xchf hfp hfn cfp cfn p1 p1b p2 p2b vdd 0 chopper wn=1 wp=4 l=0.5
 xchpf cfp vgf sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2
@@ -32,7 +33,7 @@ rvgf vgf vref 1k
 
 * slow setting
 iibs ibs 0 2u
-iits vdd its 0.4n
+iits vdd its {itune_slow}
 xss inp inn hsp hsn hold hold_b its vcm ibs vdd 0 servo
 xchs hsp hsn csp csn p1 p1b p2 p2b vdd 0 chopper wn=1 wp=4 l=0.5
 xchps csp vgs sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2
@@ -59,7 +60,8 @@ echo "fc_fast_hz = $&fc_fast_hz"
 echo "fc_slow_hz = $&fc_slow_hz"
 
 * full range, +-0.25 V per side, both instances at the fast setting
-alter iits dc=13n
+let ifast = @iitf[dc]
+alter iits dc=$&ifast
 dc vdp -4m 4m 0.05m
 let outd = v(hfp)-v(hfn)
 let outc = 1e3*((v(hfp)+v(hfn))/2 - v(vref))

@@ -11,8 +11,7 @@ rp1 hi p1 200
 rp1b 0 p1b 200
 rp2 0 p2 200
 rp2b hi p2b 200
-.param itune_fast=13n
-.param itune_slow=0.4n
+.include $ROOT/bench/settings.inc
 
 * amplifier outputs, differential test signal behind 1 kOhm per side
 vap ap vref dc 0 ac 0.5

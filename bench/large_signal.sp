@@ -1,0 +1,76 @@
+gain and distortion of 80 mVppd at 1 kHz on sensor DC, fast servo then slow
+.include $ROOT/netlist/ccia.sp
+.include $ROOT/bench/settings.inc
+.param trel=30u tchop=40u tslow=1.6m
+.param servo_hold=0
+
+* supply and bias, tuning current steps from fast to slow at tslow
+vdd vdd 0 {vdd}
+iib vdd ibias 5u
+iit vdd itune pwl(0 {itune_fast} {tslow} {itune_fast} {tslow+1u} {itune_slow})
+
+* sensor: residual DC and 80 mVppd at 1 kHz, 1 kOhm per side at mid-supply
+vcm scm 0 {vdd/2}
+vsp sp scm dc {vdc/2} sin({vdc/2} 20m 1k)
+vsn sn scm dc {-vdc/2} sin({-vdc/2} -20m 1k)
+rsp sp inp 1k
+rsn sn inn 1k
+
+* chopping from tchop, servo running unless servo_hold is 1
+.include $ROOT/bench/chopping.inc
+vhold holds 0 {servo_hold*vdd}
+vholdb holdbs 0 {(1-servo_hold)*vdd}
+rhold holds hold {rdrive}
+rholdb holdbs hold_b {rdrive}
+
+xdut inp inn outp outn p1 p1b p2 p2b rst_vg rst_vg_b hold hold_b ibias itune
++ vgp vgn vgp vgn cmc cmc vdd 0 ccia
+cloadp outp 0 5p
+cloadn outn 0 5p
+
+.save v(outp) v(outn)
+.tran 50n 4m 0 200n
+.control
+run
+
+* Fourier coefficients of harmonics 1 to 5 over two whole periods
+let vd = v(outp)-v(outn)
+let k = 1
+while k <= 5
+  let ws = vd*sin(2*pi*1e3*k*time)
+  let wc = vd*cos(2*pi*1e3*k*time)
+  meas tran ints integ ws from=2m to=4m
+  meas tran intc integ wc from=2m to=4m
+  let amp = sqrt(ints^2+intc^2)/1e-3
+  if k = 1
+    let a1 = amp
+  end
+  if k = 2
+    let a2 = amp
+  end
+  if k = 3
+    let a3 = amp
+  end
+  if k = 4
+    let a4 = amp
+  end
+  if k = 5
+    let a5 = amp
+  end
+  let k = k + 1
+end
+
+let large_signal_gain_db = 20*log10(a1/40m)
+let large_signal_thd_db = 20*log10(sqrt(a2^2+a3^2+a4^2+a5^2)/a1)
+let hd2_db = 20*log10(a2/a1)
+let hd3_db = 20*log10(a3/a1)
+meas tran out_dc_p avg v(outp) from=2m to=4m
+meas tran out_dc_n avg v(outn) from=2m to=4m
+let out_dc_mv = 1e3*(out_dc_p-out_dc_n)
+echo "large_signal_gain_db = $&large_signal_gain_db"
+echo "large_signal_thd_db = $&large_signal_thd_db"
+echo "hd2_db = $&hd2_db"
+echo "hd3_db = $&hd3_db"
+echo "out_dc_mv = $&out_dc_mv"
+.endc
+.end
