@@ -213,9 +213,9 @@ xc14 n13 sum l13 ctr bp bn vdd vss servo_rint_cell
 xla la tap vss sky130_fd_pr__res_high_po w=0.35 l=500 ; 0.5 MOhm, half a cell of the ladder
 xlb tap lb vss sky130_fd_pr__res_high_po w=0.35 l=500 ; matches xla
 xsrc tap bp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; itune/8 into the tap
-xd2 g g tap tap sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; density reference, long for a low zero-Vsg current at ff_hot
+xd g g tap tap sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; density reference, long for a low zero-Vsg current at ff_hot
 xsnk g bn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; itune/8 out of the diode
-xr a g b tap sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3 ; three times xd2, sets Rint
+xr a g b tap sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3 mult=3 ; three times xd, sets Rint
 cw_tap tap vss 10f
 cw_g g vss 3f
 .ends servo_rint_cell
