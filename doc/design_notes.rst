@@ -53,6 +53,17 @@ ff_hot ran at 1.8 V
    A deck's own ``.param vdd=1.8`` overrode the corner's value. Decks take
    ``vdd`` from signoff only.
 
+The servo offset search did not converge
+   A behavioural source that drives the servo's inputs until its output
+   reaches a target failed in one operating point at 0.5 V with a loop gain
+   of 1e4. ``servo_offset`` steps the target from zero in a DC sweep with a
+   loop gain of 1e3, about 22 s a sample at tt.
+
+A block bench found no subcircuit of Rint
+   signoff supplies a cell's schematic only to decks that instantiate the
+   cell by name, so a deck that uses ``servo_rint`` alone includes
+   ``netlist/servo.sp`` itself.
+
 OTA, CMFB and bias
 ------------------
 

@@ -14,7 +14,9 @@ iib ib 0 2u
 .include $ROOT/bench/settings.inc
 iit vdd itune {itune_fast}
 
-* amplifier outputs at VCM, ammeters carry all the summing-node leakage
+* amplifier outputs at VCM, ammeters on the servo inputs
+* The ammeters carry Rint's ladder return current as well as the summing-node
+* leakage. The leakage alone shows as the drop from inp to sp across Rint.
 vamp vamp 0 {vdd/2}
 rap vamp ap 1k
 ran vamp an 1k
@@ -42,19 +44,19 @@ xgp gsum hold_b gout vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.1
 
 .control
 op
-let sum_leak_p_pa = 1e12*i(vmp)
-let sum_leak_n_pa = 1e12*i(vmn)
-let sum_leak_pa = max(abs(sum_leak_p_pa), abs(sum_leak_n_pa))
+let input_p_pa = 1e12*i(vmp)
+let input_n_pa = 1e12*i(vmn)
 let tswitch_sum_pa = 1e12*i(vts)
 let tswitch_mid_na = 1e9*i(vtm)
 let plain_gate_pa = 1e12*i(vgs)
 let sum_offset_mv = 1e3*(v(xservo.sp) - v(inp))
-echo "sum_leak_p_pa = $&sum_leak_p_pa"
-echo "sum_leak_n_pa = $&sum_leak_n_pa"
-echo "sum_leak_pa = $&sum_leak_pa"
+let sum_offset_n_mv = 1e3*(v(xservo.sn) - v(inn))
+echo "input_p_pa = $&input_p_pa"
+echo "input_n_pa = $&input_n_pa"
 echo "tswitch_sum_pa = $&tswitch_sum_pa"
 echo "tswitch_mid_na = $&tswitch_mid_na"
 echo "plain_gate_pa = $&plain_gate_pa"
 echo "sum_offset_mv = $&sum_offset_mv"
+echo "sum_offset_n_mv = $&sum_offset_n_mv"
 .endc
 .end
