@@ -33,8 +33,15 @@ cloadn outn 0 5p
 .control
 run
 
+* remove the slow servo's DC drift, a line through the two period means
+* The DC left when the setting steps at tslow decays over about 11 ms. Across
+* the window it is a ramp, whose Fourier terms would read as harmonics.
+let vd0 = v(outp)-v(outn)
+meas tran mean1 avg vd0 from=2m to=3m
+meas tran mean2 avg vd0 from=3m to=4m
+let vd = vd0 - (mean1+mean2)/2 - (mean2-mean1)*(time-3m)/1m
+
 * Fourier coefficients of harmonics 1 to 5 over two whole periods
-let vd = v(outp)-v(outn)
 let k = 1
 while k <= 5
   let ws = vd*sin(2*pi*1e3*k*time)
@@ -67,10 +74,12 @@ let hd3_db = 20*log10(a3/a1)
 meas tran out_dc_p avg v(outp) from=2m to=4m
 meas tran out_dc_n avg v(outn) from=2m to=4m
 let out_dc_mv = 1e3*(out_dc_p-out_dc_n)
+let drift_mv = 1e3*(mean2-mean1)
 echo "large_signal_gain_db = $&large_signal_gain_db"
 echo "large_signal_thd_db = $&large_signal_thd_db"
 echo "hd2_db = $&hd2_db"
 echo "hd3_db = $&hd3_db"
 echo "out_dc_mv = $&out_dc_mv"
+echo "drift_mv = $&drift_mv"
 .endc
 .end

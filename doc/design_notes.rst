@@ -213,6 +213,15 @@ The output DC was the average of the chopper's kicks
    several mV. A 200 kOhm resistor now spreads the recharge over
    microseconds, and 10 pF at op takes over the dominant-pole load.
 
+Large-signal THD read -52.7 dB
+   When itune steps from the fast to the slow setting, the integrator keeps
+   the instantaneous value of its 1 kHz correction as a DC error (about
+   -41 mV at the output at tt), which the slow servo removes over about
+   11 ms. Over the 2 to 4 ms window that decay is a ramp, and its Fourier
+   terms fall as 1/k, as HD2 and HD3 did. ``large_signal`` subtracts the
+   line through the two period means before the Fourier integrals: THD
+   -76.4 dB at tt.
+
 Clock logic
 -----------
 
