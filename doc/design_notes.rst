@@ -66,6 +66,17 @@ ff_hot ran at 1.8 V
    A deck's own ``.param vdd=1.8`` overrode the corner's value. Decks take
    ``vdd`` from signoff only.
 
+The servo offset search did not converge
+   A behavioural source that drives the servo's inputs until its output
+   reaches a target failed in one operating point at 0.5 V with a loop gain
+   of 1e4. ``servo_offset`` steps the target from zero in a DC sweep with a
+   loop gain of 1e3, about 22 s a sample at tt.
+
+A block bench found no subcircuit of Rint
+   signoff supplies a cell's schematic only to decks that instantiate the
+   cell by name, so a deck that uses ``servo_rint`` alone includes
+   ``netlist/servo.sp`` itself.
+
 OTA, CMFB and bias
 ------------------
 
@@ -230,6 +241,49 @@ Rfb rectifies the chopped swing
    the stack rectifies it. The settled shift of vg is about -10 mV at tt and
    depends on the inner node's capacitance (about -35 mV with 0.5 fF). The
    layout must keep that node small. This is recorded as an open risk.
+
+The slow servo acted as a high-pass near 1 kHz
+   Rint's stack devices shared one gate, so the device at the output end
+   saw the whole swing in its Vsg and conducted as exp(V / n UT): with
+   80 mVppd at 1 kHz the gain was 17.0 dB and HD3 -18 dB at tt. Each of the
+   fourteen devices a side now takes its gate and well from a poly ladder
+   tap at its own middle, through a diode at the tuned density, so its
+   current goes as sinh of its own share of the swing. The ladder runs from
+   inp to inn and carries no DC current. ``rint_sweep`` gives the figures.
+
+Rint's conductance rose by 22% at +0.2 V
+   A follower and a matched diode returned each tap's level to the wells.
+   The follower's drain sat 1 V lower than the diode's and its current
+   source lost current as the tap rose, so the well fell up to 20 mV below
+   the tap at the input end. The diode now hangs from the tap itself and a
+   matched source returns its current, at an eighth of itune, into a ladder
+   of 14 MOhm a side.
+
+The slow servo corner stayed near 300 Hz at ff_hot
+   With the wells on the taps, lvt stack devices of W/L 2.75 carried more at
+   zero Vsg than the slow setting asks at ff_hot, whatever itune was. The
+   devices are now W = 1 um, L = 8 um, which brings that floor down about
+   eightfold. The same densities leave the fast setting in moderate
+   inversion at ss_cold, where the conductance falls by up to 6% at 0.2 V.
+
+The output DC was the average of the chopper's kicks
+   The integrator's DC gain with the injection chopper's 100 nA load was
+   44 dB in a DC run, yet 0.5 V of correction left 7 to 10 mV between the
+   summing nodes in the chopping transient. Each edge took 1 pC from the
+   reservoirs, which op returned within 40 ns through the output switches.
+   The step reached the summing nodes through Cint and made the amplifier
+   slew, and the kicks, all of one sign at a given correction, averaged to
+   several mV. A 200 kOhm resistor now spreads the recharge over
+   microseconds, and 10 pF at op takes over the dominant-pole load.
+
+Large-signal THD read -52.7 dB
+   When itune steps from the fast to the slow setting, the integrator keeps
+   the instantaneous value of its 1 kHz correction as a DC error (about
+   -41 mV at the output at tt), which the slow servo removes over about
+   11 ms. Over the 2 to 4 ms window that decay is a ramp, and its Fourier
+   terms fall as 1/k, as HD2 and HD3 did. ``large_signal`` subtracts the
+   line through the two period means before the Fourier integrals: THD
+   -76.4 dB at tt.
 
 Clock logic
 -----------
