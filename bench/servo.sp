@@ -50,15 +50,16 @@ echo "hp_diff_mv = $&hp_diff_mv"
 echo "sum_diff_uv = $&sum_diff_uv"
 
 * once per corner, in the positive run: the same transient with no sensor DC
+* With no DC to remove, the fast servo settles well inside 2 ms.
 let vdc_run = @vsp[dc]
 if vdc_run > 0
   alter vsp dc=0
   alter vsn dc=0
-  tran 50n 4m 0 200n
-  meas tran outp_zero avg v(outp) from=3.9m to=4m
-  meas tran outn_zero avg v(outn) from=3.9m to=4m
-  meas tran sp_zero avg v(xdut.xservo.sp) from=3.9m to=4m
-  meas tran sn_zero avg v(xdut.xservo.sn) from=3.9m to=4m
+  tran 50n 2m 0 200n
+  meas tran outp_zero avg v(outp) from=1.9m to=2m
+  meas tran outn_zero avg v(outn) from=1.9m to=2m
+  meas tran sp_zero avg v(xdut.xservo.sp) from=1.9m to=2m
+  meas tran sn_zero avg v(xdut.xservo.sn) from=1.9m to=2m
   let out_dc_zero_mv = (outp_zero-outn_zero)*1e3
   let sum_diff_zero_uv = (sp_zero-sn_zero)*1e6
   echo "out_dc_zero_mv = $&out_dc_zero_mv"

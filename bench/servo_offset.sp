@@ -31,30 +31,37 @@ rchp hpp hpn 5meg
 vtarget tg 0 0
 bsearch vd 0 v = 1e3*(v(hpp)-v(hpn)-v(tg))
 
+* full-correction sweeps on request; mismatch samples run the offset alone
+.param sweep=1
+vsweep sweep_on 0 {sweep}
+
 .control
 * zero correction: the offset reaching the output undivided
 op
 let off_mv = 1e3*v(vd)
 set off_mv = $&off_mv
 
-* full correction, both signs, stepped from zero so each point starts near the last
-dc vtarget 0 0.5 0.125
-let pos_mv = 1e3*v(vd)[4]
-set pos_mv = $&pos_mv
-dc vtarget 0 -0.5 -0.125
-let neg_mv = 1e3*v(vd)[4]
-
 let servo_offset_mv = $off_mv
-let res_pos = abs($pos_mv - $off_mv)
-let res_neg = abs(neg_mv - $off_mv)
-let servo_residual_mv = max(res_pos, res_neg)
-let servo_full_pos_mv = $pos_mv
-let servo_full_neg_mv = neg_mv
-let a0_full_db = db(1e3/abs($pos_mv - neg_mv))
 echo "servo_offset_mv = $&servo_offset_mv"
-echo "servo_residual_mv = $&servo_residual_mv"
-echo "servo_full_pos_mv = $&servo_full_pos_mv"
-echo "servo_full_neg_mv = $&servo_full_neg_mv"
-echo "a0_full_db = $&a0_full_db"
+if v(sweep_on) > 0.5
+
+  * full correction, both signs, stepped from zero so each point starts near the last
+  dc vtarget 0 0.5 0.125
+  let pos_mv = 1e3*v(vd)[4]
+  set pos_mv = $&pos_mv
+  dc vtarget 0 -0.5 -0.125
+  let neg_mv = 1e3*v(vd)[4]
+
+  let res_pos = abs($pos_mv - $off_mv)
+  let res_neg = abs(neg_mv - $off_mv)
+  let servo_residual_mv = max(res_pos, res_neg)
+  let servo_full_pos_mv = $pos_mv
+  let servo_full_neg_mv = neg_mv
+  let a0_full_db = db(1e3/abs($pos_mv - neg_mv))
+  echo "servo_residual_mv = $&servo_residual_mv"
+  echo "servo_full_pos_mv = $&servo_full_pos_mv"
+  echo "servo_full_neg_mv = $&servo_full_neg_mv"
+  echo "a0_full_db = $&a0_full_db"
+end
 .endc
 .end
