@@ -318,3 +318,37 @@ Probes of inner nets change name on the extracted core
    the extracted netlist and ``xcore.xota.tail`` in the schematic. A bench
    that probes an inner net of the core must use the extracted name for the
    locked rows.
+
+The extracted core took more than twice the schematic's simulation time
+   Magic extracts every gate stripe as its own device, so the first drawn
+   core held 290 devices and 367 capacitors against about 140 devices in the
+   schematic. The offset bench at tt took 73.5 s of CPU time on it and 28.4 s
+   on the schematic. Devices whose ratio does not depend on their fingers are
+   now drawn with fewer and wider fingers, and the script prints each device
+   whose drawn finger count differs from its nf. lvs compares merged widths,
+   so the netlists keep their nf.
+
+   ================================== ===== ================================
+   Devices                            nf    Drawn
+   ================================== ===== ================================
+   xmpt (tail)                        40    8 fingers of 80 um
+   xmni0, xmta1, xmta2, xmtb1, xmtb2  4     1 finger of 16 um
+   chopper switches                   1     1 finger, dummies beside it
+   xra, xrb                           \-    4 segments of 75 um
+   ================================== ===== ================================
+
+   The core now extracts to 210 devices and 323 capacitors. The offset bench
+   at tt takes 35.1 s of CPU time and the gain bench 17.1 s (24.1 s before),
+   with the gain at 19.95 dB. The four resistor segments add three end
+   resistances, so each resistor reads about 336 kOhm, 0.5% over one 300 um
+   device.
+
+Wide fingers on the mirrors moved the output common mode by 115 mV
+   The kit's models are binned by the width of one finger. A first cut drew
+   the sinks, the output sources and xmpb0 as one wide finger each, so a
+   26 um finger of xmn1 took other model parameters than the 2 um xmnb0 that
+   it mirrors. The output_cm bench at tt then read -114.6 mV on the extracted
+   core against -2.8 mV on the schematic. Every mirror is therefore drawn in
+   the netlist's finger width (xmn1 to xmn4, xmp3, xmp4, xmpb0), which gives
+   +1.0 mV. The tail's 80 um fingers stay in the same bin as the 16 um
+   xmpt0, and the CMFB's tails are drawn like their diode xmni0.

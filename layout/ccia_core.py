@@ -29,78 +29,119 @@ BAND = 800        # met2 line pitch in the band over the columns
 RES_PITCH = 1500
 TAP_RUN = 27000   # diffusion between taps, for the 15 um latch-up distance
 
-# Device table, as in ota.sp and cmfb.sp. A row is (model, bulk, islands) or
+RES_SEGMENT = 100  # longest straight res_high_po segment, um
+
+# Device table, nets by core name. A row is (model, bulk, islands) or
 # ("res", resistors). An island is (device, w, l, strips, gates) in um, with
-# the diffusion strips and the gates from left to right, nets by core name.
+# the diffusion strips and the gates from left to right.
 NLVT, PLVT = "nfet_01v8_lvt", "pfet_01v8_lvt"
+NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "netlist")
+
+
+def read_sizes(name):
+    """Instance parameters by instance name, from one netlist file."""
+    sizes = {}
+    with open(os.path.join(NETLIST, name)) as deck:
+        for line in deck:
+            words = line.split("$")[0].split(";")[0].split()
+            if words and words[0].lower().startswith("x"):
+                sizes[words[0].lower()] = {k: float(v) for k, v in
+                                           (w.split("=", 1) for w in words if "=" in w)}
+    return sizes
+
+
+OTA_SIZES = read_sizes("ota.sp")
+CMFB_SIZES = read_sizes("cmfb.sp")
+CORE_SIZES = read_sizes("ccia_core.sp")
 
 
 def fingers(first, second, count):
     return [first if i % 2 == 0 else second for i in range(count + 1)]
 
 
+def device(sizes, name, drain, gate, source, drawn=None, count=None):
+    """Count of a netlist device's drawn fingers (default nf) as one island,
+    sources outside. LVS merges the fingers, so drawn need not be nf."""
+    size = sizes[name]
+    nf = int(size.get("nf", 1))
+    drawn = drawn or nf
+    count = count or drawn
+    if drawn != nf and count == drawn:
+        print(f"{name}: {drawn} drawn fingers for nf={nf}")
+    return (name, size["w"] / drawn, size["l"], fingers(source, drain, count), [gate] * count)
+
+
 # OTA bias
 OTA_BIAS = [
-    (PLVT, "vdd", [("xmpb0", 3.5, 14, fingers("vdd", "ib_ota", 2), ["ib_ota"] * 2),
-                  ("xmpb1", 3.5, 14, ["vbn", "vdd"], ["ib_ota"]),
-                  ("xmpb2", 3.5, 14, ["vbnc", "vdd"], ["ib_ota"])]),
-    (PLVT, "vdd", [("xmpt0", 16, 4, ["vbt", "vdd"], ["vbt"]),
-                  ("xmpc0", 0.5, 4, ["vbpc", "vdd"], ["vbpc"])]),
-    (NLVT, "vss", [("xmnb0", 2, 8, ["vbn", "vss"], ["vbn"]),
-                  ("xmnb1", 2, 8, ["vbtc", "vss"], ["vbn"]),
-                  ("xmnb2", 2, 8, ["vbpc", "vss"], ["vbn"])]),
-    (NLVT, "vss", [("xmnb3", 2, 1, ["vbt", "vbtc"], ["vbnc"]),
-                  ("xmnc0", 0.5, 9, ["vbnc", "vss"], ["vbnc"])]),
+    (PLVT, "vdd", [device(OTA_SIZES, "xmpb0", "ib_ota", "ib_ota", "vdd"),
+                  device(OTA_SIZES, "xmpb1", "vbn", "ib_ota", "vdd"),
+                  device(OTA_SIZES, "xmpb2", "vbnc", "ib_ota", "vdd")]),
+    (PLVT, "vdd", [device(OTA_SIZES, "xmpt0", "vbt", "vbt", "vdd"),
+                  device(OTA_SIZES, "xmpc0", "vbpc", "vbpc", "vdd")]),
+    (NLVT, "vss", [device(OTA_SIZES, "xmnb0", "vbn", "vbn", "vss"),
+                  device(OTA_SIZES, "xmnb1", "vbtc", "vbn", "vss"),
+                  device(OTA_SIZES, "xmnb2", "vbpc", "vbn", "vss")]),
+    (NLVT, "vss", [device(OTA_SIZES, "xmnb3", "vbt", "vbnc", "vbtc"),
+                  device(OTA_SIZES, "xmnc0", "vbnc", "vbnc", "vss")]),
 ]
 
-# tail, 40 fingers of 16 um in four rows
-OTA_TAIL = [(PLVT, "vdd", [("xmpt", 16, 4, fingers("vdd", "tail", 10), ["vbt"] * 10)])] * 4
+# Tail in 8 fingers as tall as the pair's instead of 40
+OTA_TAIL = [(PLVT, "vdd", [device(OTA_SIZES, "xmpt", "tail", "vbt", "vdd", 8)])]
 
-# folding sinks, xmn1 and xmn2 in three rows of 6, 6 and 5 fingers
-OTA_FOLD = [(NLVT, "vss", [("xmn1", 2, 8, fingers("vss", "foldn", n), ["vbn"] * n),
-                          ("xmn2", 2, 8, fingers("vss", "foldp", n), ["vbn"] * n)])
-            for n in (6, 6, 5)]
-OTA_FOLD.append((NLVT, "vss", [("xmn3", 2, 8, fingers("vss", "foldn", 4), ["cmi"] * 4),
-                              ("xmn4", 2, 8, fingers("vss", "foldp", 4), ["cmi"] * 4)]))
+# Mirrors keep the netlist's finger width, because the kit's models are
+# binned by the width of one finger and a wider finger changes the ratio.
+# Sinks split over rows.
+OTA_FOLD = [(NLVT, "vss", [device(OTA_SIZES, "xmn1", "foldn", "vbn", "vss", count=n),
+                          device(OTA_SIZES, "xmn2", "foldp", "vbn", "vss", count=n)])
+            for n in (5, 4, 4)]
+OTA_FOLD += [(NLVT, "vss", [device(OTA_SIZES, "xmn3", "foldn", "cmi", "vss", count=3),
+                           device(OTA_SIZES, "xmn4", "foldp", "cmi", "vss", count=3)])] * 2
 
-# cascodes and output sources
+# Cascodes and output sources
 OTA_OUT = [
-    (NLVT, "vss", [("xmn5", 30, 1.5, ["oan", "foldn"], ["vbnc"]),
-                  ("xmn6", 30, 1.5, ["oap", "foldp"], ["vbnc"])]),
-    (PLVT, "vdd", [("xmp5", 20, 1, ["oan", "srcn"], ["vbpc"]),
-                  ("xmp6", 20, 1, ["oap", "srcp"], ["vbpc"])]),
-    (PLVT, "vdd", [("xmp3", 3.5, 14, fingers("vdd", "srcn", 5), ["ib_ota"] * 5)]),
-    (PLVT, "vdd", [("xmp4", 3.5, 14, fingers("vdd", "srcp", 5), ["ib_ota"] * 5)]),
+    (NLVT, "vss", [device(OTA_SIZES, "xmn5", "oan", "vbnc", "foldn"),
+                  device(OTA_SIZES, "xmn6", "oap", "vbnc", "foldp")]),
+    (PLVT, "vdd", [device(OTA_SIZES, "xmp5", "oan", "vbpc", "srcn"),
+                  device(OTA_SIZES, "xmp6", "oap", "vbpc", "srcp")]),
+    (PLVT, "vdd", [device(OTA_SIZES, "xmp3", "srcn", "ib_ota", "vdd")]),
+    (PLVT, "vdd", [device(OTA_SIZES, "xmp4", "srcp", "ib_ota", "vdd")]),
 ]
 
-# CMFB, whose vbt is named cmbt to keep it apart from the OTA's
+
+def resistor(sizes, name, a, b):
+    """A res_high_po in an even number of straight segments of at most
+    RES_SEGMENT, so both terminals end at the bottom."""
+    length = sizes[name]["l"]
+    return (name, a, b, length, 2 * -int(-length // (2 * RES_SEGMENT)))
+
+
+# CMFB, whose vbt is named cmbt to keep it apart from the OTA's. The tails and
+# their diode are one finger each instead of 4, alike, so their ratio holds.
 CMFB = [
-    ("res", [("xra", "sa1", "sa2", 300, 10), ("xrb", "sb1", "sb2", 300, 10)]),
-    (NLVT, "vss", [("xma1", 10, 1, ["sense", "sa1"], ["oap"]),
-                  ("xma2", 10, 1, ["ref", "sa2"], ["vcm"]),
-                  ("xmb1", 10, 1, ["sense", "sb1"], ["oan"]),
-                  ("xmb2", 10, 1, ["ref", "sb2"], ["vcm"])]),
-    (NLVT, "vss", [("xmni0", 4, 2, ["cmbt", "vss"], ["cmbt"]),
-                  ("xmta1", 4, 2, ["sa1", "vss"], ["cmbt"]),
-                  ("xmta2", 4, 2, ["sa2", "vss"], ["cmbt"]),
-                  ("xmtb1", 4, 2, ["sb1", "vss"], ["cmbt"]),
-                  ("xmtb2", 4, 2, ["sb2", "vss"], ["cmbt"]),
-                  ("xmnc", 2, 8, ["cmo", "vss"], ["cmo"])]),
-    (PLVT, "vdd", [("xmpi0", 2, 4, ["ib_cmfb", "vdd"], ["ib_cmfb"]),
-                  ("xmpi1", 2, 4, ["cmbt", "vdd"], ["ib_cmfb"]),
-                  ("xmpa", 4, 4, ["sense", "vdd"], ["sense"]),
-                  ("xmpb", 4, 4, ["ref", "vdd"], ["ref"]),
-                  ("xmpc", 4, 4, ["cmo", "vdd"], ["sense"])]),
+    ("res", [resistor(CMFB_SIZES, "xra", "sa1", "sa2"), resistor(CMFB_SIZES, "xrb", "sb1", "sb2")]),
+    (NLVT, "vss", [device(CMFB_SIZES, "xma1", "sense", "oap", "sa1"),
+                  device(CMFB_SIZES, "xma2", "ref", "vcm", "sa2"),
+                  device(CMFB_SIZES, "xmb1", "sense", "oan", "sb1"),
+                  device(CMFB_SIZES, "xmb2", "ref", "vcm", "sb2")]),
+    (NLVT, "vss", [device(CMFB_SIZES, "xmni0", "cmbt", "cmbt", "vss", 1),
+                  device(CMFB_SIZES, "xmta1", "sa1", "cmbt", "vss", 1),
+                  device(CMFB_SIZES, "xmta2", "sa2", "cmbt", "vss", 1),
+                  device(CMFB_SIZES, "xmtb1", "sb1", "cmbt", "vss", 1),
+                  device(CMFB_SIZES, "xmtb2", "sb2", "cmbt", "vss", 1),
+                  device(CMFB_SIZES, "xmnc", "cmo", "cmo", "vss")]),
+    (PLVT, "vdd", [device(CMFB_SIZES, "xmpi0", "ib_cmfb", "ib_cmfb", "vdd"),
+                  device(CMFB_SIZES, "xmpi1", "cmbt", "ib_cmfb", "vdd"),
+                  device(CMFB_SIZES, "xmpa", "sense", "sense", "vdd"),
+                  device(CMFB_SIZES, "xmpb", "ref", "ref", "vdd"),
+                  device(CMFB_SIZES, "xmpc", "cmo", "sense", "vdd")]),
 ]
 
-# chopper sizes (wn, wp) and the core nets on ip in op on
-CHOPPERS = [
-    ("xchin", 12, 48, ["inp", "inn", "ap", "an"]),
-    ("xchhp", 1, 4, ["hpp", "hpn", "cp", "cn"]),
-    ("xchfb", 2, 8, ["outn", "outp", "fbp", "fbn"]),
-    ("xchout", 8, 32, ["oap", "oan", "outp", "outn"]),
-]
-CHOP_L = 0.5
+# Choppers and the core nets on ip in op on, sizes from their instances
+CHOPPERS = [(name, CORE_SIZES[name]["wn"], CORE_SIZES[name]["wp"], CORE_SIZES[name]["l"], nets)
+            for name, nets in (("xchin", ["inp", "inn", "ap", "an"]),
+                               ("xchhp", ["hpp", "hpn", "cp", "cn"]),
+                               ("xchfb", ["outn", "outp", "fbp", "fbn"]),
+                               ("xchout", ["oap", "oan", "outp", "outn"]))]
 PHASES = ["p1", "p1b", "p2", "p2b"]
 
 PORTS = ("inp inn ap an gp gn outp outn fbp fbn hpp hpn cp cn cmo cmi vcm ib_ota "
@@ -308,6 +349,9 @@ def column(canvas, x, y, rows, order=None, matched=()):
 def pair_rows():
     """ABBA over BAAB of two-finger units, a dummy at each end of a row.
     Track orders swap between the rows so A and B see equal wiring."""
+    size = OTA_SIZES["xmp1"]
+    assert size["nf"] == 8 and OTA_SIZES["xmp2"] == size, "the pair array holds 8 equal fingers a side"
+    w, l = size["w"] / size["nf"], size["l"]
     nets = {"A": ("foldn", "gp"), "B": ("foldp", "gn")}
     rows = []
     for pattern, order in (("ABBA", ["tail", "foldn", "foldp", "gp", "gn"]),
@@ -319,24 +363,24 @@ def pair_rows():
             gates += [gate, gate]
         strips.append("tail")
         gates.append("tail")
-        rows.append((PLVT, "tail", [("xmp12", 80, 0.5, strips, gates)], order))
+        rows.append((PLVT, "tail", [("xmp12", w, l, strips, gates)], order))
     return rows
 
 
-def chopper_cell(layout, name, wn, wp):
-    """Both phases' transmission gates, each main device in two fingers and
-    each half-size dummy in one, NMOS row under PMOS row."""
+def chopper_cell(layout, name, wn, wp, l):
+    """Both phases' transmission gates, each main device in one finger and
+    each half-size dummy beside it, NMOS row under PMOS row."""
     cell = layout.create_cell(name)
     gates = [("ip", "op", "p1", "p1b"), ("in", "on", "p1", "p1b"),
              ("ip", "on", "p2", "p2b"), ("in", "op", "p2", "p2b")]
     n_islands, p_islands = [], []
     for a, b, on, off in gates:
-        n_islands += [("dummy", wn / 2, CHOP_L, [a, a], [off]),
-                      ("main", wn / 2, CHOP_L, [a, b, a], [on, on]),
-                      ("dummy", wn / 2, CHOP_L, [b, b], [off])]
-        p_islands += [("dummy", wp / 2, CHOP_L, [a, a], [on]),
-                      ("main", wp / 2, CHOP_L, [a, b, a], [off, off]),
-                      ("dummy", wp / 2, CHOP_L, [b, b], [on])]
+        n_islands += [("dummy", wn / 2, l, [a, a], [off]),
+                      ("main", wn, l, [a, b], [on]),
+                      ("dummy", wn / 2, l, [b, b], [off])]
+        p_islands += [("dummy", wp / 2, l, [a, a], [on]),
+                      ("main", wp, l, [a, b], [off]),
+                      ("dummy", wp / 2, l, [b, b], [on])]
     order = ["vss", "vdd", "ip", "in", "op", "on"] + PHASES
     rows = [(NLVT, "vss", n_islands), (PLVT, "vdd", p_islands)]
     trunks, width, height = column(Canvas(layout, cell), 0, 0, [r + (order,) for r in rows], order)
@@ -368,8 +412,8 @@ def build(path):
     chopper_phase_trunks = []
     for entry in FLOORPLAN:
         if entry in CHOPPERS:
-            name, wn, wp, nets = entry
-            cell, found, width, _ = chopper_cell(layout, f"chopper_{name[3:]}", wn, wp)
+            name, wn, wp, l, nets = entry
+            cell, found, width, _ = chopper_cell(layout, f"chopper_{name[3:]}", wn, wp, l)
             top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y0)))
             for phase in PHASES:
                 xt, low, _ = found.pop(phase)
