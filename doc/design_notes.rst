@@ -344,11 +344,12 @@ The extracted core took more than twice the schematic's simulation time
    device.
 
 Wide fingers on the mirrors moved the output common mode by 115 mV
-   The kit's models are binned by the width of one finger. A first cut drew
-   the sinks, the output sources and xmpb0 as one wide finger each, so a
-   26 um finger of xmn1 took other model parameters than the 2 um xmnb0 that
-   it mirrors. The output_cm bench at tt then read -114.6 mV on the extracted
-   core against -2.8 mV on the schematic. Every mirror is therefore drawn in
-   the netlist's finger width (xmn1 to xmn4, xmp3, xmp4, xmpb0), which gives
-   +1.0 mV. The tail's 80 um fingers stay in the same bin as the 16 um
-   xmpt0, and the CMFB's tails are drawn like their diode xmni0.
+   The kit's models take the width of one finger for their narrow-width
+   terms. A first cut drew the sinks, the output sources and xmpb0 as one
+   wide finger each. At the gate voltage of the 2 um xmnb0, one 26 um finger
+   carries 4.4% more than 13 fingers of 2 um, and the output_cm bench at tt
+   read -114.6 mV on the extracted core against -2.8 mV on the schematic.
+   Every mirror is therefore drawn in the netlist's finger width (xmn1 to
+   xmn4, xmp3, xmp4, xmpb0), which gives +1.0 mV. The tail's 8 fingers of
+   80 um carry 0.7% more than 40 of 16 um, and the CMFB's tails are drawn
+   like their diode xmni0, so their ratio holds.

@@ -88,8 +88,8 @@ OTA_BIAS = [
 # Tail in 8 fingers as tall as the pair's instead of 40
 OTA_TAIL = [(PLVT, "vdd", [device(OTA_SIZES, "xmpt", "tail", "vbt", "vdd", 8)])]
 
-# Mirrors keep the netlist's finger width, because the kit's models are
-# binned by the width of one finger and a wider finger changes the ratio.
+# Mirrors keep the netlist's finger width, because the models' threshold
+# follows the width of one finger and a wider finger changes the ratio.
 # Sinks split over rows.
 OTA_FOLD = [(NLVT, "vss", [device(OTA_SIZES, "xmn1", "foldn", "vbn", "vss", count=n),
                           device(OTA_SIZES, "xmn2", "foldp", "vbn", "vss", count=n)])
