@@ -91,11 +91,18 @@ OTA_TAIL = [(PLVT, "vdd", [device(OTA_SIZES, "xmpt", "tail", "vbt", "vdd", 8)])]
 # Mirrors keep the netlist's finger width, because the models' threshold
 # follows the width of one finger and a wider finger changes the ratio.
 # Sinks split over rows.
+def spread(sizes, name, rows):
+    """A device's nf split as evenly as it goes over a number of rows."""
+    nf = int(sizes[name].get("nf", 1))
+    return [nf // rows + (1 if row < nf % rows else 0) for row in range(rows)]
+
+
 OTA_FOLD = [(NLVT, "vss", [device(OTA_SIZES, "xmn1", "foldn", "vbn", "vss", count=n),
                           device(OTA_SIZES, "xmn2", "foldp", "vbn", "vss", count=n)])
-            for n in (5, 4, 4)]
-OTA_FOLD += [(NLVT, "vss", [device(OTA_SIZES, "xmn3", "foldn", "cmi", "vss", count=3),
-                           device(OTA_SIZES, "xmn4", "foldp", "cmi", "vss", count=3)])] * 2
+            for n in spread(OTA_SIZES, "xmn1", 3)]
+OTA_FOLD += [(NLVT, "vss", [device(OTA_SIZES, "xmn3", "foldn", "cmi", "vss", count=n),
+                           device(OTA_SIZES, "xmn4", "foldp", "cmi", "vss", count=n)])
+             for n in spread(OTA_SIZES, "xmn3", 2)]
 
 # Cascodes and output sources
 OTA_OUT = [
