@@ -71,6 +71,19 @@ def device(sizes, name, drain, gate, source, drawn=None, count=None):
     return (name, size["w"] / drawn, size["l"], fingers(source, drain, count), [gate] * count)
 
 
+def spread(sizes, name, rows):
+    """A device's nf split as evenly as it goes over a number of rows."""
+    nf = int(sizes[name].get("nf", 1))
+    return [nf // rows + (1 if row < nf % rows else 0) for row in range(rows)]
+
+
+def resistor(sizes, name, a, b):
+    """A res_high_po in an even number of straight segments of at most
+    RES_SEGMENT, so both terminals end at the bottom."""
+    length = sizes[name]["l"]
+    return (name, a, b, length, 2 * -int(-length // (2 * RES_SEGMENT)))
+
+
 # OTA bias
 OTA_BIAS = [
     (PLVT, "vdd", [device(OTA_SIZES, "xmpb0", "ib_ota", "ib_ota", "vdd"),
@@ -91,12 +104,6 @@ OTA_TAIL = [(PLVT, "vdd", [device(OTA_SIZES, "xmpt", "tail", "vbt", "vdd", 8)])]
 # Mirrors keep the netlist's finger width, because the models' threshold
 # follows the width of one finger and a wider finger changes the ratio.
 # Sinks split over rows.
-def spread(sizes, name, rows):
-    """A device's nf split as evenly as it goes over a number of rows."""
-    nf = int(sizes[name].get("nf", 1))
-    return [nf // rows + (1 if row < nf % rows else 0) for row in range(rows)]
-
-
 OTA_FOLD = [(NLVT, "vss", [device(OTA_SIZES, "xmn1", "foldn", "vbn", "vss", count=n),
                           device(OTA_SIZES, "xmn2", "foldp", "vbn", "vss", count=n)])
             for n in spread(OTA_SIZES, "xmn1", 3)]
@@ -113,14 +120,6 @@ OTA_OUT = [
     (PLVT, "vdd", [device(OTA_SIZES, "xmp3", "srcn", "ib_ota", "vdd")]),
     (PLVT, "vdd", [device(OTA_SIZES, "xmp4", "srcp", "ib_ota", "vdd")]),
 ]
-
-
-def resistor(sizes, name, a, b):
-    """A res_high_po in an even number of straight segments of at most
-    RES_SEGMENT, so both terminals end at the bottom."""
-    length = sizes[name]["l"]
-    return (name, a, b, length, 2 * -int(-length // (2 * RES_SEGMENT)))
-
 
 # CMFB, whose vbt is named cmbt to keep it apart from the OTA's. The tails and
 # their diode are one finger each instead of 4, alike, so their ratio holds.
