@@ -319,14 +319,14 @@ Probes of inner nets change name on the extracted core
    that probes an inner net of the core must use the extracted name for the
    locked rows.
 
-The extracted core took more than twice the schematic's simulation time
+The extracted core took twice the schematic's simulation time
    Magic extracts every gate stripe as its own device, so the first drawn
    core held 290 devices and 367 capacitors against about 140 devices in the
-   schematic. The offset bench at tt took 73.5 s of CPU time on it and 28.4 s
-   on the schematic. Devices whose ratio does not depend on their fingers are
-   now drawn with fewer and wider fingers, and the script prints each device
-   whose drawn finger count differs from its nf. lvs compares merged widths,
-   so the netlists keep their nf.
+   schematic, and the whole-amplifier benches simulate the extracted core.
+   Devices whose ratio does not depend on their fingers are now drawn with
+   fewer and wider fingers, and the script prints each device whose drawn
+   finger count differs from its nf. lvs compares merged widths, so the
+   netlists keep their nf.
 
    ================================== ===== ================================
    Devices                            nf    Drawn
@@ -337,11 +337,23 @@ The extracted core took more than twice the schematic's simulation time
    xra, xrb                           \-    4 segments of 75 um
    ================================== ===== ================================
 
-   The core now extracts to 210 devices and 323 capacitors. The offset bench
-   at tt takes 35.1 s of CPU time and the gain bench 17.1 s (24.1 s before),
-   with the gain at 19.95 dB. The four resistor segments add three end
-   resistances, so each resistor reads about 336 kOhm, 0.5% over one 300 um
-   device.
+   The core now extracts to 210 devices and 323 capacitors. The table below
+   gives the CPU time of ``signoff sim`` for two benches at tt (offset with
+   ``--samples 0``), from two rounds run one after the other on a shared
+   machine. On a layout it includes about 10 s of Magic extraction.
+
+   ============ ================= ================= ===============
+   Bench        First drawn core  Present core      Schematic
+   ============ ================= ================= ===============
+   offset       67 to 70 s        49 to 57 s        34 to 37 s
+   gain         22 to 24 s        19.5 to 19.9 s    8.5 s
+   ============ ================= ================= ===============
+
+   The remaining time is spent in the transistors. With the extracted
+   capacitors removed, the offset run takes as long. The gain at tt reads
+   19.95 dB against 19.97 dB on the first drawn core and on the schematic.
+   The four resistor segments add three end resistances, so each resistor
+   reads about 336 kOhm, 0.5% over one 300 um device.
 
 Wide fingers on the mirrors moved the output common mode by 115 mV
    The kit's models take the width of one finger for their narrow-width
