@@ -372,3 +372,50 @@ Probes of inner nets change name on the extracted core
    the extracted netlist and ``xcore.xota.tail`` in the schematic. A bench
    that probes an inner net of the core must use the extracted name for the
    locked rows.
+
+The extracted core took twice the schematic's simulation time
+   Magic extracts every gate stripe as its own device, so the first drawn
+   core held 290 devices and 367 capacitors against about 140 devices in the
+   schematic, and the whole-amplifier benches simulate the extracted core.
+   Devices whose ratio does not depend on their fingers are now drawn with
+   fewer and wider fingers, and the script prints each device whose drawn
+   finger count differs from its nf. lvs compares merged widths, so the
+   netlists keep their nf.
+
+   ================================== ===== ================================
+   Devices                            nf    Drawn
+   ================================== ===== ================================
+   xmpt (tail)                        40    8 fingers of 80 um
+   xmni0, xmta1, xmta2, xmtb1, xmtb2  4     1 finger of 16 um
+   chopper switches                   1     1 finger, dummies beside it
+   xra, xrb                           \-    4 segments of 75 um
+   ================================== ===== ================================
+
+   The core now extracts to 210 devices and 323 capacitors. The table below
+   gives the CPU time of ``signoff sim`` for two benches at tt (offset with
+   ``--samples 0``), from two rounds run one after the other on a shared
+   machine. On a layout it includes about 10 s of Magic extraction.
+
+   ============ ================= ================= ===============
+   Bench        First drawn core  Present core      Schematic
+   ============ ================= ================= ===============
+   offset       67 to 70 s        49 to 57 s        34 to 37 s
+   gain         22 to 24 s        19.5 to 19.9 s    8.5 s
+   ============ ================= ================= ===============
+
+   The remaining time is spent in the transistors. With the extracted
+   capacitors removed, the offset run takes as long. The gain at tt reads
+   19.95 dB against 19.97 dB on the first drawn core and on the schematic.
+   The four resistor segments add three end resistances, so each resistor
+   reads about 336 kOhm, 0.5% over one 300 um device.
+
+Wide fingers on the mirrors moved the output common mode by 115 mV
+   The kit's models take the width of one finger for their narrow-width
+   terms. A first cut drew the sinks, the output sources and xmpb0 as one
+   wide finger each. At the gate voltage of the 2 um xmnb0, one 26 um finger
+   carries 4.4% more than 13 fingers of 2 um, and the output_cm bench at tt
+   read -114.6 mV on the extracted core against -2.8 mV on the schematic.
+   Every mirror is therefore drawn in the netlist's finger width (xmn1 to
+   xmn4, xmp3, xmp4, xmpb0), which gives +1.0 mV. The tail's 8 fingers of
+   80 um carry 0.7% more than 40 of 16 um, and the CMFB's tails are drawn
+   like their diode xmni0, so their ratio holds.
