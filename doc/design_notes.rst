@@ -348,20 +348,6 @@ Netgen on its own misreads the chopper's sizes
    on the main devices and 6 against 5.5 on the dummies, so every chopper
    size, dummies included, is compared.
 
-Chopper devices are drawn in fingers of half the width
-   Each main switch is two fingers of w/2 and each dummy one finger of w/2,
-   so the three devices of a gate share one finger width and the dummies stay
-   at half of the main device. lvs merges the fingers. The extracted netlist
-   simulates them as fingers, which the schematic does not.
-
-The CMFB's resistors read 1.6% higher than drawn in the schematic
-   Each res_high_po_0p35 segment carries the kit's end resistance (590 Ohm)
-   once, so ten segments of 30 um give 339.6 kOhm against 334.3 kOhm for one
-   300 um device. lvs compares the summed length, which is exactly 300 um.
-   The degenerated pairs' range grows by as much. On the extracted core the
-   common-mode loop keeps 76 to 82 degrees of phase margin over the three
-   corners, so the segments keep the schematic's length.
-
 Extraction reports 68 devices missing a terminal
    These are the shorted dummies, 64 in the choppers and 4 at the ends of the
    input pair rows. Magic extracts each with source and drain on one net and
