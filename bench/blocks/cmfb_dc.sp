@@ -16,7 +16,7 @@ vcx cx 0 dc 0
 ec mid vcm cx 0 1
 ep fop mid dx 0 1
 en fon mid dx 0 -1
-xrep fcmc vdd 0 steerload
+vhold fcmc 0 dc 0.6
 
 * closed capacitive loop, common mode broken at cmc
 iref2 vdd ibias2 5u
@@ -45,33 +45,33 @@ rsn sn 0 2.2k
 chpp gp 0 2p
 chpn gn 0 2p
 
-* load the forced cmfb like the ota steering pair
-.subckt steerload cmc vdd vss
-xma vss cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=8 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-xmb vss cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=8 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-.ends steerload
-
 .control
 set num_threads=1
 
-* common-mode gain of the sensor at vcm
+* hold the forced cmc where the closed loop settles
+op
+let cmc0 = v(cmcy)
+print cmc0
+alter vhold dc = $&cmc0
+
+* output current at vcm and its slope
 op
 set op_centre = $curplot
-let cmc0 = fcmc
-print cmc0
+let iout0 = vhold#branch
+print iout0
 alter vcx = 0.005
 op
 set op_up = $curplot
 alter vcx = -0.005
 op
-let slope = ({$op_up}.fcmc - fcmc)/0.01
+let slope = ({$op_up}.vhold#branch - vhold#branch)/0.01
 set op_slope = $curplot
 print slope
 
 * differential sweep, error referred to the output common mode
 alter vcx = 0
 dc vdx 0 0.6 0.005
-let cm_err_mv = 1000*(fcmc - {$op_centre}.cmc0)/{$op_slope}.slope
+let cm_err_mv = 1000*(vhold#branch - {$op_centre}.iout0)/{$op_slope}.slope
 let cm_err_abs = abs(cm_err_mv)
 meas dc diff_range_v when cm_err_abs=10 cross=1
 let err_at_250_mv = cm_err_mv[50]
@@ -80,7 +80,7 @@ print diff_range_v err_at_250_mv err_at_300_mv
 
 * common-mode sweep, slope against the centre
 dc vcx -0.45 0.45 0.01
-let gcm = deriv(fcmc)/{$op_slope}.slope
+let gcm = deriv(vhold#branch)/{$op_slope}.slope
 let cm_gain_at_m250 = gcm[20]
 let cm_gain_at_p250 = gcm[70]
 print cm_gain_at_m250 cm_gain_at_p250
@@ -104,6 +104,8 @@ meas ac tph_c find tph when tdb=0
 let pm_cm_deg = 180 + tph_c
 let fc_cm_mhz = fc_cm/1e6
 print tcm_dc_db fc_cm_mhz pm_cm_deg
+let fr = frequency
+print fr tdb tph > $ROOT/build/cmloop.txt
 .endc
 
 .end
