@@ -134,6 +134,55 @@ Steering twice the share cost common-mode phase margin
    brings its pole near the doubled crossover. Twelve of the 25 uA keeps
    65.6 degrees at ff_hot.
 
+The CMFB now integrates the difference of sensed and reference current
+   The output common mode no longer depends on the OTA's current ratios.
+   xmpc copies the sensed current into cmc and xmpd copies the reference
+   current into the diode xmnd, whose gate voltage reaches xmnc through
+   Rg (xrg, about 1.6 MOhm). At DC xmnc sinks the reference copy, cmc is a
+   high-impedance node, and the loop settles where the sensed and reference
+   currents are equal, so the remaining error is the CMFB's own offset
+   (mirror ratios and pairs, about 0.22 V per unit of relative current
+   error). Above the zero of Rg and Cg (xcg, about 4 pF, near 25 kHz) the
+   gate of xmnc follows cmc, xmnc acts as the diode it was, and the loop
+   keeps its former crossover. xmnc and xmnd have two sink fingers to
+   lower that crossover, and the four CMFB loads have four times the area
+   (8/8 um) for the mirror ratios. ``bench/blocks/cmfb_dc.sp`` now holds
+   the forced cmc at the closed loop's level and measures the CMFB's output
+   current, because cmc has no DC level of its own. Figures on the schematic
+   (``signoff sim --schematic``, seed 1):
+
+   =====================  ==========  ===========  ==========
+   Figure                 tt          ss_cold      ff_hot
+   =====================  ==========  ===========  ==========
+   out_cm mean, sigma     1.6, 4.0    1.7, 4.9
+   out_cm at 3 sigma      -10 to 13   -13 to 16
+   out_cm nominal                                  0.8
+   CM phase margin        66.3        72.9         61.6
+   gain                   19.95       19.96        19.93
+   noise                  18.3        16.4         21.3
+   =====================  ==========  ===========  ==========
+
+   The output common mode is in mV (30 samples), the margin in degrees,
+   the gain in dB and the noise in nV/rtHz. Before the change the spread
+   was 21.1 mV sigma at tt with the same seeds. At ss_cold the CMFB's output
+   current stays within 10 mV of linear up to 0.39 V of differential swing
+   (0.53 mV error at 0.25 V). The drawn core does not have the new devices
+   (xmpd, xmnd, xrg, xcg) or the new sizes yet, so these figures are for
+   the schematic only.
+
+Miller capacitors from the outputs to cmc left no clean crossover
+   With 1 pF from each output to the high-impedance cmc, the common-mode
+   loop gain in ``cmfb_dc`` flattened near -4 dB above 1 MHz and the
+   crossover measure failed. The lead through Rg and Cg replaced them.
+
+The first lead zero cost common-mode phase margin
+   With Rg at 800 kOhm and Cg at 2 pF (zero near 100 kHz) the margin was
+   48.5 degrees at ff_hot, and 56.5 degrees with Rg at 1.6 MOhm. One more
+   finger on xmnc and xmnd brought 62.3 degrees. Loads of 8/8 um cost 7.5
+   degrees through the sense node, which Cg at 4 pF gave back (61.6). With
+   only xmpb and xmpd enlarged, ss_cold gave 7.5 mV sigma (-21 to +24 mV
+   at 3 sigma), too close to the limit.
+
 HD3 was -57 dB in the main path with the servo held
    The held servo's input stacks (Rint) stay connected to the outputs and
    conduct as exp(V / n UT) into the cleared integrator, so the outputs carry

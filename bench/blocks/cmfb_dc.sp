@@ -104,8 +104,6 @@ meas ac tph_c find tph when tdb=0
 let pm_cm_deg = 180 + tph_c
 let fc_cm_mhz = fc_cm/1e6
 print tcm_dc_db fc_cm_mhz pm_cm_deg
-let fr = frequency
-print fr tdb tph > $ROOT/build/cmloop.txt
 .endc
 
 .end
