@@ -156,7 +156,7 @@ The CMFB now integrates the difference of sensed and reference current
    =====================  ==========  ===========  ==========
    out_cm mean, sigma     1.6, 4.0    1.7, 4.9
    out_cm at 3 sigma      -10 to 13   -13 to 16
-   out_cm nominal                                  0.8
+   out_cm nominal         0.8         0.8          0.8
    CM phase margin        66.3        72.9         61.6
    gain                   19.95       19.96        19.93
    noise                  18.3        16.4         21.3
@@ -166,7 +166,8 @@ The CMFB now integrates the difference of sensed and reference current
    the gain in dB and the noise in nV/rtHz. Before the change the spread
    was 21.1 mV sigma at tt with the same seeds. At ss_cold the CMFB's output
    current stays within 10 mV of linear up to 0.39 V of differential swing
-   (0.53 mV error at 0.25 V). The drawn core does not have the new devices
+   (0.53 mV error at 0.25 V). The reference copy adds 2 uA (88.7 uA from
+   the supply at tt). The drawn core does not have the new devices
    (xmpd, xmnd, xrg, xcg) or the new sizes yet, so these figures are for
    the schematic only.
 
