@@ -27,8 +27,8 @@ rp2 p2s p2 {rdrive}
 rp2b p2bs p2b {rdrive}
 
 * input and feedback capacitors, Rfb as in the amplifier
-xcinp vgp ap sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=10 m=10
-xcinn vgn an sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=10 m=10
+xcinp vgp ap sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=10 mf=10 m=10
+xcinn vgn an sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=10 mf=10 m=10
 xcfbp vgp fbp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=1
 xcfbn vgn fbn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=1
 xrfbp vgp fbp vcm vrfb 0 pseudo_resistor

@@ -36,8 +36,8 @@ iibl ibl 0 2u
 xotal sdp sdn ldp ldn lcm lcm vcm ibl vdd 0 servo_ota
 * injection chopper and Chp into the main amplifier's virtual ground
 xchd hdp hdn cdp cdn p1 p1b p2 p2b vdd 0 chopper wn=1 wp=4 l=0.5
-xchpd cdp vgd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2
-xchnd cdn vgd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2
+xchpd cdp vgd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2 mf=2
+xchnd cdn vgd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2 mf=2
 rvgd vgd vref 1k
 
 * common-mode loop, opened between the sense node and the sources' gates
@@ -49,8 +49,8 @@ lbc cmo cmi 1e9
 vxc xc 0 dc 0 ac 1
 cxc xc cmi 1
 xchc hcp hcn ccp ccn p1 p1b p2 p2b vdd 0 chopper wn=1 wp=4 l=0.5
-xchpc ccp vgc sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2
-xchnc ccn vgc sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2
+xchpc ccp vgc sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2 mf=2
+xchnc ccn vgc sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2 mf=2
 rvgc vgc vref 1k
 
 * complete servo, closed, for its output common mode
@@ -58,8 +58,8 @@ iibs ibs 0 2u
 iits vdd its {itune_fast}
 xservo inp inn hsp hsn hold hold_b its vcm ibs vdd 0 servo
 xchs hsp hsn csp csn p1 p1b p2 p2b vdd 0 chopper wn=1 wp=4 l=0.5
-xchps csp vgs sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2
-xchns csn vgs sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2
+xchps csp vgs sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2 mf=2
+xchns csn vgs sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2 mf=2
 rvgs vgs vref 1k
 
 .control

@@ -81,8 +81,8 @@ xrn6 s6 vss vss sky130_fd_pr__res_high_po w=0.35 l=400 ; matches xrn5
 * output, the load of 2.5 MOhm per side that sets the integrator's DC gain.
 xrs1 op cms vss sky130_fd_pr__res_high_po w=0.35 l=8000 ; 8 MOhm
 xrs2 on cms vss sky130_fd_pr__res_high_po w=0.35 l=8000 ; matches xrs1
-xcs1 cms op sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1 mult=1 ; 0.2 pF
-xcs2 cms on sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1 mult=1 ; matches xcs1
+xcs1 cms op sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1 mult=1 mf=1 ; 0.2 pF
+xcs2 cms on sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1 mult=1 mf=1 ; matches xcs1
 
 * common-mode amplifier, sense against vcm, degenerated nmos diode loads
 xmct ct ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 ; 2 units, 1 uA
@@ -116,8 +116,8 @@ xrp inp sp ctr bp itune vdd vss servo_rint
 xrn inn sn ctr bp itune vdd vss servo_rint
 
 * integrating capacitors, 5 units of 1 pF, bottom plate on the output
-xcip sp op sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=5 mult=5 ; 5 pF
-xcin sn on sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=5 mult=5 ; 5 pF
+xcip sp op sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=5 mult=5 mf=5 ; 5 pF
+xcin sn on sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=5 mult=5 mf=5 ; 5 pF
 
 * clear T-switches, middle node held at vcm while the servo runs
 xtp sp op hold hold_b vcm vdd vss servo_tswitch
@@ -130,10 +130,10 @@ xtn sn on hold hold_b vcm vdd vss servo_tswitch
 * output. The resistors spread the recharge over microseconds, well inside
 * the amplifier's current, and the capacitors take over the reservoirs' role
 * as the dominant-pole load.
-xrip op opr vss sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 kOhm, 20 mV at full correction
-xrin on onr vss sky130_fd_pr__res_high_po w=0.35 l=200 ; matches xrip
-xccp op vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=10 mult=10 ; 10 pF
-xccn on vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=10 mult=10 ; matches xccp
+xrip op opr vss sky130_fd_pr__res_high_po w=0.35 l=400 ; 400 kOhm, 40 mV at full correction, noise corner 10 kHz with the reservoir
+xrin on onr vss sky130_fd_pr__res_high_po w=0.35 l=400 ; matches xrip
+xccp op vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=10 mult=10 mf=10 ; 10 pF
+xccn on vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=10 mult=10 mf=10 ; matches xccp
 
 * output switches and hold to vcm
 * While held, the cleared integrator follows its own offset, so its outputs
@@ -148,9 +148,12 @@ xmhpp hpp hold_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 p
 xmhnn hpn hold vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches xmhpn
 xmhnp hpn hold_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xmhpp
 
-* reservoirs for the injection chopper's charge, 20 units each
-xcrp hpp vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=20 mult=20 ; 20 pF
-xcrn hpn vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=20 mult=20 ; 20 pF
+* reservoirs for the injection chopper's charge, 40 units each
+* The reservoir also filters the isolation resistor's noise, which Chp/Cin
+* refers to the input: with 200 kOhm and 20 pF it gave 7.7 nV/rtHz per side
+* at ff_hot and 50 kHz.
+xcrp hpp vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=40 mult=40 mf=40 ; 40 pF
+xcrn hpn vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=40 mult=40 mf=40 ; 40 pF
 
 * estimated wire loads, dropped once drawn
 cw_sp sp vss 5f

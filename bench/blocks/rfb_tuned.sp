@@ -23,7 +23,7 @@ rsq sqd sq 200
 
 * floating copy, a on 10 pF to vcm
 xfloat af sq vcm vrfb 0 pseudo_resistor
-xcf af vcm sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=10 mult=10
+xcf af vcm sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=10 mult=10 mf=10
 
 * held copies, a at VCM and 10 mV above, for the rectified current
 vh0 ah0 0 {vdd/2}

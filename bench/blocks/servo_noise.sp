@@ -25,8 +25,8 @@ can_n inn 0 5p
 * servo, static injection chopper and Chp into a virtual ground
 xservo inp inn hpp hpn hold hold_b itune vcm ib vdd 0 servo
 xch hpp hpn cp cn p1 p1b p2 p2b vdd 0 chopper wn=1 wp=4 l=0.5
-xchpp cp vgp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2
-xchpn cn vgn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2
+xchpp cp vgp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2 mf=2
+xchpn cn vgn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2 mf=2
 rvgp vgp vref 1k
 rvgn vgn vref 1k
 

@@ -26,8 +26,8 @@ iibf ibf 0 2u
 iitf vdd itf {itune_fast}
 xsf inp inn hfp hfn hold hold_b itf vcm ibf vdd 0 servo
 xchf hfp hfn cfp cfn p1 p1b p2 p2b vdd 0 chopper wn=1 wp=4 l=0.5
-xchpf cfp vgf sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2
-xchnf cfn vgf sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2
+xchpf cfp vgf sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2 mf=2
+xchnf cfn vgf sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2 mf=2
 rvgf vgf vref 1k
 
 * slow setting
@@ -35,8 +35,8 @@ iibs ibs 0 2u
 iits vdd its {itune_slow}
 xss inp inn hsp hsn hold hold_b its vcm ibs vdd 0 servo
 xchs hsp hsn csp csn p1 p1b p2 p2b vdd 0 chopper wn=1 wp=4 l=0.5
-xchps csp vgs sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2
-xchns csn vgs sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2
+xchps csp vgs sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2 mf=2
+xchns csn vgs sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=2 mult=2 mf=2
 rvgs vgs vref 1k
 
 .control
