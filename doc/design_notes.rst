@@ -326,6 +326,15 @@ The output DC was the average of the chopper's kicks
    several mV. A 200 kOhm resistor now spreads the recharge over
    microseconds, and 10 pF at op takes over the dominant-pole load.
 
+The kick resistors raised the noise to 23.6 nV/rtHz at ff_hot
+   The 200 kOhm resistor between each integrator output and its 20 pF
+   reservoir is a noise source at hpp, low-passed only at 40 kHz, and Chp/Cin
+   refers it to the input: 7.7 nV/rtHz per side at 50 kHz at ff_hot, and
+   24.0 nV/rtHz in all at ff with 1.62 V and 85 C. The resistors are now
+   400 kOhm into 40 pF reservoirs, a 10 kHz corner: 21.3 nV/rtHz at ff_hot,
+   with 3.16 mV of output DC at +100 mV and ff_hot (3.11 mV before) and a
+   fast corner of 570 Hz at tt and 455 Hz at ss, 1.62 V, 85 C (schematic).
+
 Large-signal THD read -52.7 dB
    When itune steps from the fast to the slow setting, the integrator keeps
    the instantaneous value of its 1 kHz correction as a DC error (about
