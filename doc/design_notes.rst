@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut, with its cause and
-the fix that was taken. Figures are from schematic runs with ``signoff sim``.
+Each entry is a failure met while designing, with its cause and the fix that
+was taken. Figures are from runs with ``signoff sim``, on the schematic unless
+an entry says the extracted core.
 
 Simulation set-up
 -----------------
@@ -14,6 +15,22 @@ A gain fit over half a period moved by 0.1 dB
    orthogonal to the fit over half a period. The fit script refuses a window
    shorter than one period, and the top and gain_after_reset benches fit
    exactly 1 ms.
+
+The whole-circuit transient took 31 CPU minutes at tt
+   With the sparse LU solver, the top bench (1.1 ms) took 31 minutes on a
+   machine running four other simulations. The kit cells of the clock logic
+   dominate the matrix. ``.options klu`` in the transient decks cut a 0.1 ms
+   whole-circuit run from 169 s to 84 to 98 s with the same supply current
+   (86.71 uA); ``method=gear`` (126 s) and ``trtol=20`` (107 s) were slower
+   than KLU alone. The noise decks keep sparse LU, because KLU breaks
+   ``.noise``.
+
+The start-up bench ran the clock logic for 10 minutes
+   The start-up row is the analog's, and the logic is covered by the top and
+   supply benches. ``startup`` now runs ccia with the block phase drive,
+   whose levels follow the supply ramp, and releases vg and starts chopping
+   at the times the logic does (20 and 30 us after the reset input rises).
+   It takes 44 s at tt and settles in 49.2 us, as the whole circuit did.
 
 Decks run by hand gave a wrong operating point
    ngspice run without signoff's start-up file ignores the kit's
