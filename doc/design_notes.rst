@@ -29,7 +29,7 @@ The start-up bench ran the clock logic for 10 minutes
    The start-up row is the analog's, and the logic is covered by the top and
    supply benches. ``startup`` now runs ccia with the block phase drive,
    whose levels follow the supply ramp, and releases vg and starts chopping
-   at the times the logic does (20 and 30 us after the reset input rises).
+   about when the logic does (20 and 30 us after the reset input rises).
    It takes 44 s at tt and settles in 49.2 us, as the whole circuit did.
 
 Decks run by hand gave a wrong operating point
