@@ -9,7 +9,8 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "met2_text": (69, 5), "met3_text": (70, 5),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "met2_text": (69, 5), "met3_text": (70, 5),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
     "lvtn": (125, 44), "boundary": (235, 4),
 }
@@ -30,10 +31,12 @@ RES_PITCH = 1500
 TAP_RUN = 27000   # diffusion between taps, for the 15 um latch-up distance
 
 RES_SEGMENT = 100  # longest straight res_high_po segment, um
+MIM_GAP = 1600     # between MIM units, as Magic's generator spaces them
 
 # Device table, nets by core name. A row is (model, bulk, islands) or
-# ("res", resistors). An island is (device, w, l, strips, gates) in um, with
-# the diffusion strips and the gates from left to right.
+# ("res", passives). An island is (device, w, l, strips, gates) in um, with
+# the diffusion strips and the gates from left to right. A passive is a
+# resistor or a MIM capacitor with its two nets third and fourth.
 NLVT, PLVT = "nfet_01v8_lvt", "pfet_01v8_lvt"
 NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "netlist")
 
@@ -81,7 +84,13 @@ def resistor(sizes, name, a, b):
     """A res_high_po in an even number of straight segments of at most
     RES_SEGMENT, so both terminals end at the bottom."""
     length = sizes[name]["l"]
-    return (name, a, b, length, 2 * -int(-length // (2 * RES_SEGMENT)))
+    return ("res", name, a, b, length, 2 * -int(-length // (2 * RES_SEGMENT)))
+
+
+def mim(sizes, name, top, bottom):
+    """A cap_mim_m3_1 as a column of its m units, top plate net first."""
+    size = sizes[name]
+    return ("mim", name, top, bottom, size["w"], size["l"], int(size.get("m", 1)))
 
 
 # OTA bias
@@ -123,24 +132,31 @@ OTA_OUT = [
 
 # CMFB, whose vbt is named cmbt to keep it apart from the OTA's. The tails and
 # their diode are one finger each instead of 4, alike, so their ratio holds.
+# The tails sit under the passives so that gc, a high-impedance node, runs
+# only from the xmnc gate up to xrg and the top plate of xcg.
+CMFB_TAIL_ORDER = ["vss", "cmo", "refd", "cmbt", "sa1", "sa2", "sb1", "sb2", "gc"]
 CMFB = [
-    ("res", [resistor(CMFB_SIZES, "xra", "sa1", "sa2"), resistor(CMFB_SIZES, "xrb", "sb1", "sb2")]),
+    (NLVT, "vss", [device(CMFB_SIZES, "xmnc", "cmo", "gc", "vss"),
+                  device(CMFB_SIZES, "xmnd", "refd", "refd", "vss"),
+                  device(CMFB_SIZES, "xmni0", "cmbt", "cmbt", "vss", 1),
+                  device(CMFB_SIZES, "xmta1", "sa1", "cmbt", "vss", 1),
+                  device(CMFB_SIZES, "xmta2", "sa2", "cmbt", "vss", 1),
+                  device(CMFB_SIZES, "xmtb1", "sb1", "cmbt", "vss", 1),
+                  device(CMFB_SIZES, "xmtb2", "sb2", "cmbt", "vss", 1)], CMFB_TAIL_ORDER),
+    ("res", [mim(CMFB_SIZES, "xcg", "gc", "cmo"), resistor(CMFB_SIZES, "xrg", "gc", "refd"),
+             resistor(CMFB_SIZES, "xra", "sa1", "sa2"), resistor(CMFB_SIZES, "xrb", "sb1", "sb2")]),
     (NLVT, "vss", [device(CMFB_SIZES, "xma1", "sense", "oap", "sa1"),
                   device(CMFB_SIZES, "xma2", "ref", "vcm", "sa2"),
                   device(CMFB_SIZES, "xmb1", "sense", "oan", "sb1"),
                   device(CMFB_SIZES, "xmb2", "ref", "vcm", "sb2")]),
-    (NLVT, "vss", [device(CMFB_SIZES, "xmni0", "cmbt", "cmbt", "vss", 1),
-                  device(CMFB_SIZES, "xmta1", "sa1", "cmbt", "vss", 1),
-                  device(CMFB_SIZES, "xmta2", "sa2", "cmbt", "vss", 1),
-                  device(CMFB_SIZES, "xmtb1", "sb1", "cmbt", "vss", 1),
-                  device(CMFB_SIZES, "xmtb2", "sb2", "cmbt", "vss", 1),
-                  device(CMFB_SIZES, "xmnc", "cmo", "cmo", "vss")]),
     (PLVT, "vdd", [device(CMFB_SIZES, "xmpi0", "ib_cmfb", "ib_cmfb", "vdd"),
                   device(CMFB_SIZES, "xmpi1", "cmbt", "ib_cmfb", "vdd"),
+                  device(CMFB_SIZES, "xmpc", "cmo", "sense", "vdd"),
                   device(CMFB_SIZES, "xmpa", "sense", "sense", "vdd"),
                   device(CMFB_SIZES, "xmpb", "ref", "ref", "vdd"),
-                  device(CMFB_SIZES, "xmpc", "cmo", "sense", "vdd")]),
+                  device(CMFB_SIZES, "xmpd", "refd", "ref", "vdd")]),
 ]
+CMFB_INNER = ["gc"]
 
 # Choppers and the core nets on ip in op on, sizes from their instances
 CHOPPERS = [(name, CORE_SIZES[name]["wn"], CORE_SIZES[name]["wp"], CORE_SIZES[name]["l"], nets)
@@ -219,6 +235,7 @@ def mos_row(canvas, x, y, kind, bulk, islands, order=None):
     x_island = tap(x)
     run = 0
     gate_pads = []
+    reach = {}
     for _, w, l, strips, gates in split_islands(islands):
         w, l = nm(w), nm(l)
         width = SD + len(gates) * (l + SD)
@@ -227,11 +244,14 @@ def mos_row(canvas, x, y, kind, bulk, islands, order=None):
             run = 0
         run += width + ISLAND_GAP
         for i, net in enumerate(strips):
-            contact_strip(canvas, x_island + SD // 2 + i * (l + SD), y_diff, y_diff + w, sd_y[net])
+            xc = x_island + SD // 2 + i * (l + SD)
+            contact_strip(canvas, xc, y_diff, y_diff + w, sd_y[net])
+            reach[net] = xc
         for i, net in enumerate(gates):
             x_poly = x_island + SD + i * (l + SD)
             canvas.box("poly", x_poly, y_diff - 130, x_poly + l, gate_y[net] + 185)
             gate_pads.append((x_poly + l // 2, gate_y[net]))
+            reach[net] = x_poly + l // 2
         x_end = x_island + width
         canvas.box("diff", x_island, y_diff, x_end, y_diff + w)
         if kind.endswith("_lvt"):
@@ -253,7 +273,7 @@ def mos_row(canvas, x, y, kind, bulk, islands, order=None):
         canvas.box("npc", x + TAP_W + TAP_GAP, min(gate_y.values()) - 300, x_end, max(gate_y.values()) + 300)
 
     tracks = list(sd_y.items()) + list(gate_y.items())
-    return tracks, x_end + 200, top
+    return tracks, x_end + 200, top, reach
 
 
 def split_islands(islands):
@@ -273,17 +293,24 @@ def contact_strip(canvas, xc, y1, y2, y_track, margin=80):
     canvas.via1(xc, y_track)
 
 
-def res_row(canvas, x, y, resistors):
-    """res_high_po of 0.35 um as straight segments in series, joined by met1
-    at alternate ends, both terminals at the bottom."""
-    nets = []
-    for _, a, b, _, _ in resistors:
-        nets += [a, b]
+def res_row(canvas, x, y, passives):
+    """Passives left to right over their tracks. A res_high_po of 0.35 um is
+    drawn as straight segments in series, joined by met1 at alternate ends,
+    both terminals at the bottom."""
+    nets = list(dict.fromkeys(n for item in passives for n in item[2:4]))
     track_y = {n: y + 500 + i * TRACK for i, n in enumerate(nets)}
-    y_body = y + 500 + (len(nets) - 1) * TRACK + 3500
+    y_tracks = y + 500 + (len(nets) - 1) * TRACK
+    y_body = y_tracks + 3500
     x_res = x + 1000
     top = y_body
-    for _, a, b, length, segments in resistors:
+    reach = {}
+    for item in passives:
+        if item[0] == "mim":
+            x_right, y_top = mim_column(canvas, x_res - 500, y_tracks + 3000, item, track_y, reach)
+            top = max(top, y_top + 1500)
+            x_res = x_right + 2000
+            continue
+        _, _, a, b, length, segments = item
         body = nm(length / segments)
         top = max(top, y_body + body + 3500)
         centres = [x_res + i * RES_PITCH for i in range(segments)]
@@ -307,22 +334,60 @@ def res_row(canvas, x, y, resistors):
         for cx, net in ((centres[0], a), (centres[-1], b)):
             canvas.box("met1", cx - 130, track_y[net] - 160, cx + 130, y_body - 2000)
             canvas.via1(cx, track_y[net])
+            reach[net] = max(reach.get(net, cx), cx)
         x_res = centres[-1] + 3000
-    return list(track_y.items()), x_res - 3000 + 400, top
+    return list(track_y.items()), x_res - 3000 + 400, top, reach
 
 
-def column(canvas, x, y, rows, order=None, matched=()):
+def mim_column(canvas, x, y, item, track_y, reach):
+    """A cap_mim_m3_1's units stacked upwards on one met3 bottom plate with
+    its corner at (x, y), top plates joined on met4. The bottom plate drops
+    to its track on the left, the top plate through via3 on the right."""
+    _, _, top_net, bottom_net, w, l, units = item
+    w, l = nm(w), nm(l)
+    x_cap = x + 200
+    y_caps = [y + 200 + k * (l + MIM_GAP) for k in range(units)]
+    canvas.box("met3", x, y, x_cap + w + 200, y_caps[-1] + l + 200)
+    for k, y_cap in enumerate(y_caps):
+        canvas.box("capm", x_cap, y_cap, x_cap + w, y_cap + l)
+        canvas.box("met4", x_cap + 195, y_cap + 195, x_cap + w - 195, y_cap + l - 195)
+        for i in range(x_cap + 405, x_cap + w - 404, 400):
+            for j in range(y_cap + 405, y_cap + l - 404, 400):
+                canvas.box("via3", i, j, i + 200, j + 200)
+        if k:
+            canvas.box("met4", x_cap + w // 2 - 1000, y_caps[k - 1] + l - 195, x_cap + w // 2 + 1000, y_cap + 195)
+
+    # Bottom plate straight down to its track
+    x_bottom = x + 400
+    canvas.box("met3", x, track_y[bottom_net] - 250, x + 800, y)
+    canvas.via2(x_bottom, track_y[bottom_net])
+    reach[bottom_net] = max(reach.get(bottom_net, x_bottom), x_bottom)
+
+    # Top plate down on met4, to met3 1.5 um clear of the bottom plate
+    x_top = x_cap + w - 195 - 500
+    canvas.box("met4", x_top - 500, y - 2300, x_top + 500, y_caps[0] + 1195)
+    canvas.box("via3", x_top - 100, y - 2000, x_top + 100, y - 1800)
+    canvas.box("met3", x_top - 500, track_y[top_net] - 250, x_top + 500, y - 1500)
+    canvas.via2(x_top, track_y[top_net])
+    reach[top_net] = max(reach.get(top_net, x_top), x_top)
+    return x_cap + w + 200, y_caps[-1] + l + 200
+
+
+def column(canvas, x, y, rows, order=None, matched=(), inner=()):
     """Rows stacked upwards, right of a channel of met3 trunks, one per net.
-    Each pair of matched nets gets tracks and trunks of equal length."""
+    Each pair of matched nets gets tracks and trunks of equal length. Inner
+    nets get the trunks next to the rows and tracks that end at their last
+    contact."""
     nets = []
     for row in rows:
         if row[0] == "res":
-            names = [n for r in row[1] for n in r[1:3]]
+            names = [n for r in row[1] for n in r[2:4]]
         else:
             names = [row[1]] + [n for i in row[2] for n in i[3] + i[4]]
         nets += [n for n in dict.fromkeys(names) if n not in nets]
     if order:
         nets.sort(key=lambda n: order.index(n) if n in order else len(order))
+    nets.sort(key=lambda n: n in inner)
     trunk_x = {n: x + 500 + i * TRUNK for i, n in enumerate(nets)}
     x_rows = x + len(nets) * TRUNK + 1000
     start_x = {n: min(trunk_x[m] for m in pair) for pair in matched for n in pair}
@@ -330,12 +395,13 @@ def column(canvas, x, y, rows, order=None, matched=()):
     y_row, x_max = y, x_rows
     for row in rows:
         if row[0] == "res":
-            tracks, x_end, top = res_row(canvas, x_rows, y_row, row[1])
+            tracks, x_end, top, last = res_row(canvas, x_rows, y_row, row[1])
         else:
-            tracks, x_end, top = mos_row(canvas, x_rows, y_row, *row[:3], row[3] if len(row) > 3 else order)
+            tracks, x_end, top, last = mos_row(canvas, x_rows, y_row, *row[:3], row[3] if len(row) > 3 else order)
         for net, yt in tracks:
             xt = trunk_x[net]
-            canvas.box("met2", start_x.get(net, xt) - 300, yt - TRACK_W // 2, x_end, yt + TRACK_W // 2)
+            x_track = last[net] + 400 if net in inner else x_end
+            canvas.box("met2", start_x.get(net, xt) - 300, yt - TRACK_W // 2, x_track, yt + TRACK_W // 2)
             canvas.via2(xt, yt)
             low, high = reach.get(net, (yt, yt))
             reach[net] = (min(low, yt), max(high, yt))
@@ -428,7 +494,8 @@ def build(path):
             width += x
         else:
             matched = [("foldn", "foldp"), ("gp", "gn")] if entry is PAIR else ()
-            found, width, _ = column(canvas, x, y0, entry, matched=matched)
+            inner = CMFB_INNER if entry is CMFB else ()
+            found, width, _ = column(canvas, x, y0, entry, matched=matched, inner=inner)
             keep(found)
         x = width + 3000
 
