@@ -195,9 +195,9 @@ The CMFB now integrates the difference of sensed and reference current
    was 21.1 mV sigma at tt with the same seeds. At ss_cold the CMFB's output
    current stays within 10 mV of linear up to 0.39 V of differential swing
    (0.53 mV error at 0.25 V). The reference copy adds 2 uA (88.7 uA from
-   the supply at tt). The drawn core does not have the new devices
-   (xmpd, xmnd, xrg, xcg) or the new sizes yet, so these figures are for
-   the schematic only.
+   the supply at tt). These figures are from the schematic. On the drawn
+   core, which has the new devices, the extracted netlist gives 0.88 mV
+   nominal at tt and 63.2 degrees of common-mode margin at ff_hot.
 
 Miller capacitors from the outputs to cmc left no clean crossover
    With 1 pF from each output to the high-impedance cmc, the common-mode
