@@ -59,7 +59,7 @@ crossings: logic
 # Large-signal gain and THD at the three corners and both signs of sensor DC
 large-signal: logic
 	@mkdir -p build/large_signal
-	signoff sim signoff/ccia.toml large_signal --at vdc=-0.1,0.1 -j 3 | tee build/large_signal/large_signal.log
+	signoff sim signoff/ccia.toml large_signal --corner tt,ss_cold,ff_hot --at vdc=-0.1,0.1 -j 3 | tee build/large_signal/large_signal.log
 
 # Core layout; the script runs in about a second, so it always runs
 LAYOUT_PYTHON ?= $(PYTHON_EXE)

@@ -39,8 +39,8 @@ let out_minus_vcm_mv = (out_cm - vmid)*1e3
 let vcm_ref_mv = (v(xdut.vcm) - vmid)*1e3
 let vg_diff_mv = (v(vgp) - v(vgn))*1e3
 let out_diff_mv = (v(outp) - v(outn))*1e3
-let tail_v = v(xdut.xota.tail)
-let tail_headroom = v(vdd) - v(xdut.xota.tail)
+let tail_v = v(xdut.xcore.xota.tail)
+let tail_headroom = v(vdd) - v(xdut.xcore.xota.tail)
 let hp_cm = (v(xdut.hpp) + v(xdut.hpn))/2
 echo "vg_cm = $&vg_cm"
 echo "out_cm = $&out_cm"

@@ -58,6 +58,22 @@ violations and slack), the drawn core, and the planted faults. The current
 verdict is therefore SIGNOFF OPEN. Of the stretch rows, the residual offset
 meets 10 uV and the noise misses 20 nV/rtHz at ff_hot.
 
+## Layout
+
+The chopped OTA core (OTA, CMFB and the four choppers, `netlist/ccia_core.sp`)
+is drawn by one klayout.db script, `layout/ccia_core.py`, which reads every
+device's size from the netlists. It measures 443.3 um by 204.6 um
+(90,677 um2). The input pair is a common-centroid array (ABBA over BAAB, with
+dummies at both ends), the four phase lines run as one met3 bus along the
+chopper row with a vss line between the bus and the gate nets, and the
+CMFB sits at the output side. `signoff run signoff/ccia_core.toml` passes DRC
+(the kit's KLayout deck and Magic's full rules), LVS and extraction, and the
+core alone closed with 10 pF and 1 pF (core_gain) gives 19.93 to 19.96 dB at
+the three corners in both phases on its extracted netlist. Every row of
+`signoff/ccia.toml` simulates the extracted core (capacitance only).
+
+![Core layout](doc/ccia_core_layout.png)
+
 ## Getting started
 
 The project needs these tools, all present on the `chip` machines it is
@@ -65,8 +81,10 @@ built on:
 
 | Tool | Used for |
 |---|---|
-| `signoff` | the project's sign-off command: runs every bench at every corner and judges each figure against the locked limits |
+| `signoff` | the project's sign-off command: runs every bench at every corner and judges each figure against the locked limits, and runs DRC, LVS and extraction of the drawn core |
 | ngspice 45 | every analog bench |
+| KLayout's Python module (`$PYTHON_EXE`) | the core's layout script and its picture |
+| Magic, Netgen, KLayout | DRC, LVS and extraction of the core, run by `signoff` |
 | Yosys with `read_slang`, Icarus Verilog | clock logic synthesis and its testbench |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models and standard cells |
 | Python 3 with `venv` | measurement and plot scripts; numpy, matplotlib and pytest come from PyPI into `build/venv` |
@@ -74,14 +92,21 @@ built on:
 Two commands do all the set-up and work on a fresh machine:
 
 ```
-make        # whole circuit at typical: prints its gain, writes doc/top_tt.png
+make        # core layout, then the whole circuit at typical: prints its gain, writes doc/top_tt.png
 make test   # what CI runs: unit tests, then signoff run on each configuration in signoff/
 ```
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
-`make blocks` runs the block benches of `bench/blocks/` at every corner
-(outside CI) and keeps their logs in `build/blocks/`.
+Longer records run outside CI and keep their logs in `build/`:
+
+| Target | Runs |
+|---|---|
+| `make layout` | `layout/ccia_core.py`, writing `build/layout/ccia_core.gds` (never committed) |
+| `make layout-png` | the layout picture `doc/ccia_core_layout.png` |
+| `make blocks` | the block benches of `bench/blocks/` at the three corners |
+| `make crossings` | each block's shortest bench and the gain, loop, noise, servo_corner and servo benches at the crossings of `bench/crossings.toml` |
+| `make large-signal` | the large-signal gain and THD at the three corners and both signs of sensor DC |
 
 ![Whole-circuit outputs at tt](doc/top_tt.png)
 
@@ -97,7 +122,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 | chop_en, phase | input | chop_en low holds the choppers static in the phase that `phase` selects (0: phase 1) and holds the servo |
 | servo_hold | input | high holds the servo at zero correction |
 | ibias | input | 5 uA into the chip |
-| itune | input | servo tuning current into the chip: 13 nA fast (corner about 490 Hz), 0.4 nA slow (about 15 Hz) |
+| itune | input | servo tuning current into the chip: 11 nA fast (corner about 570 Hz at tt), 0.2 nA slow (about 15 Hz at tt) |
 
 After `rst_n` rises, the logic keeps vg tied for two more clock periods,
 releases it with every chopper gate still on for one period, and then starts
@@ -127,8 +152,9 @@ whole run took 20 minutes of wall time and 110 minutes of CPU time.
 
 ## Documents
 
-- `doc/datasheet.rst`: the design, its figures per corner, and what changed
-  from the 3.3 V design.
+- `doc/datasheet.rst`: the design, its figures per corner, the layout, the
+  large-signal, mismatch and crossing results, and what changed from the
+  3.3 V design.
 - `doc/design_review.rst`: the faults found in the plan and the tests that
   cover them.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
