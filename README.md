@@ -4,8 +4,8 @@ jujchopfrontend is a capacitively coupled chopper instrumentation amplifier
 (CCIA) with a DC servo loop, designed at transistor level in the SKY130 1.8 V
 devices. It is the preamplifier of an eddy-current inspection chip that reads
 multiplexed magnetoresistive sensors: 20 dB of gain set by Cin/Cfb = 10 pF /
-1 pF, 17 to 22 nV/rtHz of input noise at the chopping frequency, up to
-+-100 mV of sensor DC removed by the servo, and 87 uA from one 1.62 to 1.98 V
+1 pF, 16 to 21.4 nV/rtHz of input noise at the chopping frequency, up to
++-100 mV of sensor DC removed by the servo, and 89 uA from one 1.62 to 1.98 V
 supply. The topology follows the 0.35 um, 3.3 V design of "Integrated Eddy
 Current based Non-destructive Testing System for High-end Applications: A
 Capacitively Coupled Chopper Instrumentation Amplifier" (Sections III.B to
@@ -28,35 +28,50 @@ III.D), moved to 1.8 V.
 
 Figures at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and
 C) and ff_hot (1.98 V, 85 C, low R and C); where a row has two cases (both
-chopper phases, both signs of DC), the worse is shown. Every figure comes from
-the schematic (no layout is drawn yet), from one run of
-`signoff run signoff/ccia.toml` (configuration ccia, kind models) on the
-committed netlists; the bench is named in each row.
+chopper phases, both signs of DC), the worse is shown. Every figure comes
+from one run of `signoff run signoff/ccia.toml` (configuration ccia, kind
+models) in CI's way on a clean clone of the committed sources: the chopped
+OTA core is its extracted layout (capacitance only), the rest of the
+circuit its schematic. The bench is named in each row.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Gain at 1 kHz, static phases 1 and 2 | 19.7 to 20.3 dB | 19.97 | 19.96 | 19.92 | gain | met |
-| Input noise, 45 to 55 kHz, static (.noise estimate) | <= 25 nV/rtHz | 18.6 | 16.6 | 21.5 | noise | met |
-| Output DC after 4 ms at +-100 mV input DC, fast servo | <= 10 mV | 5.37 | 5.03 | 5.68 | servo | met |
-| Servo corner, fast setting | >= 400 Hz | 486 | 448 | 533 | servo_corner | met |
-| Servo corner, slow setting | reported | 14.5 | 13.2 | 20.8 | servo_corner | reported |
-| Residual offset, servo held, mean +- 3 sigma, 20 samples | +-50 uV | -1.73 to 1.63 |  |  | offset | met |
-| Phase margin, main loop, both phases | >= 55 deg | 92.0 | 93.6 | 91.5 | loop | met |
-| Phase margin, common-mode loop, both phases | >= 55 deg | 78.4 | 81.1 | 76.2 | loop | met |
-| Phase margin, servo amplifier | >= 55 deg | 73.7 | 76.0 | 74.5 | servo_loop | met |
-| Start-up from the supply ramp to +-50 mV of VDD/2 | <= 500 us | 49.2 | 67.3 | 38.9 | startup | met |
-| Supply current, chopping | <= 140 uA | 86.7 |  |  | supply | met |
-| Whole circuit with logic, gain of 1 kHz while chopping | 19.7 to 20.3 dB | 19.85 | 19.85 | 19.84 | top | met |
+| Gain at 1 kHz, static phases 1 and 2 | 19.7 to 20.3 dB | 19.93 | 19.94 | 19.87 | gain | met |
+| Input noise, 45 to 55 kHz, static (.noise estimate) | <= 25 nV/rtHz | 18.3 | 16.2 | 21.4 | noise | met |
+| Output DC after 4 ms at +-100 mV input DC, fast servo | <= 10 mV | 2.36 | 1.80 | 2.57 | servo | met |
+| Servo corner, fast setting | >= 400 Hz | 572 | 559 | 608 | servo_corner | met |
+| Servo corner, slow setting | reported | 14.8 | 14.4 | 79.2 | servo_corner | reported |
+| Residual offset, servo held, mean +- 3 sigma, 20 samples | +-50 uV | -4.72 to -1.77 |  |  | offset | met |
+| Phase margin, main loop, both phases | >= 55 deg | 91.8 | 93.1 | 91.4 | loop | met |
+| Phase margin, common-mode loop, both phases | >= 55 deg | 68.5 | 75.6 | 63.2 | loop | met |
+| Phase margin, servo amplifier | >= 55 deg | 61.7 | 63.3 | 60.6 | servo_loop | met |
+| Start-up from the supply ramp to +-50 mV of VDD/2 | <= 500 us | 75.5 | 80.6 | 64.3 | startup | met |
+| Supply current, chopping | <= 140 uA | 89.1 |  |  | supply | met |
+| Whole circuit with logic, gain of 1 kHz while chopping | 19.7 to 20.3 dB | 19.81 | 19.81 | 19.80 | top | met |
 | Clock logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | logic | met |
 | THD on the model | <= -60 dB |  |  |  | model | not built |
 | Model against transistors, midband gain | <= 0.2 dB |  |  |  | model | not built |
 | Logic flow: violations, slack slow and fast | 0, >= 0 ns |  |  |  | flow | not built |
 
-Rows not yet built are listed in `signoff/pending` with their reasons: the
-behavioural model (thd, model_agreement), the logic's OpenROAD flow (flow
-violations and slack), the drawn core, and the planted faults. The current
-verdict is therefore SIGNOFF OPEN. Of the stretch rows, the residual offset
-meets 10 uV and the noise misses 20 nV/rtHz at ff_hot.
+The project's own rows, from the same run:
+
+| Row | Limit | Figure | Bench | Status |
+|---|---|---|---|---|
+| Large-signal gain, 80 mVppd at 1 kHz on +100 mV, tt | 19.7 to 20.3 dB | 19.80 | large_signal | met |
+| Large-signal THD, same run | <= -60 dB | -78.5 | large_signal | met |
+| Output DC from the servo's own mismatch, 30 samples, tt | +-3 mV at 3 sigma | -2.43 to 2.90 | servo_offset | met |
+| Output common mode against VDD/2, 30 samples, tt and ss_cold | +-25 mV at 3 sigma | -15.6 to 17.9, -18.1 to 20.8 | output_cm | met |
+| Gain right after reset release, 3 samples, tt | 19.7 to 20.3 dB | 19.68 to 19.91 | gain_after_reset | missed, listed |
+
+The drawn core alone (`signoff run signoff/ccia_core.toml`, kind analog)
+passes DRC, LVS and extraction, and its gain (core_gain) is 19.93 to
+19.96 dB at the three corners in both phases. Rows not met or not yet built
+are listed in `signoff/pending` with their reasons: the behavioural model
+(thd, model_agreement), the logic's OpenROAD flow (flow violations and
+slack), three planted faults, gain_after_reset, and open review items. The
+verdict of ccia is therefore SIGNOFF OPEN, and that of ccia_core SIGNOFF
+PASS. Of the stretch rows, the residual offset meets 10 uV and the noise
+misses 20 nV/rtHz at ff_hot.
 
 ## Layout
 
@@ -130,25 +145,27 @@ chopping in phase 1. The same sequence runs whenever `chop_en` rises. Switch
 sensors with `rst_n` low, settle at the fast servo setting, then measure at
 the slow one.
 
-## Bench CPU time at tt
+## Bench CPU time
 
-Elapsed time of each single-threaded ngspice run at tt during the whole
-`signoff run` on eight cores (eight runs at once, so close to CPU time). The
-whole run took 20 minutes of wall time and 110 minutes of CPU time.
+Elapsed time of each single-threaded ngspice run during the whole
+`.ci/run` on eight cores (eight runs at once, so close to CPU time), on a
+clean clone with the core extracted. The whole run took 43 minutes of wall
+time and 221 CPU minutes, over the 200 CPU minutes that keep a 2-core
+machine well inside CI's limit; this is on `signoff/pending` as ci_time.
 
-| Bench | Runs at tt | Time per run |
+| Bench | Runs | Time per run |
 |---|---|---|
-| top | 1 | 16 min |
-| startup | 1 (two transients) | 10 min |
-| servo | 2 (the positive run adds the run without DC) | 2.0 and 3.6 min |
-| supply | 1 | 3.1 min |
-| offset | 20 mismatch samples | 17 s |
-| loop | 2 | 8 s |
-| servo_corner | 1 | 4 s |
-| servo_loop | 1 | 4 s |
-| gain | 2 | 2 s |
-| noise | 2 | 2 s |
-| logic (command, no corner) | 1 | 2 s |
+| top | 3 corners | 24 to 27 min |
+| servo | 6 (the positive runs add a 2 ms run without DC) | 10 to 17 min |
+| offset | 20 mismatch samples at tt | 1.5 min |
+| large_signal | 1 at tt | 9.1 min |
+| supply | 1 at tt | 6.2 min |
+| gain_after_reset | 3 mismatch samples at tt | 2.2 min |
+| startup | 3 corners | 1.6 to 4.4 min |
+| output_cm | 60 mismatch samples at tt and ss_cold | 9 s |
+| loop, gain, noise, servo_corner, servo_loop | 21 runs | 3 to 38 s |
+| servo_offset | 30 mismatch samples at tt | 3 s |
+| ccia_core: drc, lvs, pex, core_gain, fault | 1 configuration | 1.3 min |
 
 ## Documents
 
