@@ -163,7 +163,7 @@ machine well inside CI's limit; this is on `signoff/pending` as ci_time.
 | gain_after_reset | 3 mismatch samples at tt | 2.2 min |
 | startup | 3 corners | 1.6 to 4.4 min |
 | output_cm | 60 mismatch samples at tt and ss_cold | 9 s |
-| loop, gain, noise, servo_corner, servo_loop | 21 runs | 3 to 38 s |
+| loop, gain, noise, servo_corner, servo_loop | 21 runs | 14 to 38 s |
 | servo_offset | 30 mismatch samples at tt | 3 s |
 | ccia_core: drc, lvs, pex, core_gain, fault | 1 configuration | 1.3 min |
 
