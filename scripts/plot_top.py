@@ -21,7 +21,7 @@ def main(table, image):
     lower.plot(time_ms, (outp - outn) * 1e3, linewidth=0.6, color="black")
     lower.set_ylabel("outp - outn (mV)")
     lower.set_xlabel("time (ms)")
-    upper.set_title("Whole circuit, schematic, tt: 10 mV peak at 1 kHz, chopping at 50 kHz", fontsize=10)
+    upper.set_title("Whole circuit, extracted core, tt: 10 mV peak at 1 kHz, chopping at 50 kHz", fontsize=10)
     figure.text(0.01, 0.005, "made by scripts/plot_top.py from the top bench at tt", fontsize=7)
     figure.tight_layout()
     figure.savefig(image, dpi=90)
