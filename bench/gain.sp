@@ -37,7 +37,11 @@ cloadn outn 0 5p
 
 .control
 ac dec 20 1 10meg
-let gdb = db(v(outp)-v(outn))
+
+* sign the gain by its in-phase part
+* The .ac operating point of a loop whose feedback has the wrong sign is its
+* metastable centre, where the magnitude still reads Cin/Cfb; only the sign shows it.
+let gdb = (2*pos(real(v(outp)-v(outn)))-1)*db(v(outp)-v(outn))
 meas ac gain_db find gdb at=1e3
 meas ac gain_10k_db find gdb at=10e3
 .endc
