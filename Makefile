@@ -6,7 +6,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic test unit signoff clean blocks crossings large-signal layout layout-png
+.PHONY: all logic test unit signoff clean blocks crossings large-signal layout layout-png reviews plots
 
 # Run the whole circuit at typical and plot its outputs
 all: logic layout $(VENV)/.done
@@ -60,6 +60,25 @@ crossings: logic
 large-signal: logic
 	@mkdir -p build/large_signal
 	signoff sim signoff/ccia.toml large_signal --corner tt,ss_cold,ff_hot --at vdc=-0.1,0.1 -j 3 | tee build/large_signal/large_signal.log
+
+# Review runs outside CI; each log is kept in build/reviews
+reviews: logic layout
+	@mkdir -p build/reviews
+	signoff sim bench/reviews.toml static_hold -j 3 | tee build/reviews/static_hold.log
+	signoff sim bench/reviews.toml servo_fit --corner tt --at vdc=0.01 | tee build/reviews/servo_fit.log
+	signoff sim bench/reviews.toml step_reset --corner tt,ss_cold --at vstep=0.2 -j 2 | tee build/reviews/step_reset.log
+	signoff sim bench/reviews.toml vg_drift --corner ss_cold,ff_hot -j 2 | tee build/reviews/vg_drift.log
+	signoff sim bench/reviews.toml itune_range servo_noise_inband spectra -j 3 | tee build/reviews/small.log
+
+# Datasheet plots from the spectra and servo runs at tt
+plots: logic layout $(VENV)/.done
+	signoff sim bench/reviews.toml spectra --corner tt
+	signoff sim signoff/ccia.toml servo --corner tt --at vdc=-0.1,0.1 -j 2
+	$(VPY) scripts/plot_datasheet.py gain doc/gain_tt.png build/signoff/reviews.sim.spectra/spec/spectra/tt/spectra_gain.txt
+	$(VPY) scripts/plot_datasheet.py noise doc/noise_tt.png build/signoff/reviews.sim.spectra/spec/spectra/tt/spectra_noise.txt
+	$(VPY) scripts/plot_datasheet.py servo doc/servo_tt.png \
+	  build/signoff/ccia.sim.servo/spec/servo/tt_vdc_0.1/servo_out.txt \
+	  build/signoff/ccia.sim.servo/spec/servo/tt_vdc_-0.1/servo_out.txt --labels "+100 mV" "-100 mV"
 
 # Core layout; the script runs in about a second, so it always runs
 LAYOUT_PYTHON ?= $(PYTHON_EXE)

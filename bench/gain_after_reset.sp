@@ -3,11 +3,6 @@ gain of a 1 kHz input right after reset release, chopping
 .include $ROOT/bench/settings.inc
 .param trel=20u tchop=30u vpk=5m
 
-* supply and bias
-vdd vdd 0 {vdd}
-iib vdd ibias 5u
-iit vdd itune {itune_slow}
-
 * sensor: 1 kHz, 10 mV peak differential, 1 kOhm per side at mid-supply
 vcm scm 0 {vdd/2}
 vsp sp scm sin(0 {vpk} 1k)
@@ -15,17 +10,7 @@ vsn sn scm sin(0 {-vpk} 1k)
 rsp sp inp 1k
 rsn sn inn 1k
 
-* reset, then chopping with the slow servo running
-.include $ROOT/bench/chopping.inc
-vlo lo 0 0
-vhi hi 0 {vdd}
-rhold lo hold {rdrive}
-rholdb hi hold_b {rdrive}
-
-xdut inp inn outp outn p1 p1b p2 p2b rst_vg rst_vg_b hold hold_b ibias itune
-+ vgp vgn vgp vgn cmc cmc vdd 0 ccia
-cloadp outp 0 5p
-cloadn outn 0 5p
+.include $ROOT/bench/reset_body.inc
 
 .save v(outp) v(outn) v(p1)
 * Use KLU: sparse LU takes 1.7 times as long here. KLU breaks .noise, so noise decks keep sparse LU.

@@ -94,6 +94,30 @@ A block bench found no subcircuit of Rint
    cell by name, so a deck that uses ``servo_rint`` alone includes
    ``netlist/servo.sp`` itself.
 
+The gain bench passed with the feedback chopper wired straight
+   With CH_fb wired straight the main loop feeds back with the wrong sign,
+   yet the .ac gain read 20.06 dB at tt, because the operating point of the
+   reversed loop is its metastable centre, where the magnitude is still
+   Cin/Cfb. Only the phase (180 deg at 1 kHz) showed it. The ``gain`` bench
+   now signs its figure by the in-phase part of the response, so the
+   reversed loop reads -20.06 dB.
+
+The gain after reset missed 19.7 dB on one mismatch sample
+   The ``gain_after_reset`` bench ran the servo through reset, which the
+   clock logic never does. The integrator then started from its own offset
+   times its DC gain, and CH_hp turned that into -45 to +120 mV of output DC
+   on the mismatch samples, whose first 60 us pulled the 1 kHz fit (19.68 dB
+   on one sample). The bench now holds and clears the servo until chopping
+   starts, as the logic does: the output DC stays within 4 mV and the
+   samples read 19.74 to 19.84 dB.
+
+A held servo tripled the Newton iterations
+   With the hold source stacked on the supply node (as the phase sources
+   are, to follow a supply ramp), the reset-release transient took 8.6
+   Newton iterations per time point against 2.0 with the source referred to
+   ground, for the same waveforms to 0.1 mV. Benches without a supply ramp
+   refer the hold source to ground.
+
 OTA, CMFB and bias
 ------------------
 
@@ -360,6 +384,24 @@ Large-signal THD read -52.7 dB
    terms fall as 1/k, as HD2 and HD3 did. ``large_signal`` subtracts the
    line through the two period means before the Fourier integrals: THD
    -76.4 dB at tt.
+
+The servo's transient corner sits below its .ac corner
+   After a 10 mV sensor DC step the output decays with a time constant of
+   301 us at tt, a corner of 528 Hz, against 572 Hz from ``servo_corner``.
+   At every chopper edge Chp's bottom plate takes its charge from a 40 pF
+   reservoir, which recharges through 400 kOhm with a time constant of
+   about 17 us, longer than the 10 us half period, so the injected
+   correction is a few percent short of the servo's output. Not fixed yet:
+   the resistor is there to keep the edges from slewing the integrator.
+
+The servo's output noise reaches the signal band
+   In a static phase the servo's output noise at 1 kHz, referred to the
+   input, is 28.8 nV/rtHz at tt (running minus held, slow setting). While
+   chopping, CH_hp and CH_out carry that noise to the output in the signal
+   band just as the static phase does, so the row's estimate at 45 to 55
+   kHz, where the reservoirs filter it, leaves it out. The 400 kOhm
+   isolation resistors give 23 nV/rtHz of it (Chp/Cin times their thermal
+   noise). Not fixed yet.
 
 Clock logic
 -----------

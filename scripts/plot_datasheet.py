@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Datasheet plots from bench outputs"""
+import argparse
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def load(path, columns):
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except (OSError, ValueError) as error:
+        sys.exit(f"plot_datasheet: cannot read {path}: {error}")
+    if data.ndim != 2 or data.shape[1] < columns or len(data) < 2:
+        sys.exit(f"plot_datasheet: {path} has fewer than {columns} columns or 2 rows")
+    return data
+
+
+def finish(figure, image, source):
+    figure.text(0.01, 0.005, f"made by scripts/plot_datasheet.py from {source}", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(image, dpi=90)
+    print(f"plot_datasheet: wrote {image}")
+
+
+def plot_gain(arguments):
+    data = load(arguments.inputs[0], 3)
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    axes.semilogx(data[:, 0], data[:, 1], label="slow setting (itune 0.2 nA)")
+    axes.semilogx(data[:, 0], data[:, 2], label="fast setting (itune 11 nA)")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_ylim(-20, 25)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower center")
+    axes.set_title(f"Gain, static phase 1, extracted core, {arguments.corner}", fontsize=10)
+    finish(figure, arguments.image, "the spectra bench of bench/reviews.toml")
+
+
+def plot_noise(arguments):
+    data = load(arguments.inputs[0], 2)
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    axes.loglog(data[:, 0], data[:, 1] * 1e9)
+    axes.axvspan(45e3, 55e3, color="grey", alpha=0.2, label="45 to 55 kHz")
+    axes.axhline(25, color="red", linewidth=0.8, label="25 nV/rtHz")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input-referred noise (nV/rtHz)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="upper right")
+    axes.set_title(f".noise estimate, choppers static, extracted core, {arguments.corner}", fontsize=10)
+    finish(figure, arguments.image, "the spectra bench of bench/reviews.toml")
+
+
+def plot_servo(arguments):
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    for path, label in zip(arguments.inputs, arguments.labels or arguments.inputs):
+        data = load(path, 2)
+        axes.plot(data[:, 0] * 1e3, data[:, 1] * 1e3, linewidth=0.5, label=label)
+    axes.set_xlabel("time (ms)")
+    axes.set_ylabel("outp - outn (mV)")
+    axes.set_ylim(-1100, 1100)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="upper right")
+    axes.set_title(f"Servo settling from sensor DC, fast setting, extracted core, {arguments.corner}",
+                   fontsize=10)
+    finish(figure, arguments.image, "the servo bench")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("kind", choices=["gain", "noise", "servo"])
+    parser.add_argument("image")
+    parser.add_argument("inputs", nargs="+")
+    parser.add_argument("--labels", nargs="*")
+    parser.add_argument("--corner", default="tt")
+    arguments = parser.parse_args()
+    print(f"plot_datasheet: {arguments.kind} from {', '.join(arguments.inputs)}")
+    {"gain": plot_gain, "noise": plot_noise, "servo": plot_servo}[arguments.kind](arguments)
+
+
+if __name__ == "__main__":
+    main()
