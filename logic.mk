@@ -1,20 +1,19 @@
-# Chopper clock logic: synthesis, SPICE netlist and benches
+# Chopper clock logic: stock OpenROAD flow, SPICE netlist and benches
 
 LOGIC_BUILD := build/logic
-LOGIC_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_CORNERS ?= tt,ss_cold,ff_hot
+FLOW_SOURCES := rtl/chop_clock.sv $(wildcard flow/*) scripts/gen_spice.py
 
-.PHONY: logic-all logic-syn logic-spice logic-bench logic-clock
+.PHONY: logic-all logic-flow logic-spice logic-bench logic-clock
 
 logic-all: logic-bench logic-clock
 
-# Synthesise into kit cells
-logic-syn: $(LOGIC_BUILD)/chop_clock.v
+# Route the logic and keep its final netlist
+logic-flow: $(LOGIC_BUILD)/chop_clock.v
 
-$(LOGIC_BUILD)/chop_clock.v: rtl/chop_clock.sv syn/chop_clock.ys
+$(LOGIC_BUILD)/chop_clock.v: $(FLOW_SOURCES)
 	mkdir -p $(LOGIC_BUILD)
-	ln -sf $(LOGIC_LIBERTY) $(LOGIC_BUILD)/
-	TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/yosys.log -s syn/chop_clock.ys
+	python3 flow/run_flow.py --run-dir build/flow --netlist $@
 
 # Generate the transistor netlist
 logic-spice: $(LOGIC_BUILD)/chop_clock.sp
@@ -23,7 +22,7 @@ $(LOGIC_BUILD)/chop_clock.sp: $(LOGIC_BUILD)/chop_clock.v scripts/gen_spice.py
 	python3 scripts/gen_spice.py --verilog $< --output $@
 
 # Run the RTL and gate-level testbench
-logic-bench:
+logic-bench: $(LOGIC_BUILD)/chop_clock.v
 	bash bench/logic.sh
 
 # Run the transistor bench at each corner

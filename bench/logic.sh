@@ -7,15 +7,19 @@ build=build/logic
 cells_verilog="${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
 # Check the tools
-for tool in iverilog vvp yosys; do
+for tool in iverilog vvp; do
     command -v "$tool" > /dev/null || { echo "logic.sh: $tool is missing" >&2; exit 2; }
 done
 mkdir -p "$build/sim"
 
-# Synthesise
-echo "logic.sh: synthesising"
-ln -sf "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib" "$build/"
-TMPDIR=/tmp yosys -q -l "$build/yosys.log" -s syn/chop_clock.ys
+# Check the routed netlist
+# make logic routes the RTL through the flow and copies the final netlist here.
+routed="$build/chop_clock.v"
+[ -f "$routed" ] || { echo "logic.sh: no routed netlist $routed; run make logic" >&2; exit 1; }
+for source in rtl/chop_clock.sv flow/*; do
+    [ "$routed" -nt "$source" ] || { echo "logic.sh: $routed is older than $source; run make logic" >&2; exit 1; }
+done
+echo "logic.sh: gate-level runs use the routed netlist $routed"
 
 # Run one simulation and keep its two figures
 run_bench() {
@@ -33,7 +37,7 @@ run_bench() {
 }
 
 run_bench rtl rtl/chop_clock.sv
-run_bench gate "$build/chop_clock.v"
+run_bench gate "$routed"
 
 # Report the worse of the two runs
 figure() { sed -n "s/^$1 = \([0-9]\+\)$/\1/p" "$build/sim/$2.log"; }

@@ -148,8 +148,9 @@ def build(verilog_text, cells, source):
     module, ports, instances, aliases = parse_verilog(verilog_text)
     if module != "chop_clock":
         raise NetlistError(f"module is {module}, expected chop_clock")
-    if ports != PORTS:
-        raise NetlistError(f"port order {ports} differs from {PORTS}")
+    # The routed netlist lists its ports in another order; they are connected by name.
+    if sorted(ports) != sorted(PORTS):
+        raise NetlistError(f"ports {ports} differ from {PORTS}")
 
     # Merge assigned nets, keeping port names
     nets = Nets()

@@ -1,0 +1,34 @@
+# Chopper clock logic constraints
+
+set period 10000.0
+set inputs [list [get_ports rst_n] [get_ports chop_en] [get_ports phase] [get_ports servo_hold]]
+set gate_lines [list [get_ports p1] [get_ports p1b] [get_ports p2] [get_ports p2b]]
+set flag_lines [list [get_ports rst_vg] [get_ports rst_vg_b] [get_ports hold] [get_ports hold_b]]
+
+# Clock
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# Drive and load the ports
+# Each phase line carries the gates of four choppers, about 1.1 pF, and 60 fF of wire.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat [list [get_ports clk]] $inputs]
+set_load 1.16 $gate_lines
+set_load 0.1 $flag_lines
+
+# Time the inputs
+# The controller's pins change at most a fifth of a period after the clock. They are
+# asynchronous to the registers' own clock tree, so no hold check applies to them.
+set_input_delay -max [expr { 0.2 * $period }] -clock clk $inputs
+set_input_delay -min 0 -clock clk $inputs
+set_false_path -hold -from $inputs
+
+# Time the outputs
+# The phase, reset and hold lines feed switches, not registers, so each only has to settle
+# within the period. Their skew and dead time are checked on transistors.
+set_output_delay 0 -clock clk [concat $gate_lines $flag_lines]
+
+# Cut the break-before-make loop
+# Each NOR's B input closes the self-timed dead-time loop through the other phase's delay
+# chain, so only the select edge through the A pins is a clocked path.
+set_disable_timing -from B -to Y [get_cells {phase1_nor phase2_nor}]
