@@ -401,6 +401,60 @@ Icarus reported unknown outputs that were not
    Icarus 13's ``$isunknown`` on a concatenation returns 1 with no X. The
    testbench uses a reduction XOR compared with ``1'bx``.
 
+Clock logic flow
+----------------
+
+The logic runs through the stock OpenROAD flow for sky130hd with the settings
+in ``flow/config.mk`` (``make logic`` or the ``flow`` bench), and the SPICE
+netlist and the gate-level runs are made from its final netlist.
+
+link_design stopped with a bare "stoi" error
+   Yosys copies the RTL's ``dont_touch = "true"`` attribute into the
+   synthesised netlist, and OpenROAD's Verilog reader converts that attribute
+   to a number. The canonicalize hook (``flow/named_cells.tcl``) rewrites it
+   as ``1'b1``, which also marks the named cells dont_touch as the design is
+   linked.
+
+The named cells were not found in the database
+   The database escapes the brackets of generate-loop names
+   (``delay\[0\].phase1_dly``), while Yosys lists them plain. The
+   post-synthesis hook escapes each name before it looks the cell up.
+
+A buf_16 was put between each phase driver and its pin
+   With every named cell dont_touch but its nets free, repair_design put a
+   buf_16 behind p1_drv, p1b_drv, p2_drv and p2b_drv to meet the Liberty
+   load limits, which undoes the matched edges; the same run without
+   DONT_BUFFER_PORTS also put clkdlybuf4s15_1 buffers on the four control
+   inputs. The post-synthesis hook marks every output net of a named cell
+   dont_touch as well, except the clock buffer's, on which the tree is built.
+   Because a cell can keep its type and still lose its pin, the flow script
+   compares each named cell's nets as well as its type.
+
+The phase drivers exceed the Liberty slew and load limits
+   With the choppers' 1.16 pF on each phase line, clkinv_8 (0.67 pF) and
+   clkbuf_8 (0.43 pF) are over their ``max_capacitance`` at the slow corner,
+   and their edges are 2.6 to 4.0 ns against 1.5 ns. The flow cannot repair
+   this, because the drivers and their nets are dont_touch, so the script
+   reports the count for each corner. The edges under that load are judged on
+   transistors by the ``clock`` and ``top`` benches; this is still open.
+
+The routed netlist lists its ports in another order
+   OpenROAD writes the ports alphabetically, and the SPICE generator refused
+   any order but the RTL's. It now checks the set of ports and connects them
+   by name.
+
+OpenSTA still reports one combinational loop
+   ``check_setup -loops`` lists the NOR pair's loop through the delay chains
+   even with the B to Y arcs disabled. ``report_disabled_edges`` shows the
+   timer's cut point on the disabled arc of phase1_nor, so no path through
+   the loop is timed.
+
+The flow's DRC deck checks no front-end rules
+   The sky130hd deck of the flow sets ``FEOL = false``, so npc and diffusion
+   rules, such as the npc.2 spacing that conb_1 can break, are not checked.
+   The flow script runs the kit's ``sky130A_mr.drc`` with front-end,
+   back-end and off-grid rules on one thread instead.
+
 Drawn core
 ----------
 

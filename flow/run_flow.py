@@ -11,7 +11,7 @@ import sys
 FLOW_DIR = os.path.dirname(os.path.abspath(__file__))
 PROJECT_DIR = os.path.dirname(FLOW_DIR)
 sys.path.insert(0, os.path.join(PROJECT_DIR, "scripts"))
-from gen_spice import INSTANCE, split_statements, strip_comments  # noqa: E402
+from gen_spice import INSTANCE, PIN, split_statements, strip_comments  # noqa: E402
 
 TOOLS = ["make", "yosys", "openroad", "sta", "klayout"]
 RESULTS = "results/sky130hd/chop_clock/base"
@@ -60,8 +60,16 @@ def instances(path):
     cells = {}
     for statement in split_statements(strip_comments(text)):
         found = INSTANCE.match(statement)
-        if found and not statement.startswith("module "):
-            cells[found.group(2).lstrip("\\")] = found.group(1)
+        if not found or statement.startswith("module "):
+            continue
+        cell, name, body = found.groups()
+        pins = {}
+        for item in body.split(","):
+            pin = PIN.match(item.strip())
+            if not pin:
+                raise FlowError(f"{path}: instance {name}: unparsed connection {item.strip()}")
+            pins[pin.group(1)] = re.sub(r"[\\\s]", "", pin.group(2) or "")
+        cells[name.lstrip("\\")] = (cell, pins)
     return cells
 
 
@@ -72,17 +80,26 @@ def compare_named(run_dir):
         raise FlowError("the named cell list is empty")
     synthesised = instances(os.path.join(run_dir, RESULTS, "1_2_yosys.v"))
     final = instances(os.path.join(run_dir, RESULTS, "6_final.v"))
+
+    # Compare each cell and its nets
+    # A buffer that repair_design puts behind a kept driver leaves the cell as it was but
+    # moves it off its net, so the nets are compared too.
     mismatches = 0
-    for name in names:
-        before, after = synthesised.get(name), final.get(name)
-        if before is None or before != after:
-            say(f"named cell {name}: {before} synthesised, {after} routed")
-            mismatches += 1
     kinds = {}
     for name in names:
-        kinds[final.get(name)] = kinds.get(final.get(name), 0) + 1
-    summary = ", ".join(f"{count} {str(cell).replace('sky130_fd_sc_hd__', '')}"
-                        for cell, count in sorted(kinds.items(), key=str))
+        before, after = synthesised.get(name), final.get(name)
+        if before is None or after is None or before[0] != after[0]:
+            say(f"named cell {name}: {before and before[0]} synthesised, {after and after[0]} routed")
+            mismatches += 1
+            continue
+        moved = [f"{pin} {net} to {after[1].get(pin)}" for pin, net in sorted(before[1].items())
+                 if after[1].get(pin) != net]
+        if moved:
+            say(f"named cell {name}: pins moved: {', '.join(moved)}")
+            mismatches += 1
+        kinds[after[0]] = kinds.get(after[0], 0) + 1
+    summary = ", ".join(f"{count} {cell.replace('sky130_fd_sc_hd__', '')}"
+                        for cell, count in sorted(kinds.items()))
     say(f"{len(names)} named cells, {mismatches} changed by the flow ({summary})")
     return mismatches
 
