@@ -51,7 +51,7 @@ circuit its schematic. The bench is named in each row.
 | Clock logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | logic | met |
 | THD on the model | <= -60 dB |  |  |  | model | not built |
 | Model against transistors, midband gain | <= 0.2 dB |  |  |  | model | not built |
-| Logic flow: violations, slack slow and fast | 0, >= 0 ns |  |  |  | flow | not built |
+| Logic flow: violations, slack slow and fast | 0, >= 0 ns | 0, 0.644, 0.172 |  |  | flow | met in `signoff sim`, not yet in a CI run |
 
 The project's own rows, from the same run:
 
@@ -89,6 +89,38 @@ the three corners in both phases on its extracted netlist. Every row of
 
 ![Core layout](doc/ccia_core_layout.png)
 
+## Clock logic flow
+
+The clock logic (`rtl/chop_clock.sv`) goes through the stock
+OpenROAD-flow-scripts for sky130hd, configured by `flow/config.mk` and
+constrained by `flow/chop_clock.sdc` (100 kHz clk). `flow/run_flow.py` runs
+the flow in a clean work folder, counts the routing, antenna and DRC
+violations (the kit's `sky130A_mr.drc` with front-end, back-end and off-grid
+rules), and times the final design with OpenSTA at the slow
+(ss_n40C_1v60) and fast (ff_100C_1v95) Liberty corners, one corner at a
+time, with a 5% derate. `make logic` runs it in `build/flow` and makes the
+whole circuit's logic netlist from the final netlist; the `flow` bench of
+`signoff/ccia.toml` runs it again under its own run folder.
+
+Every cell that the RTL instantiates by name (the clock buffer, the select
+inverter, the NOR pair, the delay cells, the gate NORs and the line drivers)
+is kept dont_touch from synthesis on, together with its output nets, and the
+ports are not buffered. The script fails a named cell that the flow changed,
+removed or moved off its nets, and counts it as a violation. The NOR pair's
+B to Y arcs are disabled in the SDC, because the break-before-make feedback
+through the delay chains is self-timed and only the select edge is clocked.
+
+| Figure | Limit | Value |
+|---|---|---|
+| Routing, antenna and DRC violations, changed named cells | 0 | 0 |
+| Worst setup or hold slack, slow corner | >= 0 ns | 0.644 ns (hold) |
+| Worst setup or hold slack, fast corner | >= 0 ns | 0.172 ns (hold) |
+
+These figures come from `signoff sim signoff/ccia.toml flow`, which took
+2.7 minutes of wall time and 2.9 CPU minutes. At the slow corner the four
+phase drivers are over their Liberty slew and capacitance limits with the
+choppers' 1.16 pF; their edges under that load are judged on transistors.
+
 ## Getting started
 
 The project needs these tools, all present on the `chip` machines it is
@@ -100,14 +132,15 @@ built on:
 | ngspice 45 | every analog bench |
 | KLayout's Python module (`$PYTHON_EXE`) | the core's layout script and its picture |
 | Magic, Netgen, KLayout | DRC, LVS and extraction of the core, run by `signoff` |
-| Yosys with `read_slang`, Icarus Verilog | clock logic synthesis and its testbench |
+| OpenROAD-flow-scripts (`$FLOW_HOME`) with its Yosys, OpenROAD and OpenSTA | the clock logic's synthesis, place and route, and its timing at the slow and fast Liberty corners |
+| Icarus Verilog | the clock logic's RTL and gate-level testbench |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models and standard cells |
 | Python 3 with `venv` | measurement and plot scripts; numpy, matplotlib and pytest come from PyPI into `build/venv` |
 
 Two commands do all the set-up and work on a fresh machine:
 
 ```
-make        # core layout, then the whole circuit at typical: prints its gain, writes doc/top_tt.png
+make        # clock logic through the flow, core layout, then the whole circuit at typical: prints its gain, writes doc/top_tt.png
 make test   # what CI runs: unit tests, then signoff run on each configuration in signoff/
 ```
 
@@ -117,6 +150,7 @@ Longer records run outside CI and keep their logs in `build/`:
 
 | Target | Runs |
 |---|---|
+| `make logic` | the clock logic through the stock OpenROAD flow in `build/flow`, then its routed netlist to `build/logic/chop_clock.v` and `chop_clock.sp` |
 | `make layout` | `layout/ccia_core.py`, writing `build/layout/ccia_core.gds` (never committed) |
 | `make layout-png` | the layout picture `doc/ccia_core_layout.png` |
 | `make blocks` | the block benches of `bench/blocks/` at the three corners |
