@@ -123,6 +123,16 @@ def timing(run_dir, corner, liberty):
     log = f"timing_{corner}.log"
     run(["sta", "-no_init", "-exit", os.path.join(FLOW_DIR, "timing.tcl")], run_dir, log, env)
     text = read(os.path.join(run_dir, log))
+
+    # Check that the SDC cuts every loop and constrains every endpoint
+    # A loop that the timer cuts itself, for example behind a renamed NOR, drops paths
+    # without a word.
+    for line in text.splitlines():
+        if re.search(r"\bloop$", line) and "constraint" not in line:
+            raise FlowError(f"{log}: a loop is cut by the timer, not by the SDC: {line}")
+    if "unconstrained endpoint" in text or "no clock" in text:
+        raise FlowError(f"{log}: check_setup found unconstrained or unclocked endpoints")
+
     slacks = []
     for name in ("setup_slack_ns", "hold_slack_ns"):
         found = re.search(rf"^{name} = (-?[0-9.]+)$", text, flags=re.M)
