@@ -2,7 +2,7 @@
 
 LOGIC_BUILD := build/logic
 LOGIC_CORNERS ?= tt,ss_cold,ff_hot
-FLOW_SOURCES := rtl/chop_clock.sv $(wildcard flow/*) scripts/gen_spice.py
+FLOW_SOURCES := rtl/chop_clock.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.py) scripts/gen_spice.py
 
 .PHONY: logic-all logic-flow logic-spice logic-bench logic-clock
 

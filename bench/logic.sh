@@ -16,7 +16,7 @@ mkdir -p "$build/sim"
 # make logic routes the RTL through the flow and copies the final netlist here.
 routed="$build/chop_clock.v"
 [ -f "$routed" ] || { echo "logic.sh: no routed netlist $routed; run make logic" >&2; exit 1; }
-for source in rtl/chop_clock.sv flow/*; do
+for source in rtl/chop_clock.sv flow/*.mk flow/*.sdc flow/*.tcl flow/*.py; do
     [ "$routed" -nt "$source" ] || { echo "logic.sh: $routed is older than $source; run make logic" >&2; exit 1; }
 done
 echo "logic.sh: gate-level runs use the routed netlist $routed"
