@@ -27,6 +27,11 @@ export SYNTH_CANONICALIZE_TCL = $(FLOW_CONFIG_DIR)/named_cells.tcl
 export POST_SYNTH_TCL = $(FLOW_CONFIG_DIR)/dont_touch.tcl
 export DONT_BUFFER_PORTS = 1
 
+# Clock tree
+# Nine registers at 100 kHz need no strong tree. The default clkbuf_16 tree made the
+# transistor netlist's transient a quarter slower, so the tree is built from clkbuf_2.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
+
 # Floorplan and placement
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
