@@ -430,6 +430,19 @@ A buf_16 was put between each phase driver and its pin
    Because a cell can keep its type and still lose its pin, the flow script
    compares each named cell's nets as well as its type.
 
+Clock tree synthesis stopped on the clock buffer's net
+   With the clock buffer's output net dont_touch like the other named cells'
+   nets, TritonCTS stopped with ODB-0372 when it moved the registers' clock
+   pins onto its tree. The hook leaves the nets that reach a register's clock
+   pin free, so the tree is built behind the kept clock buffer.
+
+The transistor transient of the routed logic was a quarter slower
+   The flow's default tree of three clkbuf_16 and a clkbuf_1 load added 125
+   devices to the 973 of the netlist before the flow, and a 20 us run of the
+   clock bench took 131 to 136 s against 108 s. With ``CTS_BUF_LIST`` set
+   to clkbuf_2, the same run takes 104 s and the slacks are unchanged within
+   0.03 ns.
+
 The phase drivers exceed the Liberty slew and load limits
    With the choppers' 1.16 pF on each phase line, clkinv_8 (0.67 pF) and
    clkbuf_8 (0.43 pF) are over their ``max_capacitance`` at the slow corner,
