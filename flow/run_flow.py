@@ -55,7 +55,7 @@ def last_number(text, pattern, what):
 
 
 def instances(path):
-    # Yosys attributes look like comments to nothing else, so they go first.
+    # Drop the Yosys attributes first, because the netlist parser does not read them.
     text = re.sub(r"\(\*.*?\*\)", " ", read(path), flags=re.S)
     cells = {}
     for statement in split_statements(strip_comments(text)):
@@ -130,7 +130,7 @@ def timing(run_dir, corner, liberty):
     for line in text.splitlines():
         if re.search(r"\bloop$", line) and "constraint" not in line:
             raise FlowError(f"{log}: a loop is cut by the timer, not by the SDC: {line}")
-    if "unconstrained endpoint" in text or "no clock" in text:
+    if re.search(r"unconstrained endpoint|unclocked|no clock", text):
         raise FlowError(f"{log}: check_setup found unconstrained or unclocked endpoints")
 
     slacks = []
