@@ -51,7 +51,7 @@ circuit its schematic. The bench is named in each row.
 | Clock logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | logic | met |
 | THD on the model | <= -60 dB |  |  |  | model | not built |
 | Model against transistors, midband gain | <= 0.2 dB |  |  |  | model | not built |
-| Logic flow: violations, slack slow and fast | 0, >= 0 ns | 0, 0.644, 0.172 |  |  | flow | met in `signoff sim`, not yet in a CI run |
+| Logic flow: violations, slack slow and fast | 0, >= 0 ns | 0, 0.666, 0.178 |  |  | flow | met in `signoff sim`, not yet in a CI run |
 
 The project's own rows, from the same run:
 
@@ -113,11 +113,11 @@ through the delay chains is self-timed and only the select edge is clocked.
 | Figure | Limit | Value |
 |---|---|---|
 | Routing, antenna and DRC violations, changed named cells | 0 | 0 |
-| Worst setup or hold slack, slow corner | >= 0 ns | 0.644 ns (hold) |
-| Worst setup or hold slack, fast corner | >= 0 ns | 0.172 ns (hold) |
+| Worst setup or hold slack, slow corner | >= 0 ns | 0.666 ns (hold) |
+| Worst setup or hold slack, fast corner | >= 0 ns | 0.178 ns (hold) |
 
 These figures come from `signoff sim signoff/ccia.toml flow`, which took
-2.7 minutes of wall time and 2.9 CPU minutes. At the slow corner the four
+3.7 minutes of wall time and 3.2 CPU minutes on a loaded machine. At the slow corner the four
 phase drivers are over their Liberty slew and capacitance limits with the
 choppers' 1.16 pF; their edges under that load are judged on transistors.
 
