@@ -448,8 +448,9 @@ The phase drivers exceed the Liberty slew and load limits
    clkbuf_8 (0.43 pF) are over their ``max_capacitance`` at the slow corner,
    and their edges are 2.6 to 4.0 ns against 1.5 ns. The flow cannot repair
    this, because the drivers and their nets are dont_touch, so the script
-   reports the count for each corner. The edges under that load are judged on
-   transistors by the ``clock`` and ``top`` benches; this is still open.
+   reports the count for each corner. The edges under the real load are
+   judged on transistors by the ``top`` bench, which drives the choppers
+   themselves; the Liberty limits are still open.
 
 The routed netlist lists its ports in another order
    OpenROAD writes the ports alphabetically, and the SPICE generator refused
