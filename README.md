@@ -105,8 +105,8 @@ whole circuit's logic netlist from the final netlist; the `flow` bench of
 Every cell that the RTL instantiates by name (the clock buffer, the select
 inverter, the NOR pair, the delay cells, the gate NORs and the line drivers)
 is kept dont_touch from synthesis on, together with its output nets, and the
-ports are not buffered. The script fails a named cell that the flow changed,
-removed or moved off its nets, and counts it as a violation. The NOR pair's
+ports are not buffered. The script counts every named cell that the flow
+changed, removed or moved off its nets as a violation. The NOR pair's
 B to Y arcs are disabled in the SDC, because the break-before-make feedback
 through the delay chains is self-timed and only the select edge is clocked.
 
