@@ -41,6 +41,115 @@ a resistor ladder at the cell's own middle, so the output swing divides over
 the stack and the resistance stays within a few percent over +-0.2 V per
 side.
 
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Type
+     - Use
+   * - ``inp``, ``inn``
+     - analog in
+     - Sensor, common mode VDD/2 (+-0.2 V), up to +-100 mV of differential
+       DC, signal band to 5 kHz. Each side sees 10 pF through CH_in.
+   * - ``outp``, ``outn``
+     - analog out
+     - Differential output at VDD/2, for up to 5 pF per side.
+   * - ``clk``
+     - digital in
+     - 100 kHz; chopping runs at half of it. Benches drive it with 1 ns
+       edges through 200 Ohm.
+   * - ``rst_n``
+     - digital in
+     - Low resets the logic: every chopper gate on, vg tied to VCM, servo
+       held and cleared.
+   * - ``chop_en``
+     - digital in
+     - High chops; low holds the static phase that ``phase`` selects and
+       holds the servo.
+   * - ``phase``
+     - digital in
+     - Static phase while ``chop_en`` is low: 0 for phase 1, 1 for phase 2.
+   * - ``servo_hold``
+     - digital in
+     - High holds the servo with zero correction.
+   * - ``ibias``
+     - current in
+     - 5 uA into the pin from VDD; sets every bias, VCM aside.
+   * - ``itune``
+     - current in
+     - Servo tuning, into the pin from VDD: 11 nA for the fast setting,
+       0.2 nA for the slow one. See the table below.
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V, -40 to 85 C junction.
+
+The servo corner follows ``itune`` over more than four decades. The table is
+from ``bench/reviews/itune_range.sp`` (``make reviews``, extracted core,
+static phase 1), which takes the corner with the servo running minus the
+corner with the servo held, as the ``servo_corner`` row does:
+
+.. list-table::
+   :header-rows: 1
+
+   * - itune (nA)
+     - tt (Hz)
+     - ss_cold (Hz)
+     - ff_hot (Hz)
+   * - 0.05
+     - 4.1
+     - 3.6
+     - 73
+   * - 0.2 (slow)
+     - 14.8
+     - 14.4
+     - 79
+   * - 1
+     - 69
+     - 69
+     - 114
+   * - 5
+     - 302
+     - 299
+     - 328
+   * - 11 (fast)
+     - 572
+     - 559
+     - 608
+   * - 50
+     - 1500
+     - 1326
+     - 1651
+
+Use ``itune`` between 0.05 and 20 nA. Above 20 nA the corner approaches the
+signal band, and the gain at 20 kHz rises by 0.1 dB or more as the servo's
+phase lead reaches it. At 85 C the stack devices conduct at zero bias, so
+the corner no longer falls below about 75 Hz. The net is a high-impedance
+node at the slow setting: a leakage of 21 pA into or out of it moves the
+slow corner by 10% at tt and ss_cold (0.20 to 0.22 nA moves it from 14.8 to
+16.2 Hz at tt, and from 14.4 to 15.8 Hz at ss_cold). At ff_hot the same
+10% takes about 190 pA. Keep pads, ESD devices and routing on ``itune``
+within that leakage over temperature.
+
+Intended sequence
+~~~~~~~~~~~~~~~~~
+
+#. Hold ``rst_n`` low while the supply, ``ibias`` and the sensor settle, and
+   switch sensors only under reset.
+#. Release ``rst_n`` with ``chop_en`` high and ``itune`` at the fast
+   setting. Chopping starts about five clock periods later.
+#. Keep the fast setting for at least 4 ms, after which +-100 mV of sensor
+   DC is within 10 mV at the output.
+#. Change ``itune`` to the slow setting and measure. The correction that was
+   reached is kept and drifts with the slow corner (about 15 Hz at tt).
+
+To switch sensors again, go back to step 1. Holding the servo with
+``servo_hold`` freezes nothing: it disconnects the correction, so the
+output then carries the sensor's DC times ten.
+
 Reset and start-up
 ~~~~~~~~~~~~~~~~~~
 
