@@ -56,27 +56,60 @@ def solve(matrix, vector):
     return result
 
 
-def basis(time, frequency, middle):
+def basis(time, frequency, middle, count=1):
+    """Sine and cosine of harmonics 1 to count, then offset and drift"""
     omega = 2 * math.pi * frequency
-    return [math.sin(omega * time), math.cos(omega * time), 1.0, time - middle]
+    rows = [math.sin(omega * time), math.cos(omega * time), 1.0, time - middle]
+    for harmonic in range(2, count + 1):
+        rows += [math.sin(harmonic * omega * time), math.cos(harmonic * omega * time)]
+    return rows
 
 
-def fit(times, values, frequency):
+def fit(times, values, frequency, count=1):
     """Least squares over the samples, each weighted by its time step"""
     middle = (times[0] + times[-1]) / 2
-    normal = [[0.0] * 4 for _ in range(4)]
-    right = [0.0] * 4
+    size = 2 + 2 * count
+    normal = [[0.0] * size for _ in range(size)]
+    right = [0.0] * size
     for index, (time, value) in enumerate(zip(times, values)):
         lower = times[index - 1] if index else time
         upper = times[index + 1] if index + 1 < len(times) else time
         weight = (upper - lower) / 2
-        row = basis(time, frequency, middle)
-        for i in range(4):
+        row = basis(time, frequency, middle, count)
+        for i in range(size):
             right[i] += weight * row[i] * value
-            for j in range(4):
+            for j in range(i, size):
                 normal[i][j] += weight * row[i] * row[j]
+    for i in range(size):
+        for j in range(i):
+            normal[i][j] = normal[j][i]
     coefficients = solve(normal, right)
     return coefficients, middle
+
+
+def harmonics(times, values, frequency, count):
+    """Amplitudes of harmonics 1 to count, fitted together with offset and drift"""
+    if times[-1] - times[0] < 0.99 / frequency:
+        raise TableError(f"the window holds less than one period of {frequency:g} Hz")
+    coefficients, _ = fit(times, values, frequency, count)
+    amplitudes = [math.hypot(coefficients[0], coefficients[1])]
+    for harmonic in range(2, count + 1):
+        position = 4 + 2 * (harmonic - 2)
+        amplitudes.append(math.hypot(coefficients[position], coefficients[position + 1]))
+    if amplitudes[0] <= 0:
+        raise TableError("no signal at the fit frequency")
+    return amplitudes
+
+
+def distortion(amplitudes):
+    """THD of harmonics 2 and up, and HD2 and HD3, in dB of the fundamental"""
+    def decibels(ratio):
+        return 20 * math.log10(max(ratio, 1e-12))
+    fundamental = amplitudes[0]
+    rest = math.sqrt(sum(a * a for a in amplitudes[1:]))
+    return {"thd_db": decibels(rest / fundamental),
+            "hd2_db": decibels(amplitudes[1] / fundamental),
+            "hd3_db": decibels(amplitudes[2] / fundamental)}
 
 
 def model(coefficients, middle, time, frequency):
