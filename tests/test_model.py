@@ -1,0 +1,121 @@
+"""Tests of the model's measurements and of its parameter file"""
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import model_bench  # noqa: E402
+import sine_fit  # noqa: E402
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+def tone(peak, hd2=0.0, hd3=0.0, sign=1.0, offset=0.0, drift=0.0, step=1e-6):
+    """Two periods of 1 kHz with known harmonics, offset and drift"""
+    times = [index * step for index in range(int(2e-3 / step) + 1)]
+    values = []
+    for time in times:
+        phase = 2 * math.pi * 1e3 * time
+        values.append(sign * peak * (math.sin(phase) + hd2 * math.sin(2 * phase + 0.3)
+                                     + hd3 * math.sin(3 * phase + 1.1)) + offset + drift * time)
+    return times, values
+
+
+def test_gain_and_thd_of_a_known_tone():
+    print("fitting 0.4 V with HD2 -70 dB and HD3 -66 dB")
+    times, values = tone(0.4, hd2=10 ** (-70 / 20), hd3=10 ** (-66 / 20), offset=5e-3, drift=1.0)
+    amplitudes = sine_fit.harmonics(times, values, 1e3, 5)
+    figures = sine_fit.distortion(amplitudes)
+    assert amplitudes[0] == pytest.approx(0.4, rel=1e-4)
+    assert figures["hd2_db"] == pytest.approx(-70.0, abs=0.5)
+    assert figures["hd3_db"] == pytest.approx(-66.0, abs=0.5)
+    expected = 20 * math.log10(math.hypot(10 ** (-70 / 20), 10 ** (-66 / 20)))
+    assert figures["thd_db"] == pytest.approx(expected, abs=0.5)
+
+
+def test_twice_the_harmonic_reads_6_db_more():
+    print("comparing HD3 of -66 dB with twice that amplitude")
+    single = sine_fit.distortion(sine_fit.harmonics(*tone(0.4, hd3=5e-4), 1e3, 5))
+    double = sine_fit.distortion(sine_fit.harmonics(*tone(0.4, hd3=1e-3), 1e3, 5))
+    assert double["thd_db"] - single["thd_db"] == pytest.approx(6.02, abs=0.1)
+
+
+def test_sign_of_the_signal_does_not_move_the_figures():
+    print("fitting the same tone with both signs")
+    plus = sine_fit.harmonics(*tone(0.4, hd2=1e-3), 1e3, 5)
+    minus = sine_fit.harmonics(*tone(0.4, hd2=1e-3, sign=-1.0), 1e3, 5)
+    assert plus == pytest.approx(minus, rel=1e-6)
+    coefficients, _ = sine_fit.fit(*tone(0.4, sign=-1.0), 1e3)
+    assert coefficients[0] == pytest.approx(-0.4, rel=1e-4)
+
+
+def test_pure_tone_reads_no_distortion():
+    print("fitting a pure tone")
+    figures = sine_fit.distortion(sine_fit.harmonics(*tone(0.4), 1e3, 5))
+    assert figures["thd_db"] < -150
+
+
+def test_short_window_fails():
+    times, values = tone(0.4)
+    with pytest.raises(sine_fit.TableError):
+        sine_fit.harmonics(times[:500], values[:500], 1e3, 5)
+
+
+def test_parameter_file_round_trip(tmp_path):
+    print("writing and reading a parameter file")
+    path = tmp_path / "params.txt"
+    model_bench.write_params(str(path), {"cin": 1e-11, "cfb": 1e-12}, {"rint_fast": (-0.3, 0.3, [-3e-9, 0, 3e-9])})
+    scalars, tables = model_bench.read_params(str(path))
+    assert scalars == {"cin": pytest.approx(1e-11), "cfb": pytest.approx(1e-12)}
+    assert tables["rint_fast"][2] == pytest.approx([-3e-9, 0, 3e-9])
+
+
+def test_truncated_table_fails(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("cin 1e-11\ntable rint_fast -0.3 0.3 3\n-3e-9\n0\n")
+    with pytest.raises(model_bench.ModelError):
+        model_bench.read_params(str(path))
+
+
+# Icarus runs of the model itself
+
+def icarus_model(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    binary = str(tmp_path / "model.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", binary, os.path.join(ROOT, "model/ccia_model.sv"),
+                    os.path.join(ROOT, "model/ccia_model_tb.sv")], check=True)
+    return binary
+
+
+def run_icarus(binary, folder):
+    return subprocess.run(["vvp", "-n", binary, "+stop=1000", "+out=out.txt"], cwd=folder,
+                          capture_output=True, text=True)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    print("running the model without a parameter file")
+    result = run_icarus(icarus_model(tmp_path), tmp_path)
+    assert result.returncode != 0
+    assert "cannot open" in result.stdout + result.stderr
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    print("running the model on a garbled parameter file")
+    binary = icarus_model(tmp_path)
+    (tmp_path / "params.txt").write_text("step 1e-8\ncin 1e-11x\n")
+    result = run_icarus(binary, tmp_path)
+    assert result.returncode != 0
+    assert "bad line" in result.stdout + result.stderr
+
+
+def test_parameter_file_missing_a_value_fails(tmp_path):
+    print("running the model on a parameter file without its tables")
+    binary = icarus_model(tmp_path)
+    (tmp_path / "params.txt").write_text("step 1e-8\ncin 1e-11\n")
+    result = run_icarus(binary, tmp_path)
+    assert result.returncode != 0
