@@ -6,7 +6,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic test unit signoff clean blocks crossings large-signal layout layout-png
+.PHONY: all logic test unit signoff clean blocks crossings large-signal layout layout-png model-compare
 
 # Run the whole circuit at typical and plot its outputs
 all: logic layout $(VENV)/.done
@@ -60,6 +60,12 @@ crossings: logic
 large-signal: logic
 	@mkdir -p build/large_signal
 	signoff sim signoff/ccia.toml large_signal --corner tt,ss_cold,ff_hot --at vdc=-0.1,0.1 -j 3 | tee build/large_signal/large_signal.log
+
+# Model beside the recorded transistor figures at the three corners
+model-compare: logic layout
+	@mkdir -p build/model_compare
+	MODEL_COMPARE=1 signoff sim signoff/ccia.toml model --corner tt,ss_cold,ff_hot -j 2 | tee build/model_compare/model.log
+	python3 scripts/model_compare.py build/signoff/ccia.sim.model/spec/model build/model_compare/compare.md
 
 # Core layout; the script runs in about a second, so it always runs
 LAYOUT_PYTHON ?= $(PYTHON_EXE)

@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import sine_fit  # noqa: E402
@@ -166,6 +167,12 @@ dc vxd -0.13 0.13 6.5m
 let isc = i(vshp)-i(vshn)
 let vin = v(gp)-v(gn)
 wrdata ota_current.txt vin isc
+
+* transconductance with the outputs held, at the frequency of the load estimate
+alter vxd dc=0
+ac lin 1 20k 20k
+let gsc = abs((i(vshp)-i(vshn))/(v(gp)-v(gn)))
+echo "gm_held = $&gsc"
 alter rshp 1e12
 alter rshn 1e12
 
@@ -409,8 +416,9 @@ def ota_parameters(folder, values, loads):
     h5 = interpolate(frequency, [row[1] for row in ac5], probe)
     h15 = interpolate([row[0] for row in ac15], [row[1] for row in ac15], probe)
     gm_ac = 2 * math.pi * probe * 10e-12 / (1 / h15 - 1 / h5)
-    total5 = gm_ac / (2 * math.pi * probe * h5)
-    total15 = gm_ac / (2 * math.pi * probe * h15)
+    gm_held = need(values, "gm_held")[0]
+    total5 = gm_held / (2 * math.pi * probe * h5)
+    total15 = gm_held / (2 * math.pi * probe * h15)
     gate = interpolate(frequency, [abs(row[3]) for row in ac5], 100e3) / (2 * math.pi * 100e3)
 
     # Cfb loads the outputs with its far plate held
@@ -436,7 +444,7 @@ def ota_parameters(folder, values, loads):
     pole2 = unity / math.tan(math.radians(excess))
 
     return {
-        "gm": gm, "gm_ac": gm_ac, "a0": a0, "cota": cota, "cgate": gate,
+        "gm": gm, "gm_ac": gm_ac, "gm_held": gm_held, "a0": a0, "cota": cota, "cgate": gate,
         "total5": total5, "total15": total15, "unity": unity, "pole2": pole2,
         "swing_low": swing_low, "swing_high": swing_high,
     }, {"ota_isc": transconductance, "ota_vin": inverse}
@@ -530,6 +538,14 @@ def run_model(binary, folder, name, scalars, tables, **settings):
     return os.path.join(place, "out.txt")
 
 
+def transistor_figures(corner):
+    with open(os.path.join(ROOT, "model/transistors.toml"), "rb") as handle:
+        figures = tomllib.load(handle)
+    if corner not in figures:
+        raise ModelError(f"model/transistors.toml has no corner {corner}")
+    return figures[corner]
+
+
 def window(path, start, stop):
     rows = [row for row in sine_fit.read_table(path) if start <= row[0] <= stop]
     if len(rows) < 100:
@@ -539,10 +555,10 @@ def window(path, start, stop):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--top", action="store_true", help="also run the whole-circuit stimulus")
-    parser.add_argument("--dead-time", type=float, default=10.0,
-                        help="dead time at the chopper gates in the whole circuit, ns")
+    parser.add_argument("--top", action="store_true",
+                        help="also run the whole-circuit stimulus (or set MODEL_COMPARE=1)")
     args = parser.parse_args(argv)
+    top = args.top or os.environ.get("MODEL_COMPARE") == "1"
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"]}
@@ -581,7 +597,9 @@ def main(argv=None):
         for name, value in scalars.items():
             if not math.isfinite(value) or value <= 0:
                 raise ModelError(f"parameter {name} = {value} is not positive")
-        print(f"model: gm {ota_values['gm'] * 1e6:.1f} uS (ac {ota_values['gm_ac'] * 1e6:.1f}), "
+        print(f"model: gm {ota_values['gm'] * 1e6:.1f} uS (held {ota_values['gm_held'] * 1e6:.1f}, "
+              f"two loads {ota_values['gm_ac'] * 1e6:.1f}), load at 20 kHz {ota_values['total5'] * 1e12:.2f} "
+              f"and {ota_values['total15'] * 1e12:.2f} pF, "
               f"A0 {ota_values['a0']:.0f}, Cota {ota_values['cota'] * 1e12:.3f} pF, "
               f"Cgate {ota_values['cgate'] * 1e12:.3f} pF, unity {ota_values['unity'] / 1e6:.2f} MHz, "
               f"pole2 {ota_values['pole2'] / 1e6:.1f} MHz, swing {ota_values['swing_low']:.3f} "
@@ -612,11 +630,11 @@ def main(argv=None):
         print(f"hd2_db = {distortion['hd2_db']:.2f}")
         print(f"hd3_db = {distortion['hd3_db']:.2f}")
 
-        if args.top:
-            top = run_model(binary, folder, "top", scalars, tables, mode="top", vdd=vdd,
-                            vpk=5e-3, vdc=0, stop=1.1e6, every=STEP_NS["top"],
-                            tdead=args.dead_time)
-            code = sine_fit.main([top, "--prefix", "top_"])
+        if top:
+            dead = transistor_figures(os.environ.get("SIGNOFF_CORNER", "tt"))["dead_ns"]
+            table = run_model(binary, folder, "top", scalars, tables, mode="top", vdd=vdd,
+                              vpk=5e-3, vdc=0, stop=1.1e6, every=STEP_NS["top"], tdead=dead)
+            code = sine_fit.main([table, "--prefix", "top_"])
             if code != 0:
                 raise ModelError("the top stimulus could not be fitted")
     except (OSError, ValueError, ModelError, sine_fit.TableError) as error:

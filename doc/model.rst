@@ -1,0 +1,175 @@
+Real-number model
+=================
+
+``model/ccia_model.sv`` is a real-number SystemVerilog model of ccia with its
+5 pF loads. It runs in Icarus (``iverilog -g2012``) at the fixed time step of
+its parameter file, with ``timescale 1ns/1ps``. Every parameter is taken from
+block simulations at the corner being judged, never from the closed-loop
+results that the model is compared with.
+
+How it works
+------------
+
+The model keeps the differential voltage of each node of the signal path and
+the per-side capacitance between nodes, as in ``netlist/ccia.sp``:
+
+- CH_in drives the Cin bottom plate with the sensor voltage times the phase
+  sign (+1 in phase 1, -1 in phase 2).
+- The OTA is a transconductance into its own output capacitance Cota. Its
+  current is the short-circuit current for the gate voltage, delayed by the
+  folding-node pole, less the short-circuit current for the gate voltage that
+  the present output level needs. The second table is the OTA's swept DC
+  transfer read backwards, so the output settles on that curve and stops at
+  its swing. In small signal this gives gm (vg - vout/A0).
+- CH_out joins the OTA output to the 5 pF loads and CH_fb joins both to
+  Cfb, so while a phase is on these nodes are one. CH_hp joins Chp's bottom
+  plate to the servo reservoir. When a phase begins, the charge of each
+  joined group is kept, and the node voltages follow from it. In the dead
+  time every chopper is open: vg and the capacitor plates hold, and the OTA
+  drives its own node alone. The glitch at each edge therefore comes from
+  Cota and the dead time, as in the transistors.
+- With every gate on (reset), each chopper shorts its two sides, and
+  ``rst_vg`` ties vg to VCM.
+- Rfb is a conductance from the feedback node to vg.
+- The servo integrates Rint's current onto Cint. Rint is a table of current
+  against voltage per side at each setting (``fast``). The summing node
+  follows from the charge on Cint through the servo amplifier's swept
+  transfer, so the output clips at the amplifier's swing. The output reaches
+  the reservoir through the 400 kOhm isolation resistor. While ``hold`` is
+  high, Cint is cleared and the reservoir goes to VCM.
+- Input-referred noise is a seeded Gaussian sequence, scaled to the .noise
+  density and the step, added to the sensor voltage.
+
+Only differential quantities are modelled. The output common mode is VDD/2,
+and offsets (the OTA's, the servo's, charge injection) are left out.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - inp, inn
+     - input, real
+     - sensor-side input voltages, common mode VDD/2
+   * - p1, p1b, p2, p2b
+     - input
+     - chopper phases from ``rtl/chop_clock.sv``; p1 and p2 high together is
+       the reset state with every gate on, both low is the dead time
+   * - rst_vg, rst_vg_b
+     - input
+     - high ties vg to VCM
+   * - hold, hold_b
+     - input
+     - high holds the servo at zero correction
+   * - fast
+     - input
+     - servo setting, 1 fast (itune 11 nA), 0 slow (0.2 nA)
+   * - outp, outn
+     - output, real
+     - outputs, common mode VDD/2
+   * - PARAMS
+     - parameter
+     - parameter file, ``params.txt`` by default
+   * - SEED
+     - parameter
+     - seed of the noise sequence
+
+Parameters
+----------
+
+``scripts/model_bench.py`` writes the parameter file from three ngspice runs
+at the corner (``model_ota``, ``model_servo`` and ``model_rint``), each with
+the kit's models and the extracted core that signoff supplies. The values
+below are those at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - Source
+   * - cin, cfb, chp, cint, cres
+     - 10.0, 1.00, 2.00, 5.00, 40.0 pF
+     - the netlists' own instances (xcinp, xcfbp, xchpp, xcip, xcrp) in a
+       1 kHz .ac at the corner
+   * - cp
+     - 0.80 pF
+     - OTA gate capacitance from the open-loop .ac at 100 kHz, plus the
+       route estimate at vg of ``netlist/ccia.sp``
+   * - cload, cw_fb, cw_c
+     - 5.03, 0.015, 0.025 pF
+     - the bench's 5 pF load and the route estimates of ``netlist/ccia.sp``
+   * - cota
+     - 1.24 pF
+     - OTA output node: the load of the open-loop .ac at 20 kHz (from gm and
+       the gain), less the loads that the model holds on its own
+   * - ota_isc table
+     - gm 320 uS, 6.2 uA at the limit
+     - short-circuit output current against the gate voltage, outputs held
+       at VDD/2, static phase 1
+   * - ota_vin table
+     - A0 2235, swing +-1.22 V
+     - the core's DC transfer in an inverting gain of 10 through gigaohm
+       resistors, gate voltage against output
+   * - pole2
+     - 32.8 MHz
+     - phase of the open-loop response at its unity-gain frequency
+       (7.6 MHz), less the dominant pole's 90 degrees
+   * - g_rfb
+     - 49 pS (20 GOhm)
+     - pseudo_resistor with its own bias block, +-10 mV about VCM
+   * - rint_fast, rint_slow tables
+     - 10 nS and 0.2 nS at 0 V
+     - one side of Rint swept over +-0.3 V at each itune, as
+       ``bench/blocks/rint_sweep.sp``
+   * - servo_sum table
+     - gain 1109, swing +-1.65 V
+     - the servo amplifier alone, differential DC sweep
+   * - r_iso, r_hold
+     - 400 kOhm, 5 kOhm
+     - the isolation resistor of ``netlist/servo.sp`` and the hold switches'
+       resistance at VCM
+   * - noise_density
+     - from .noise
+     - input-referred density over 45 to 55 kHz of ccia in static phase 1
+   * - step
+     - 20, 10 or 2.5 ns
+     - set for each run
+
+The OTA runs use the drawn core with its bias block alone, because DC sweeps
+of the whole ccia needed gmin stepping at every point.
+
+Benches
+-------
+
+The command bench ``model`` of ``signoff/ccia.toml`` runs at each corner.
+After the block runs it runs the transistors' static .ac gain of ccia at
+1 kHz in phase 1 (as ``bench/gain.sp``), then the model twice:
+
+- a 1 mV peak differential tone at 1 kHz in static phase 1, slow servo,
+  20 ns step, fitted from 0.1 to 2.1 ms by ``scripts/sine_fit.py``, gives
+  ``model.gain_db`` and ``model.gain_error_db``;
+- 80 mVppd at 1 kHz on 100 mV of sensor DC with the phase drive of
+  ``bench/chopping.inc``, fast servo until 1.6 ms and slow after, 10 ns step,
+  gives ``model.thd_db`` (harmonics 2 to 5), ``model.hd2_db`` and
+  ``model.hd3_db`` from a joint fit of harmonics 1 to 5, offset and drift
+  over 2 to 4 ms.
+
+The command exits non-zero when a simulation fails or a figure can't be
+made. The model itself stops with an error on a missing, incomplete or
+garbled parameter file. It takes about 3 CPU minutes a corner, most of it in
+the OTA's DC sweeps.
+
+Against the transistors
+-----------------------
+
+``make model-compare`` runs the bench at the three corners with
+``MODEL_COMPARE=1``, which adds the stimulus of ``bench/top.sp`` (10 mV peak,
+the logic's start sequence, the corner's dead time, 2.5 ns step), and writes
+``build/model_compare/compare.md`` against the recorded transistor figures in
+``model/transistors.toml``. The model must agree within 0.2 dB of gain and
+6 dB of THD.
