@@ -481,3 +481,41 @@ Wide fingers on the mirrors moved the output common mode by 115 mV
    xmn4, xmp3, xmp4, xmpb0), which gives +1.0 mV. The tail's 8 fingers of
    80 um carry 0.7% more than 40 of 16 um, and the CMFB's tails are drawn
    like their diode xmni0, so their ratio holds.
+
+Real-number model
+-----------------
+
+DC sweeps of the whole amplifier took minutes a point
+   The model's first OTA deck swept the gates of ccia through its loop-break
+   ports, with the servo held and vg floating on Rfb. Every point of the
+   sweep needed gmin stepping, and 15 points took 95 s at tt (raising
+   ``itl2`` made it slower). The OTA's transfer, short-circuit current and
+   open-loop response are now taken on the drawn core with its bias block
+   alone, closed in an inverting gain of 10 through gigaohm resistors, so
+   that each point starts from a well-defined operating point. The core
+   gives A0 = 2235 at tt there.
+
+The model's glitch was a quarter too deep
+   The OTA's output capacitance was first taken from the open-loop gain at
+   20 kHz with 5 pF and with 15 pF per side. That pair of loads gave a
+   transconductance of 348 uS and Cota = 1.24 pF at tt, and the model read a
+   glitch of 62.9% and THD -72.3 dB against the transistors' 49.5% and
+   -78.5 dB. The added 10 pF showed as 9.3 pF in that method. The model
+   now takes the transconductance at 20 kHz with the outputs held at VDD/2
+   (322 uS, in line with the DC sweep's 320 uS), which gives Cota = 0.70 pF,
+   a 51.6% glitch and THD -76.4 dB.
+
+Icarus compared strings as empty
+   Icarus 13 gave operand width errors and matched nothing in ``case``
+   statements on ``string`` variables, so the parameter reader and the
+   testbench's mode select did nothing. Both use ``if`` comparisons and an
+   integer mode now.
+
+Lowering the OTA's pmos cascode bias kept the swing
+   The planted swing fault was first tried on the diode that sets vbpc. A
+   standard-threshold diode put vbpc at 0.40 V at tt (0.17 V at ss_cold),
+   and ota_swing still swung +-0.4 V per side: the cascodes fall into triode
+   and cost gain, not swing. Raising vbnc instead (5 uA into its diode in
+   place of 1 uA, vbnc 0.86 V to 1.37 V at tt) takes the nmos cascodes out
+   of saturation, and the model's THD reads -30.7 to -31.7 dB at the three
+   corners.

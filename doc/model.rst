@@ -104,9 +104,10 @@ below are those at tt.
      - 5.03, 0.015, 0.025 pF
      - the bench's 5 pF load and the route estimates of ``netlist/ccia.sp``
    * - cota
-     - 1.24 pF
-     - OTA output node: the load of the open-loop .ac at 20 kHz (from gm and
-       the gain), less the loads that the model holds on its own
+     - 0.70 pF
+     - OTA output node: the load that the open-loop gain at 20 kHz shows for
+       the transconductance with the outputs held at VDD/2 (322 uS), less the
+       loads that the model holds on its own
    * - ota_isc table
      - gm 320 uS, 6.2 uA at the limit
      - short-circuit output current against the gate voltage, outputs held
