@@ -519,3 +519,14 @@ Lowering the OTA's pmos cascode bias kept the swing
    place of 1 uA, vbnc 0.86 V to 1.37 V at tt) takes the nmos cascodes out
    of saturation, and the model's THD reads -30.7 to -31.7 dB at the three
    corners.
+
+The model's THD is 9 to 10 dB low at ss_cold and ff_hot
+   Against the recorded large-signal runs (+100 mV), the model reads -79.5
+   and -73.7 dB where the transistors read -70.9 and -63.5 dB, while tt
+   agrees within 2.1 dB. Three changes were tried at ff_hot and none closes
+   the gap: Rfb as its swept DC current (saturating near 13 pA) instead of a
+   conductance gave -73.4 dB; an OTA current without saturation gave
+   -70.7 dB and half the current -72.6 dB; a 5 ns step instead of 10 ns
+   moved tt by 0.9 dB. The transistors' excess is mostly the second
+   harmonic, which a differential model without offsets cannot make, and
+   its source in the transistors is not isolated yet.

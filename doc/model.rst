@@ -173,4 +173,40 @@ Against the transistors
 the logic's start sequence, the corner's dead time, 2.5 ns step), and writes
 ``build/model_compare/compare.md`` against the recorded transistor figures in
 ``model/transistors.toml``. The model must agree within 0.2 dB of gain and
-6 dB of THD.
+6 dB of THD. The figures below are transistors against model, from the
+recorded transistor runs on the extracted core and one ``make model-compare``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Large-signal gain (dB)
+     - Large-signal THD (dB)
+     - Top gain (dB)
+     - Glitch depth (%)
+     - Glitch width (us)
+   * - tt
+     - 19.80 / 19.83
+     - -78.5 / -76.4
+     - 19.81 / 19.83
+     - 49.5 / 51.6
+     - 0.15 / 0.20
+   * - ss_cold
+     - 19.81 / 19.84
+     - -70.9 / -79.5
+     - 19.81 / 19.84
+     - 50.7 / 57.4
+     - 0.15 / 0.18
+   * - ff_hot
+     - 19.79 / 19.85
+     - -63.5 / -73.7
+     - 19.80 / 19.85
+     - 45.6 / 43.2
+     - 0.21 / 0.22
+
+Gain agrees within 0.06 dB everywhere, and THD at tt within 2.1 dB. At
+ss_cold and ff_hot the model reads 8.6 and 10.2 dB less distortion than the
+transistors, whose second harmonic (-72.3 and -64.4 dB) has no isolated
+source yet. The model has no common mode and no offsets, so it cannot make an
+even harmonic from either. Note that the row thd is judged on the model alone,
+so the model is optimistic by that much at those two corners.
