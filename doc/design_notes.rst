@@ -523,10 +523,10 @@ Lowering the OTA's pmos cascode bias kept the swing
 The model's THD is 9 to 10 dB low at ss_cold and ff_hot
    Against the recorded large-signal runs (+100 mV), the model reads -79.5
    and -73.7 dB where the transistors read -70.9 and -63.5 dB, while tt
-   agrees within 2.1 dB. Three changes were tried at ff_hot and none closes
-   the gap: Rfb as its swept DC current (saturating near 13 pA) instead of a
-   conductance gave -73.4 dB; an OTA current without saturation gave
-   -70.7 dB and half the current -72.6 dB; a 5 ns step instead of 10 ns
-   moved tt by 0.9 dB. The transistors' excess is mostly the second
+   agrees within 2.1 dB. Three changes were tried and none closes the gap:
+   at ff_hot, Rfb as its swept DC current (saturating near 13 pA) instead of
+   a conductance gave -73.4 dB, and an OTA current without saturation gave
+   -70.7 dB (half the current, -72.6 dB); at tt, a 5 ns step instead of
+   10 ns moved THD by 0.9 dB. The transistors' excess is mostly the second
    harmonic, which a differential model without offsets cannot make, and
    its source in the transistors is not isolated yet.

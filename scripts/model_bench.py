@@ -332,7 +332,7 @@ def figures(text):
 
 
 def read_columns(path, count):
-    """wrdata table with one scale: rows of (x, y1, ...) taking count value columns"""
+    """wrdata table with one scale and at least count value columns"""
     rows = sine_fit.read_table(path)
     if len(rows) < 3 or len(rows[0]) < count + 1:
         raise ModelError(f"{path}: too few rows or columns")
@@ -450,7 +450,7 @@ def ota_parameters(folder, values, loads):
     }, {"ota_isc": transconductance, "ota_vin": inverse}
 
 
-def servo_parameters(folder, cint):
+def servo_parameters(folder):
     tables = {}
     for setting in ("fast", "slow"):
         rows = read_columns(os.path.join(folder, f"rint_{setting}.txt"), 2)
@@ -580,7 +580,7 @@ def main(argv=None):
         loads = dict(zip(CAPACITORS, need(ota, *CAPACITORS)))
         loads.update({name: wire_value(instance) for name, instance in WIRES.items()})
         ota_values, tables = ota_parameters(folder, ota, loads)
-        servo_values, servo_tables = servo_parameters(folder, loads["cint"])
+        servo_values, servo_tables = servo_parameters(folder)
         tables.update(servo_tables)
         scalars = {
             "step": STEP_NS["large"] * 1e-9, "vdd": vdd,
