@@ -6,7 +6,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic test unit signoff clean blocks crossings large-signal layout layout-png reviews plots
+.PHONY: all logic test unit signoff clean blocks crossings large-signal layout layout-png reviews plots model-compare
 
 # Run the whole circuit at typical and plot its outputs
 all: logic layout $(VENV)/.done
@@ -79,6 +79,12 @@ plots: logic layout $(VENV)/.done
 	$(VPY) scripts/plot_datasheet.py servo doc/servo_tt.png \
 	  build/signoff/ccia.sim.servo/spec/servo/tt_vdc_0.1/servo_out.txt \
 	  build/signoff/ccia.sim.servo/spec/servo/tt_vdc_-0.1/servo_out.txt --labels "+100 mV" "-100 mV"
+
+# Model beside the recorded transistor figures at the three corners
+model-compare: logic layout
+	@mkdir -p build/model_compare
+	MODEL_COMPARE=1 signoff sim signoff/ccia.toml model --corner tt,ss_cold,ff_hot -j 2 | tee build/model_compare/model.log
+	python3 scripts/model_compare.py build/signoff/ccia.sim.model/spec/model build/model_compare/compare.md
 
 # Core layout; the script runs in about a second, so it always runs
 LAYOUT_PYTHON ?= $(PYTHON_EXE)
