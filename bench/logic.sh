@@ -21,13 +21,19 @@ for source in rtl/chop_clock.sv flow/*.mk flow/*.sdc flow/*.tcl flow/*.py; do
 done
 echo "logic.sh: gate-level runs use the routed netlist $routed"
 
+# Check the model's parameter file
+# The phases drive the amplifier model, whose parameters come from the model bench at tt.
+params="$PWD/tests/cases/model_params_tt.txt"
+[ -f "$params" ] || { echo "logic.sh: no model parameter file $params" >&2; exit 1; }
+
 # Run one simulation and keep its two figures
 run_bench() {
     local name=$1
     shift
     echo "logic.sh: $name simulation"
-    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$build/sim/$name.vvp" -s chop_clock_tb \
-        tb/chop_clock_tb.sv "$@" "$cells_verilog/primitives.v" "$cells_verilog/sky130_fd_sc_hd.v"
+    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DMODEL_PARAMS="\"$params\"" \
+        -o "$build/sim/$name.vvp" -s chop_clock_tb tb/chop_clock_tb.sv model/ccia_model.sv "$@" \
+        "$cells_verilog/primitives.v" "$cells_verilog/sky130_fd_sc_hd.v"
     vvp -n "$build/sim/$name.vvp" > "$build/sim/$name.log" ||
         { cat "$build/sim/$name.log"; echo "logic.sh: $name simulation failed" >&2; exit 1; }
     sed 's/^/  /' "$build/sim/$name.log"

@@ -203,7 +203,7 @@ Blocks
      - Miller integrator: a gain stage ahead of a folded cascode with
        degenerated sinks, resistive common-mode sense, Rint stacks of
        fourteen cells per side whose gate and well ride on a ladder tap,
-       T-switch clear, 400 kOhm isolation into 40 pF reservoirs, output
+       T-switch clear, 100 kOhm isolation into 40 pF reservoirs, output
        switches
      - 16 uA
    * - Bias

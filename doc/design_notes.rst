@@ -391,8 +391,11 @@ The servo's transient corner sits below its .ac corner
    At every chopper edge Chp's bottom plate takes its charge from a 40 pF
    reservoir, which recharges through 400 kOhm with a time constant of
    about 17 us, longer than the 10 us half period, so the injected
-   correction is a few percent short of the servo's output. Not fixed yet:
-   the resistor is there to keep the edges from slewing the integrator.
+   correction is a few percent short of the servo's output. With 100 kOhm
+   (4.2 us) the transient gives 574 Hz against 606 Hz from .ac, 5.3% apart;
+   the rest comes from the .ac figure, whose fast-setting response peaks by
+   0.15 dB near 4 kHz, so its -3 dB point sits higher than a first-order
+   corner's would.
 
 The servo's output noise reaches the signal band
    In a static phase the servo's output noise at 1 kHz, referred to the
@@ -400,8 +403,14 @@ The servo's output noise reaches the signal band
    chopping, CH_hp and CH_out carry that noise to the output in the signal
    band just as the static phase does, so the row's estimate at 45 to 55
    kHz, where the reservoirs filter it, leaves it out. The 400 kOhm
-   isolation resistors give 23 nV/rtHz of it (Chp/Cin times their thermal
-   noise). Not fixed yet.
+   isolation resistors gave 23 nV/rtHz of it (Chp/Cin times their thermal
+   noise). They are now 100 kOhm, which still spreads the reservoirs'
+   recharge over 4 us: the servo path gives 21.1 nV/rtHz at 1 kHz and 13.4
+   nV/rtHz at 5 kHz, the servo amplifier's phase margin rises from 60.6 to
+   65.5 deg, output DC at +-100 mV stays within 1.7 to 2.5 mV, and the
+   row's estimate rises from 21.4 to 22.4 nV/rtHz at ff_hot. What is left at
+   1 kHz is mostly Rint's own noise integrated on Cint at the slow setting,
+   which only a larger Cint with a smaller Rint would lower.
 
 Clock logic
 -----------

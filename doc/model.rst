@@ -35,7 +35,7 @@ the per-side capacitance between nodes, as in ``netlist/ccia.sp``:
   against voltage per side at each setting (``fast``). The summing node
   follows from the charge on Cint through the servo amplifier's swept
   transfer, so the output clips at the amplifier's swing. The output reaches
-  the reservoir through the 400 kOhm isolation resistor. While ``hold`` is
+  the reservoir through the 100 kOhm isolation resistor. While ``hold`` is
   high, Cint is cleared and the reservoir goes to VCM.
 - Input-referred noise is a seeded Gaussian sequence, scaled to the .noise
   density and the step, added to the sensor voltage.
@@ -131,7 +131,7 @@ below are those at tt.
      - gain 1109, swing +-1.65 V
      - the servo amplifier alone, differential DC sweep
    * - r_iso, r_hold
-     - 400 kOhm, 5 kOhm
+     - 100 kOhm (read from the netlist), 5 kOhm
      - the isolation resistor of ``netlist/servo.sp`` and the hold switches'
        resistance at VCM
    * - noise_density

@@ -80,7 +80,7 @@ module ccia_model #(parameter string PARAMS = "params.txt", parameter integer SE
             for (k = 0; k < TABLES; k++) table_count[k] = 0;
             while ($fgets(line, fd)) begin
                 found = $sscanf(line, "%s", keyword);
-                if (found < 1) continue;
+                if (found < 1 || keyword.substr(0, 0) == "#") continue;
                 if (keyword == "table") begin
                     found = $sscanf(line, "%s %s %f %f %d %s", keyword, name, start, spacing, count, extra);
                     which = table_index(name);

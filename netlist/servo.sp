@@ -129,9 +129,10 @@ xtn sn on hold hold_b vcm vdd vss servo_tswitch
 * through Cint and made the amplifier slew, and the kicks' average reached the
 * output. The resistors spread the recharge over microseconds, well inside
 * the amplifier's current, and the capacitors take over the reservoirs' role
-* as the dominant-pole load.
-xrip op opr vss sky130_fd_pr__res_high_po w=0.35 l=400 ; 400 kOhm, 40 mV at full correction, noise corner 10 kHz with the reservoir
-xrin on onr vss sky130_fd_pr__res_high_po w=0.35 l=400 ; matches xrip
+* as the dominant-pole load. Their thermal noise reaches the signal band
+* through CH_hp at Chp/Cin, which bounds them from above.
+xrip op opr vss sky130_fd_pr__res_high_po w=0.35 l=100 ; 100 kOhm, recharge in 4 us inside a half period, 11 nV/rtHz at the input
+xrin on onr vss sky130_fd_pr__res_high_po w=0.35 l=100 ; matches xrip
 xccp op vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=10 mult=10 mf=10 ; 10 pF
 xccn on vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=10 mult=10 mf=10 ; matches xccp
 
@@ -149,9 +150,6 @@ xmhnn hpn hold vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=
 xmhnp hpn hold_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xmhpp
 
 * reservoirs for the injection chopper's charge, 40 units each
-* The reservoir also filters the isolation resistor's noise, which Chp/Cin
-* refers to the input: with 200 kOhm and 20 pF it gave 7.7 nV/rtHz per side
-* at ff_hot and 50 kHz.
 xcrp hpp vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=40 mult=40 mf=40 ; 40 pF
 xcrn hpn vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=40 mult=40 mf=40 ; 40 pF
 

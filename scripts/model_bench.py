@@ -30,6 +30,11 @@ CAPACITORS = {
     "cres": ("netlist/servo.sp", "xcrp"),
 }
 
+# Resistors read from the netlists, by instance
+RESISTORS = {
+    "r_iso": ("netlist/servo.sp", "xrip"),
+}
+
 # Estimated route loads of ccia outside the core, by instance
 WIRES = {
     "cw_vg": "cwvgp",
@@ -67,6 +72,12 @@ def capacitor_probe(name, path, instance):
     return f"x{name} t_{name} 0 " + " ".join(fields[3:]) + f"\nv{name} t_{name} 0 dc 0 ac 1\n"
 
 
+def resistor_probe(name, path, instance):
+    """The instance's own line, from a probe node to ground with its body grounded"""
+    fields = netlist_line(path, instance).split()
+    return f"x{name} t_{name} 0 0 " + " ".join(fields[4:]) + f"\nv{name} t_{name} 0 dc 0 ac 1\n"
+
+
 def wire_value(instance):
     fields = netlist_line("netlist/ccia.sp", instance).split()
     return spice_number(fields[3])
@@ -99,6 +110,7 @@ def deck_head(title, env):
 def ota_deck(env):
     """The drawn core in static phase 1 with its bias, OTA gates reached through the loop-break ports"""
     probes = "".join(capacitor_probe(name, *where) for name, where in CAPACITORS.items())
+    probes += "".join(resistor_probe(name, *where) for name, where in RESISTORS.items())
     cfb = netlist_line("netlist/ccia.sp", "xcfbp").split()[3:]
     return deck_head("model blocks: OTA of the core opened at its gates, static phase 1", env) + f"""
 * supply and bias
@@ -198,7 +210,9 @@ alter cloadn 5p
 ac lin 1 1k 1k
 let w = 2*pi*1e3
 """ + "".join(f"let c_{name} = abs(imag(i(v{name})))/w\necho \"{name} = $&c_{name}\"\n"
-              for name in CAPACITORS) + """.endc
+              for name in CAPACITORS) + "".join(
+        f"let {name} = 1/abs(real(i(v{name})))\necho \"{name} = $&{name}\"\n"
+        for name in RESISTORS) + """.endc
 .end
 """
 
@@ -590,7 +604,7 @@ def main(argv=None):
             "cw_fb": loads["cw_fb"], "cw_c": loads["cw_c"],
             "cres": loads["cres"], "cint": loads["cint"],
             "g_rfb": need(servo, "g_rfb")[0],
-            "r_iso": 400e3, "r_hold": 5e3,
+            "r_iso": need(ota, "r_iso")[0], "r_hold": 5e3,
             "pole2": ota_values["pole2"],
             "noise_density": need(gain, "noise_density")[0],
         }

@@ -2,6 +2,11 @@
 
 `timescale 1ns / 1ps
 
+// The model's parameter file, from a model bench run
+`ifndef MODEL_PARAMS
+`define MODEL_PARAMS "model_params.txt"
+`endif
+
 module chop_clock_tb;
 
     localparam int PERIOD = 10000;
@@ -23,6 +28,23 @@ module chop_clock_tb;
         .hold(hold), .hold_b(hold_b)
     );
 
+    // Amplifier model on the phases, slow servo setting
+    localparam real TONE_PEAK = 5e-3;
+    localparam real TONE_HZ = 1e3;
+    localparam real GAIN = 10.0;
+    localparam real FOLLOW_TOLERANCE = 0.05 * GAIN * TONE_PEAK + 1e-3;
+    localparam real ZERO_TOLERANCE = 1e-3;
+    localparam int ANALOG_SETTLE = 2000;
+
+    real inp, inn, outp, outn, vin;
+    logic fast = 1'b0;
+
+    ccia_model #(.PARAMS(`MODEL_PARAMS)) amplifier (
+        .inp(inp), .inn(inn), .p1(p1), .p1b(p1b), .p2(p2), .p2b(p2b),
+        .rst_vg(rst_vg), .rst_vg_b(rst_vg_b), .hold(hold), .hold_b(hold_b), .fast(fast),
+        .outp(outp), .outn(outn)
+    );
+
     int failures = 0;
     int unknown_outputs = 0;
     int samples = 0;
@@ -33,6 +55,16 @@ module chop_clock_tb;
     bit chopping = 1'b0;
 
     always #(PERIOD / 2) clk = ~clk;
+
+    // Drive the sensor: 10 mVpp at 1 kHz about mid-supply
+    initial begin
+        forever begin
+            vin = TONE_PEAK * $sin(2.0 * 3.14159265358979 * TONE_HZ * $realtime * 1e-9);
+            inp = 0.9 + vin / 2;
+            inn = 0.9 - vin / 2;
+            #50;
+        end
+    end
 
     task automatic check(input bit condition, input string what);
         if (!condition) begin
@@ -98,6 +130,45 @@ module chop_clock_tb;
             end
         end
     end
+
+    // Compare the output with ten times the input
+    // Samples wait ANALOG_SETTLE after any phase edge, away from the chopper glitch.
+    localparam int ANALOG_OFF = 0, ANALOG_FOLLOW = 1, ANALOG_ZERO = 2;
+    int analog_mode = ANALOG_OFF;
+    int follow_checks = 0;
+    int zero_checks = 0;
+    realtime phase_edge_at = 0;
+
+    always @(p1 or p2) phase_edge_at = $realtime;
+
+    initial begin
+        #75;
+        forever begin
+            #100;
+            if (reset_seen && (outp != outp || outn != outn)) begin
+                unknown_outputs++;
+                if (unknown_outputs <= 5) $display("UNKNOWN at %0t: model output", $time);
+            end
+            if (analog_mode != ANALOG_OFF && $realtime - phase_edge_at >= ANALOG_SETTLE) begin
+                if (analog_mode == ANALOG_FOLLOW) begin
+                    follow_checks++;
+                    check_analog((outp - outn) - GAIN * vin, FOLLOW_TOLERANCE, "output follows ten times the input");
+                end else begin
+                    zero_checks++;
+                    check_analog(outp - outn, ZERO_TOLERANCE, "output shorted in reset");
+                end
+            end
+        end
+    end
+
+    task automatic check_analog(input real error, input real tolerance, input string what);
+        if (error > tolerance || error < -tolerance) begin
+            failures++;
+            if (failures <= 20)
+                $display("FAIL at %0t: %s, error %0.2f mV (input %0.2f mV, output %0.2f mV)",
+                         $time, what, error * 1e3, vin * 1e3, (outp - outn) * 1e3);
+        end
+    endtask
 
     // Catch any overlap outside the all-on sequence
     always @(p1 or p2) begin
@@ -191,14 +262,17 @@ module chop_clock_tb;
         reset_seen = 1'b1;
         #980;
         expect_state(1, 1, 1, 1, "reset before clock");
+        analog_mode = ANALOG_ZERO;
         after_edges(3);
         expect_state(1, 1, 1, 1, "reset with clock");
+        analog_mode = ANALOG_OFF;
         $display("reset: all on, vg reset and hold asserted");
 
         // Release reset with chop_en high
         @(negedge clk);
         rst_n = 1'b1;
         expect_sequence(1, 1, 1, "release, chopping");
+        analog_mode = ANALOG_FOLLOW;
         expect_chopping(20, "chopping after release");
         $display("release: sequence and 50 kHz chopping checked");
 
@@ -237,27 +311,34 @@ module chop_clock_tb;
         // Raise chop_en from the static state
         @(negedge clk);
         chop_en = 1'b1;
+        analog_mode = ANALOG_OFF;
         expect_sequence(0, 0, 1, "chop_en rise");
+        analog_mode = ANALOG_FOLLOW;
         expect_chopping(12, "chopping after chop_en rise");
         $display("chop_en rise: sequence and chopping checked");
 
         // Assert reset between edges while chopping
         @(posedge clk);
         #3000;
+        analog_mode = ANALOG_OFF;
         all_on_allowed = 1'b1;
         rst_n = 1'b0;
         #10;
         expect_state(1, 1, 1, 1, "asynchronous reset");
         check(hold_b === 1'b0, "hold_b low in reset");
         chop_en = 1'b0;
+        analog_mode = ANALOG_ZERO;
         after_edges(2);
         expect_state(1, 1, 1, 1, "reset held");
+        analog_mode = ANALOG_OFF;
 
         // Release reset with chop_en low
         @(negedge clk);
         rst_n = 1'b1;
         expect_sequence(1, 1, 0, "release, static");
+        analog_mode = ANALOG_FOLLOW;
         expect_static(3, "static after release");
+        analog_mode = ANALOG_OFF;
         $display("reset while chopping: all on at once, release to static");
 
         // Release reset with chop_en high and servo_hold high
@@ -272,22 +353,26 @@ module chop_clock_tb;
         @(negedge clk);
         rst_n = 1'b1;
         expect_sequence(1, 1, 1, "release, held");
+        analog_mode = ANALOG_FOLLOW;
         expect_chopping(6, "chopping under servo_hold");
+        analog_mode = ANALOG_OFF;
         servo_hold = 1'b0;
         #10;
         check(hold === 1'b0, "hold drops with servo_hold");
         $display("release with servo_hold: hold kept, chopping checked");
 
         // Make sure every kind of check ran
-        if (samples == 0 || overlap_checks == 0 || period_checks == 0) begin
-            $display("samples %0d, overlap checks %0d, period checks %0d",
-                     samples, overlap_checks, period_checks);
+        if (samples == 0 || overlap_checks == 0 || period_checks == 0 ||
+            follow_checks == 0 || zero_checks == 0) begin
+            $display("samples %0d, overlap checks %0d, period checks %0d, follow checks %0d, zero checks %0d",
+                     samples, overlap_checks, period_checks, follow_checks, zero_checks);
             $display("failures = %0d", failures + 1);
             $display("unknown_outputs = %0d", unknown_outputs);
             $fatal(1, "a check did not run");
         end
         $display("chop_clock_tb: %0d samples, %0d overlap checks, %0d period checks",
                  samples, overlap_checks, period_checks);
+        $display("chop_clock_tb: %0d output follow checks, %0d reset output checks", follow_checks, zero_checks);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
