@@ -412,6 +412,16 @@ The servo's output noise reaches the signal band
    1 kHz is mostly Rint's own noise integrated on Cint at the slow setting,
    which only a larger Cint with a smaller Rint would lower.
 
+Large-signal THD at ff_hot is partly the drift removal
+   At ff_hot the slow corner sits near 80 Hz, so the correction frozen at the
+   change of setting decays with a time constant of about 1.7 ms, curved
+   over the 2 ms window that ``large_signal`` takes as a straight line. With
+   100 kOhm isolation the bench reads -61.8 dB (HD2 -62.7 dB). Fitting the
+   same waveform with an exponential drift and harmonics 1 to 5 gives
+   -63.7 dB, with HD2 at -64.5 dB, so about 2 dB of the figure is the line
+   and the rest is a second harmonic whose source is not isolated. The bench
+   keeps the line, which errs on the pessimistic side.
+
 Clock logic
 -----------
 

@@ -9,6 +9,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
+CHOPPER_PERIOD = 20e-6
+
+
 def load(path, columns):
     try:
         data = np.loadtxt(path, skiprows=1)
@@ -58,10 +61,26 @@ def plot_servo(arguments):
     figure, axes = plt.subplots(figsize=(6, 3.5))
     for path, label in zip(arguments.inputs, arguments.labels or arguments.inputs):
         data = load(path, 2)
-        axes.plot(data[:, 0] * 1e3, data[:, 1] * 1e3, linewidth=0.5, label=label)
+        edges = np.arange(data[0, 0], data[-1, 0], CHOPPER_PERIOD)
+        if len(edges) < 3:
+            sys.exit(f"plot_datasheet: {path} is shorter than two chopper periods")
+        centres, means, lows, highs = [], [], [], []
+        for start, stop in zip(edges[:-1], edges[1:]):
+            inside = (data[:, 0] >= start) & (data[:, 0] < stop)
+            if inside.sum() < 2:
+                continue
+            time, value = data[inside, 0], data[inside, 1]
+            centres.append((start + stop) / 2 * 1e3)
+            means.append(np.trapezoid(value, time) / (time[-1] - time[0]) * 1e3)
+            lows.append(value.min() * 1e3)
+            highs.append(value.max() * 1e3)
+        line, = axes.plot(centres, means, linewidth=1.2, label=f"{label}, mean per chopper period")
+        axes.fill_between(centres, lows, highs, color=line.get_color(), alpha=0.2, linewidth=0)
     axes.set_xlabel("time (ms)")
     axes.set_ylabel("outp - outn (mV)")
     axes.set_ylim(-1100, 1100)
+    axes.text(0.99, 0.03, "shaded: range within each period", transform=axes.transAxes,
+              ha="right", fontsize=7)
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="upper right")
     axes.set_title(f"Servo settling from sensor DC, fast setting, extracted core, {arguments.corner}",
