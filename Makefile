@@ -36,7 +36,7 @@ signoff: logic layout
 
 # Block benches at every corner, outside CI; each log is kept in build/blocks
 BLOCK_BENCHES := ota_ol ota_noise cmfb_dc ota_startup ota_op ota_swing switch_ron \
-	servo_clear servo_tc rfb_tuned rfb_op clock servo_noise rint_sweep
+	servo_clear servo_tc rfb_tuned rfb_op servo_noise rint_sweep
 
 blocks: logic
 	@mkdir -p build/blocks
@@ -45,6 +45,7 @@ blocks: logic
 	  signoff sim bench/blocks/blocks.toml $$bench -j 3 | tee build/blocks/$$bench.log; \
 	done
 	signoff sim bench/blocks/blocks.toml servo_range --at dcm=-0.1,0,0.1 -j 3 | tee build/blocks/servo_range.log
+	signoff sim bench/blocks/blocks.toml clock --at tedge=1n,2n,5n,10n -j 3 | tee build/blocks/clock.log
 
 # Crossings outside CI; each log is kept in build/crossings
 CROSSING_BENCHES := ota_ol cmfb_dc switch_ron rfb_op servo_tc rint_sweep gain loop noise servo_corner servo

@@ -26,6 +26,8 @@ $(LOGIC_BUILD)/chop_clock.sp: $(LOGIC_BUILD)/chop_clock.v scripts/gen_spice.py
 logic-bench:
 	bash bench/logic.sh
 
-# Run the transistor bench at each corner
+# Run the transistor bench at each corner and clock edge
+LOGIC_EDGES ?= 1n,2n,5n,10n
+
 logic-clock: $(LOGIC_BUILD)/chop_clock.sp
-	signoff sim bench/blocks/blocks.toml clock --corner $(LOGIC_CORNERS) -j 3
+	signoff sim bench/blocks/blocks.toml clock --corner $(LOGIC_CORNERS) --at tedge=$(LOGIC_EDGES) -j 2

@@ -10,3 +10,5 @@
 .param tskew=0.3n
 * source impedance of every logic-level drive
 .param rdrive=200
+* edges of the off-chip clock and reset at the whole circuit's pins
+.param tclk=5n

@@ -17,8 +17,8 @@ rsp sp inp 1k
 rsn sn inn 1k
 
 * 100 kHz clock, reset released at 10 us, chopping, slow servo running
-vclk clks 0 pulse(0 {vdd} 1u {tedge} {tedge} {5u-tedge} 10u)
-vrst rsts 0 pwl(0 0 10u 0 {10u+tedge} {vdd})
+vclk clks 0 pulse(0 {vdd} 1u {tclk} {tclk} {5u-tclk} 10u)
+vrst rsts 0 pwl(0 0 10u 0 {10u+tclk} {vdd})
 vhi hi 0 {vdd}
 vlo lo 0 0
 rclk clks clk {rdrive}

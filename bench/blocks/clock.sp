@@ -3,32 +3,41 @@ Chopper clock logic on transistors
 
 .include $ROOT/build/logic/chop_clock.sp
 
-* Ramp the supply
-* The supply starts from zero, so the operating point is trivial and every latch
-* powers up under reset instead of in a state that a failed operating point leaves.
-Vdd vdd 0 pwl(0 0 1u {vdd})
+* Supply and mid-supply
+* The logic starts from an operating point with reset asserted. A supply ramp with
+* the choppers' wells on it stopped the transient at 0.2 to 0.4 us at ss_cold and
+* ff_hot (timestep too small).
+Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vhalf half 0 {vdd/2}
 
-* Clock and controls through 1 kOhm
-Vclk clk_src 0 pulse(0 {vdd} 5u 2n 2n 4.998u 10u)
-Rclk clk_src clk 1k
-Vrst rst_src 0 pwl(0 0 12u 0 12.002u {vdd})
-Rrst rst_src rst_n 1k
-Ven en_src 0 pwl(0 0 1u {vdd})
-Ren en_src chop_en 1k
+* Clock and controls through 200 Ohm
+* tedge, the edge time of every control, is given with --at.
+Vclk clk_src 0 pulse(0 {vdd} 5u {tedge} {tedge} {5u-tedge} 10u)
+Rclk clk_src clk 200
+Vrst rst_src 0 pwl(0 0 3u 0 {3u+tedge} {vdd})
+Rrst rst_src rst_n 200
+Ven en_src 0 {vdd}
+Ren en_src chop_en 200
 Vphase phase_src 0 0
-Rphase phase_src phase 1k
+Rphase phase_src phase 200
 Vservo servo_src 0 0
-Rservo servo_src servo_hold 1k
+Rservo servo_src servo_hold 200
 
 Xdut clk rst_n chop_en phase servo_hold p1 p1b p2 p2b rst_vg rst_vg_b hold hold_b vdd vss chop_clock
 
-* Chopper gate loads
-Cp1 p1 0 0.6p
-Cp1b p1b 0 0.6p
-Cp2 p2 0 0.6p
-Cp2b p2b 0 0.6p
+* Load the gates with the four choppers
+* Every chopper terminal sits at mid-supply, where the amplifier holds it.
+Xchin half half half half p1 p1b p2 p2b vdd vss chopper wn=12 wp=48 l=0.5 $ CH_in of ccia_core
+Xchout half half half half p1 p1b p2 p2b vdd vss chopper wn=8 wp=32 l=0.5 $ CH_out
+Xchfb half half half half p1 p1b p2 p2b vdd vss chopper wn=2 wp=8 l=0.5 $ CH_fb
+Xchhp half half half half p1 p1b p2 p2b vdd vss chopper wn=1 wp=4 l=0.5 $ CH_hp
+
+* Add the wire loads of jujchop.sp and the reset and hold lines
+Cwp1 p1 vss 60f
+Cwp1b p1b vss 60f
+Cwp2 p2 vss 60f
+Cwp2b p2b vss 60f
 Crst rst_vg 0 0.1p
 Crstb rst_vg_b 0 0.1p
 Chold hold 0 0.1p
@@ -36,48 +45,96 @@ Cholb hold_b 0 0.1p
 
 .control
 set num_threads=1
-save p1 p1b p2 p2b half vdd#branch
-
-* Tighten the tolerance
-* At the default reltol of 1e-3 the kit's flip-flops lost their state at a clock edge
-* at ss_cold and ff_hot, a numerical failure that 1e-4 removes.
-option reltol=1e-4
-tran 20n 120u
+save p1 p1b p2 p2b rst_vg hold half vdd#branch
+tran 20n 170u 0 500n
 
 * Read the half-supply level
 let mid = v(half)[0]
 let edge_lo = 0.2*mid
 let edge_hi = 1.8*mid
 
-* Time the chopping edges
-* Reset is released at 12 us, chopping starts at 55 us with p2 falling, and every
-* later clock edge at 65, 75, ... 115 us swaps the phases.
-meas tran p1_fall_1 when v(p1)=$&mid fall=1 td=50u
-meas tran p2_rise_1 when v(p2)=$&mid rise=1 td=50u
-meas tran p2_fall_2 when v(p2)=$&mid fall=2 td=50u
-meas tran p1_rise_1 when v(p1)=$&mid rise=1 td=50u
-meas tran p1_fall_2 when v(p1)=$&mid fall=2 td=50u
-meas tran p2_rise_2 when v(p2)=$&mid rise=2 td=50u
-meas tran p2_fall_3 when v(p2)=$&mid fall=3 td=50u
-meas tran p1_rise_2 when v(p1)=$&mid rise=2 td=50u
+* Count the register upsets
+* Reset is released at 3 us and chopping starts at 45 us. From 50 us on, vg and
+* the servo are never reset again, and each of the 12 clock edges from 55 to 165 us
+* swaps the phases once.
+let last = length(time) - 1
+let window = time[1,last] ge 50e-6
+let vg_high = v(rst_vg) gt mid
+let hold_high = v(hold) gt mid
+let p1_high = v(p1) gt mid
+let p2_high = v(p2) gt mid
+let both_high = p1_high * p2_high
+let vg_steps = (vg_high[1,last] - vg_high[0,last-1]) * window
+let hold_steps = (hold_high[1,last] - hold_high[0,last-1]) * window
+let p1_steps = (p1_high[1,last] - p1_high[0,last-1]) * window
+let p2_steps = (p2_high[1,last] - p2_high[0,last-1]) * window
+let both_steps = (both_high[1,last] - both_high[0,last-1]) * window
+let restarts = length(vg_steps gt 0.5)*mean(vg_steps gt 0.5) + length(hold_steps gt 0.5)*mean(hold_steps gt 0.5)
+let p1_edges = length(abs(p1_steps))*mean(abs(p1_steps))
+let p2_edges = length(abs(p2_steps))*mean(abs(p2_steps))
+let phase_errors = abs(p1_edges - 12) + abs(p2_edges - 12)
+let overlaps = length(both_steps gt 0.5)*mean(both_steps gt 0.5)
 
-let gaps = vector(4)
-let gaps[0] = p2_rise_1 - p1_fall_1
-let gaps[1] = p1_rise_1 - p2_fall_2
-let gaps[2] = p2_rise_2 - p1_fall_2
-let gaps[3] = p1_rise_2 - p2_fall_3
-let dead_ns = vecmin(gaps)*1e9
+* Time every dead interval in the window
+* From 55 us, the k-th fall of one phase pairs with the k-th rise of the other. A
+* measure that finds no edge keeps its last value, so each one is preset.
+let dead_min = 1
+let dead_max = 0
+let misses = 0
+let k = 1
+repeat 6
+  let t_fall = 1
+  let t_rise = 0
+  meas tran t_fall when v(p1)=$&mid fall=$&k td=50u
+  meas tran t_rise when v(p2)=$&mid rise=$&k td=50u
+  let gap = t_rise - t_fall
+  if gap le 0 or gap gt 1e-6
+    let misses = misses + 1
+  else
+    if gap lt dead_min
+      let dead_min = gap
+    end
+    if gap gt dead_max
+      let dead_max = gap
+    end
+  end
+  let t_fall = 1
+  let t_rise = 0
+  meas tran t_fall when v(p2)=$&mid fall=$&k td=50u
+  meas tran t_rise when v(p1)=$&mid rise=$&k td=50u
+  let gap = t_rise - t_fall
+  if gap le 0 or gap gt 1e-6
+    let misses = misses + 1
+  else
+    if gap lt dead_min
+      let dead_min = gap
+    end
+    if gap gt dead_max
+      let dead_max = gap
+    end
+  end
+  let k = k + 1
+end
+let dead_ns = dead_min*1e9
+let dead_max_ns = dead_max*1e9
+if misses gt 0
+  let dead_ns = 0
+end
 
 * Time the complements
+meas tran p1_fall_1 when v(p1)=$&mid fall=1 td=50u
+meas tran p1_rise_1 when v(p1)=$&mid rise=1 td=50u
+meas tran p2_fall_1 when v(p2)=$&mid fall=1 td=50u
+meas tran p2_rise_1 when v(p2)=$&mid rise=1 td=50u
 meas tran p1b_rise_1 when v(p1b)=$&mid rise=1 td=50u
 meas tran p1b_fall_1 when v(p1b)=$&mid fall=1 td=50u
+meas tran p2b_rise_1 when v(p2b)=$&mid rise=1 td=50u
 meas tran p2b_fall_1 when v(p2b)=$&mid fall=1 td=50u
-meas tran p2b_rise_2 when v(p2b)=$&mid rise=2 td=50u
 let skews = vector(4)
 let skews[0] = abs(p1b_rise_1 - p1_fall_1)
 let skews[1] = abs(p1b_fall_1 - p1_rise_1)
-let skews[2] = abs(p2b_fall_1 - p2_rise_1)
-let skews[3] = abs(p2b_rise_2 - p2_fall_2)
+let skews[2] = abs(p2b_rise_1 - p2_fall_1)
+let skews[3] = abs(p2b_fall_1 - p2_rise_1)
 let skew_ns = vecmax(skews)*1e9
 
 * Time the p1 edges, 10 to 90 percent
@@ -86,10 +143,14 @@ meas tran p1_fall_time trig v(p1) val=$&edge_hi fall=1 td=50u targ v(p1) val=$&e
 let rise_ns = p1_rise_time*1e9
 let fall_ns = p1_fall_time*1e9
 
-* Average the supply current over two chopper periods
-meas tran idd_mean avg i(vdd) from=60u to=100u
+* Average the supply current over six chopper periods
+meas tran idd_mean avg i(vdd) from=50u to=170u
 let idd_ua = -idd_mean*1e6
 
-print dead_ns skew_ns rise_ns fall_ns idd_ua
+echo "restarts = $&restarts"
+echo "phase_errors = $&phase_errors"
+echo "overlaps = $&overlaps"
+echo "dead_misses = $&misses"
+print dead_ns dead_max_ns skew_ns rise_ns fall_ns idd_ua
 .endc
 .end
