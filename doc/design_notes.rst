@@ -62,12 +62,21 @@ The pseudo-resistor read 1 GOhm whatever its size
 Flip-flops lost their state at the extreme corners
    In the clock logic's own bench, at ngspice's default ``reltol`` of 1e-3
    and before junction areas were given, the kit's flip-flops failed to
-   capture at ss_cold and ff_hot; that bench keeps ``reltol=1e-4``. In the
-   whole circuit, with junction areas, the logic chops correctly at the
-   default ``reltol`` at every corner (checked by counting phase edges in
-   0.2 ms runs), while ``reltol=1e-4`` made the whole-circuit transient more
-   than 2.5 times slower. The whole-circuit decks keep the default; a
-   failing logic would show in the top bench's gain and dead time.
+   capture at ss_cold and ff_hot. With junction areas, the logic chopped
+   correctly at the default ``reltol`` in the whole circuit at every corner
+   (phase edges counted in 0.2 ms runs), while ``reltol=1e-4`` made the
+   whole-circuit transient more than 2.5 times slower. Every deck keeps the
+   default tolerances. The clock bench now counts restarts and wrong phase
+   edges, and the clock edge time decides the outcome (see Clock logic).
+
+The clock bench stopped in its supply ramp
+   With the four choppers on the phase lines, a supply ramp from zero
+   stopped the transient (timestep too small) at 0.2 us at ff_hot with
+   ``.options klu`` and at 0.4 us at ss_cold without it. The clock bench now
+   starts from an operating point with reset asserted and uses the sparse LU
+   solver. At ff_hot, gmin stepping fails in that operating point and the
+   run counts three restarts of the start sequence with 1 ns edges, so the
+   bench's ff_hot figures are not trusted yet.
 
 The start-up bench timed out
    Two 0.6 ms whole-circuit transients took longer than the bench's 15
@@ -369,21 +378,51 @@ Dead time was 6.3 ns at tt
    chain has 32 cells (9.4 ns at ff_hot, 13.1 ns at tt).
 
 Dead time was 6 ns at ss_cold in the whole circuit
-   The delay chains start from the NOR outputs, ahead of the drivers, and the
-   four choppers load each phase line with about 1.1 pF rather than the
-   0.6 pF first assumed. Starting each chain from the driven line gave 9 ns
-   at ss_cold and 14.5 ns in the clock bench with 1.1 pF, but the run that
-   also moved the benches to 2 ns clock edges showed a flip-flop losing its
-   state at tt (next note), so the change is not committed yet.
+   The delay chains started from the NOR outputs, ahead of the drivers, and
+   the four choppers load each phase line with about 1.1 pF rather than the
+   0.6 pF first assumed, so the slow fall of the line came out of the dead
+   time. Each chain now starts from its driven gate line (p1 or p2), so the
+   other phase waits until the line has fallen, and has 40 cells. Leaving
+   the all-on state, both lines fall and p1 rises one dead time later.
+   With 1 ns clock edges the clock bench gives a shortest dead time of
+   11.5 ns at ss_cold and 20.3 ns at tt (longest 16.3 and 20.6 ns), and the
+   top bench with 5 ns clock edges gives 14 ns at ss_cold.
 
-A flip-flop lost its state in the whole circuit at tt
-   With 2 ns clock edges in the top bench, a register of the clock logic
-   flipped at about 0.27 ms, the start sequence ran again and shorted the
-   outputs for about 50 us (gain 18.97 dB). The same run with
-   ``method=gear`` flipped too; with ``trtol=1`` it did not, at four times
-   the CPU time. The committed benches use 1 ns edges and
-   pass at every corner; ``reltol=1e-4`` is the known cure at 2.5 times the
-   CPU time. This stays open on the pending list.
+Registers lost their state with slow clock edges
+   With 2 ns clock edges in the top bench, a register flipped at about
+   0.27 ms and the start sequence ran again (gain 18.97 dB at tt). The clock
+   bench shows the same failure on the logic alone, with the four choppers as
+   load and the default tolerances, once the edges are slower. With the
+   present chains at tt, 1, 2 and 5 ns edges chop correctly and 10 ns edges
+   never leave the start sequence. At ss_cold a single 5 ns ramp never starts
+   chopping. With the earlier chains, 5 ns edges gave a wrong phase at tt.
+
+   The circuit is not at fault. After each corner of the clock ramp the
+   transient takes a tenth of the edge time as its step and then doubles it,
+   so it crosses the point where clk_buf switches in steps of 0.5 to 4 ns.
+   clk_buf's own edge is 0.25 ns and the flip-flops' internal clock edges are
+   60 ps. Within one such step a master latch closes while its keeper shares
+   charge with a floating node of its stack (a_651_413 of dfrtp_1, lifted to
+   1.98 V by the clock), and the solution lands in the wrong state. The same
+   deck with ``reltol=1e-5`` and ``trtol=1`` captures every edge of a 10 ns
+   ramp.
+
+   Two netlist changes did not remove it: 2 fF of wire load on every net of
+   the logic, and cell netlists extracted by Magic from the kit's layouts
+   with their parasitic capacitance and drawn junctions. The logic and its
+   benches have no supply or ground impedance, floating input or wiring
+   error. A clock edge written as ten straight segments gives the transient
+   a breakpoint every tenth of the edge and removes the failure: at ss_cold
+   with 5 ns edges the same deck chops correctly with the segmented edge and
+   never starts with a single ramp (2167 against 704 time points in 120 us).
+   The whole-circuit benches therefore take their 5 ns clock edges
+   (``tclk`` in ``bench/settings.inc``) in that form. This is a workaround
+   for the simulator, so the item stays open on the pending list. In the top
+   run at ss_cold with segmented edges, p1 still rose about 20 ns before the
+   clock edge at 1091 us, fell at the edge and rose again 4 ns later, and
+   the differential output dipped by 19 mV for about 1 us (gain 19.81 dB).
+   That run took about 41 CPU minutes, against 24 to 27 minutes for the top
+   runs with 1 ns edges in CI.
 
 p to pb skew was 0.67 ns at tt
    The high-Vt PMOS of inv_4 and buf_4 rises slower than the NMOS falls.
