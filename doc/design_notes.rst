@@ -76,7 +76,9 @@ The clock bench stopped in its supply ramp
    starts from an operating point with reset asserted and uses the sparse LU
    solver. At ff_hot, gmin stepping fails in that operating point and the
    run counts three restarts of the start sequence with 1 ns edges, so the
-   bench's ff_hot figures are not trusted yet.
+   bench's ff_hot figures are not trusted yet. A supply ramp with sparse LU
+   gives the same three restarts at ff_hot, and a segmented 5 ns clock edge
+   gives none.
 
 The start-up bench timed out
    Two 0.6 ms whole-circuit transients took longer than the bench's 15
@@ -386,7 +388,8 @@ Dead time was 6 ns at ss_cold in the whole circuit
    the all-on state, both lines fall and p1 rises one dead time later.
    With 1 ns clock edges the clock bench gives a shortest dead time of
    11.5 ns at ss_cold and 20.3 ns at tt (longest 16.3 and 20.6 ns), and the
-   top bench with 5 ns clock edges gives 14 ns at ss_cold.
+   top bench with 5 ns clock edges gives 14 ns at ss_cold and 21 ns at tt.
+   With segmented 5 ns edges the clock bench gives 12.7 ns at ff_hot.
 
 Registers lost their state with slow clock edges
    With 2 ns clock edges in the top bench, a register flipped at about
