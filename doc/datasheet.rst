@@ -213,8 +213,9 @@ Blocks
      - 7 uA plus 2 uA divider
    * - Clock logic
      - ``rtl/chop_clock.sv``
-     - divide by 2, cross-coupled NOR pair with 32 dlygate4sd3_1 per chain,
-       clkinv_8 and clkbuf_8 drivers, reset and start sequence; 101 cells
+     - divide by 2, cross-coupled NOR pair with 40 dlygate4sd3_1 per chain
+       started from the driven gate lines, clkinv_8 and clkbuf_8 drivers,
+       reset and start sequence; 117 cells
      - 0.3 uA
 
 Performance
@@ -271,9 +272,13 @@ further figures:
      - 0.00
      - 0.02
 
-The dead time in the whole circuit is shorter than in the clock logic's own
-bench (9.4 to 13 ns), because the four choppers load each phase line with
-about 1 pF rather than the 0.6 pF assumed there. The vg common mode is left
+The dead times above are those of the earlier chains, 32 cells started at
+the NOR outputs, whose dead time lost the fall time of each loaded phase
+line. The chains now start from the driven gate lines and have 40 cells.
+With the four choppers as load and 1 ns clock edges, the clock bench gives
+a shortest dead time of 11.5 ns at ss_cold and 20.3 ns at tt, and the top
+bench with 5 ns clock edges gives 14 ns at ss_cold and 21 ns at tt. The vg
+common mode is left
 below VCM by the charge of the vg release and returns through Rfb over tens
 of milliseconds; the input pair keeps its tail headroom at every corner.
 
@@ -619,8 +624,8 @@ Limitations
 - The tuned Rfb rectifies the chopped feedback swing, so the settled shift
   of vg depends on the capacitance of the stack's inner node.
 - The noise stretch goal of 20 nV/rtHz is missed at ff_hot.
-- The dead time at the chopper gates is 7 ns at ss_cold in the whole
-  circuit, close to the 5 ns minimum.
-- In the whole-circuit transient at ngspice's default tolerance, a register
-  of the clock logic can lose its state; this was seen with 2 ns clock edges
-  at tt and is open on the pending list.
+- At ngspice's default tolerances, the kit's flip-flops lose their state
+  when the clock arrives as a single ramp of 5 ns or more, although the
+  circuit captures every edge in a run with tight tolerances. The
+  whole-circuit benches write each 5 ns clock edge as ten segments, which
+  the transient follows closely, and the item is open on the pending list.
