@@ -452,6 +452,17 @@ Dead time was 6 ns at ss_cold in the whole circuit
    top bench with 5 ns clock edges gives 14 ns at ss_cold and 21 ns at tt.
    With segmented 5 ns edges the clock bench gives 12.7 ns at ff_hot.
 
+The flow timed the phase outputs without their select path
+   With the chains started from the driven gate lines, the gate NORs and
+   the line drivers sit inside the dead-time loop. OpenSTA breaks a loop
+   where its search closes it, whatever arcs the SDC disables, and closed
+   this one at p1_gate A to Y, so the path from the select register to p1
+   went untimed and the flow script failed. The chains start from the NOR
+   outputs again and keep 40 cells, so the loop closes at the NOR's B arc,
+   which the SDC disables. The dead time then loses the lines' fall time
+   again (about 4 ns at ss_cold by the runs above); the whole-circuit figure
+   of this arrangement comes from the CI run's top bench.
+
 Registers lost their state with slow clock edges
    With 2 ns clock edges in the top bench, a register flipped at about
    0.27 ms and the start sequence ran again (gain 18.97 dB at tt). The clock
