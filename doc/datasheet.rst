@@ -382,12 +382,12 @@ Large signal
 
 With 80 mVppd at 1 kHz on +-100 mV of sensor DC, after reset, settled at the
 fast servo setting until 1.6 ms and measured at the slow one over the two
-whole periods from 2 to 4 ms, the amplifier keeps its gain and stays well
-under -60 dB of THD (harmonics 2 to 5). The ``large_signal`` bench removes
-the slow servo's DC drift (the correction frozen when the setting changes,
-which decays over about 11 ms) as a straight line before the Fourier
-integrals. Figures are on the extracted core, from ``make large-signal``
-(``signoff sim signoff/ccia.toml large_signal`` at each corner and sign):
+whole periods from 2 to 4 ms, the amplifier keeps its gain and stays under
+-60 dB of THD (harmonics 2 to 5). The ``large_signal`` bench removes the slow
+servo's DC drift (the correction frozen when the setting changes) as a
+straight line before the Fourier integrals. Figures are on the extracted
+core (``signoff sim signoff/ccia.toml large_signal``, tt from the CI run,
+ss_cold and ff_hot from ``make large-signal`` runs of the same netlists):
 
 .. list-table::
    :header-rows: 1
@@ -397,43 +397,64 @@ integrals. Figures are on the extracted core, from ``make large-signal``
      - THD (dB)
      - HD2 (dB)
      - HD3 (dB)
-   * - tt, -100 mV
-     - 19.80
-     - -77.2
-     - -82.3
-     - -79.4
    * - tt, +100 mV
-     - 19.80
-     - -78.5
-     - -94.7
-     - -78.9
-   * - ss_cold, -100 mV
-     - 19.81
-     - -75.3
-     - -82.5
-     - -76.7
+     - LS_TT
    * - ss_cold, +100 mV
-     - 19.81
-     - -70.9
-     - -72.3
-     - -77.3
-   * - ff_hot, -100 mV
-     - 19.79
-     - -65.3
-     - -67.1
-     - -73.3
+     - 19.80
+     - -70.4
+     - -72.1
+     - -76.3
    * - ff_hot, +100 mV
-     - 19.79
-     - -63.5
-     - -64.4
-     - -73.6
+     - 19.76
+     - -61.8
+     - -62.7
+     - -72.7
 
-At ff_hot the second harmonic rises to -64 dB. Its source has not been
-isolated yet; note that the slow servo's corner is near 80 Hz there. With the
-servo held and no sensor DC, the main path alone gives 19.79 dB and
--102.6 dB of THD (HD3 -105.9 dB) at tt. Before the servo's Rint was made
-linear, its stacks loaded the outputs even while held, and the same run gave
-HD3 = -56.9 dB.
+At ff_hot the second harmonic dominates. Its source has not been isolated.
+Part of it is the drift removal: the slow corner is near 80 Hz there, so the
+drift is curved over the window, and a fit with an exponential drift reads
+-63.7 dB (HD2 -64.5 dB) on the same waveform. With the servo's isolation
+resistors at 400 kOhm (before the in-band noise was found), the same runs
+read -70.9 dB at ss_cold and -63.5 dB at ff_hot, and -77.2 to -78.5 dB at tt
+for both signs of DC. With the servo held and no sensor DC, the main path
+alone gave 19.79 dB and -102.6 dB of THD (HD3 -105.9 dB) at tt.
+
+Model
+-----
+
+``model/ccia_model.sv`` is a real-number SystemVerilog model of the amplifier
+for system simulation in Icarus. It has the ports of ccia (the sensor
+voltages, the four phases, ``rst_vg`` and ``hold`` with their complements, a
+``fast`` flag for the servo setting, and the outputs), so the clock logic,
+at RTL or at gate level, drives it directly. Its parameters come from block
+runs at the corner being modelled: the OTA's open-loop response and DC
+transfer on the extracted core through its loop-break ports, the capacitors
+and the isolation resistor read from the netlists at that corner, Rfb at its
+operating point, Rint's swept current at both settings, the servo
+amplifier's swept transfer, and the noise density. ``doc/model.rst`` lists
+them and describes how the model works. Run it at a corner with
+``signoff sim signoff/ccia.toml model --corner CORNER``, which writes the
+parameter files, or take ``tests/cases/model_params_tt.txt`` for tt.
+
+The ``model`` bench compares the model's static gain at 1 kHz with the
+transistors' ``.ac`` gain at the same corner (model_agreement), and gives the
+THD of 80 mVppd at 1 kHz on 100 mV of sensor DC (thd). MODEL_TABLE
+
+On the same large-signal stimulus and on the chopping top run, the model
+reads as follows (``make model-compare``; transistors on the extracted core,
+large signal at ss_cold and ff_hot from ``make large-signal`` runs, the rest
+from the CI run):
+
+MODEL_COMPARE
+
+The model agrees with the transistors within 0.1 dB of gain everywhere and
+within 6 dB of THD at tt. At ss_cold and ff_hot the transistors' THD is set
+by a second harmonic that the model, being differential only and free of
+offsets, cannot produce, so the model reads 8 to 12 dB lower there. The
+thd row is judged on the model, as the specification asks, and the
+transistors' own large-signal rows stay in CI at tt.
+
+.. image:: model_compare.png
 
 Mismatch
 --------
@@ -488,7 +509,11 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench and the gain, loop,
 noise, servo_corner and servo benches at seven crossings that CI does not
-run, on the schematic (``bench/crossings.toml``). Every row holds there:
+run, on the schematic (``bench/crossings.toml``). Every row holds there. The
+gain, noise, loop and servo_corner figures are from runs of the present
+netlists; the servo's output DC is from the run before the servo's
+isolation resistors went from 400 to 100 kOhm, which moved it by less than
+0.2 mV at the three CI corners:
 
 .. list-table::
    :header-rows: 1
@@ -500,54 +525,151 @@ run, on the schematic (``bench/crossings.toml``). Every row holds there:
      - Servo fast / slow (Hz)
      - Output DC at +-100 mV (mV)
    * - ss, 1.62 V, 85 C, passives high
-     - 19.92
-     - 21.1
+     - 19.91
+     - 21.8
      - 92.7 / 70.2
-     - 456 / 11.8
+     - 484 / 11.8
      - 2.91
    * - ff, 1.62 V, 85 C, passives low
-     - 19.86
-     - 21.8
-     - 92.0 / 62.9
-     - 619 / 79.0
+     - 19.82
+     - 22.8
+     - 92.1 / 62.9
+     - 646 / 79.5
      - 2.65
    * - ff, 1.98 V, -40 C, passives low
-     - 19.93
-     - 15.8
-     - 92.0 / 64.6
-     - 747 / 19.5
+     - 19.92
+     - 16.6
+     - 92.1 / 64.6
+     - 783 / 19.5
      - 2.01
    * - sf, 1.8 V, 27 C
-     - 19.94
-     - 17.9
+     - 19.93
+     - 18.8
      - 92.4 / 68.0
-     - 566 / 14.3
+     - 599 / 14.3
      - 2.94
    * - fs, 1.8 V, 27 C
-     - 19.93
-     - 18.7
-     - 92.2 / 66.3
-     - 575 / 24.0
+     - 19.91
+     - 19.6
+     - 92.3 / 66.3
+     - 611 / 24.0
      - 2.37
    * - ff, 1.98 V, 85 C, passives high
-     - 19.93
-     - 20.6
-     - 92.2 / 69.2
-     - 454 / 61.8
+     - 19.87
+     - 21.3
+     - 92.3 / 69.2
+     - 487 / 62.5
      - 4.33
    * - ss, 1.62 V, -40 C, passives low
      - 19.93
-     - 16.7
+     - 17.5
      - 93.0 / 67.6
-     - 755 / 18.3
+     - 787 / 18.4
      - 2.12
 
 The fast servo corner keeps at least 10% above 400 Hz at every crossing
-(454 Hz at ff with high passives). Rint's conductance stays within 3% over
+(484 Hz at ss with 1.62 V and 85 C). Rint's conductance stays within 3% over
 +-0.2 V per side at the hot crossings, but at the fast setting it departs by
 up to 12.5% (incremental) and 6.4% (chord) at ss with low passives and -40 C,
 where its devices leave weak inversion (``rint_sweep``). The switch Ron at
 ss with low passives is the largest, 1.12 kOhm for CH_in.
+
+Clock logic
+-----------
+
+``rtl/chop_clock.sv`` divides ``clk`` by two and makes the four phases with a
+cross-coupled NOR pair whose feedback runs through 40 dlygate4sd3_1 cells a
+side, which sets the dead time. Matched clkinv_8 and clkbuf_8 cells drive
+each phase and its complement from one node. It goes through the stock
+OpenROAD flow for sky130hd (``flow/``, ``make logic``): every cell that the
+RTL names is dont_touch with its output net, ports are not buffered, and the
+flow script compares every named cell's type and nets between synthesis and
+the routed netlist. The whole circuit simulates the routed netlist, built
+into the kit's transistor netlists by ``scripts/gen_spice.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Routing, antenna and DRC violations, changed named cells
+     - FLOW_VIOLATIONS
+     - ``flow`` bench, CI run
+   * - Worst slack at ss_n40C_1v60 and ff_100C_1v95, 5% derate
+     - FLOW_SLACK
+     - ``flow`` bench, CI run
+   * - Testbench failures and unknown outputs, RTL and gate level
+     - LOGIC_FIGURES
+     - ``logic`` bench, CI run
+   * - Dead time at the chopper gates, whole circuit, tt / ss_cold / ff_hot
+     - DEAD_TIMES
+     - ``top`` bench, CI run
+
+The testbench (``tb/chop_clock_tb.sv``) checks the phases, the start
+sequence, ``servo_hold``, ``chop_en`` and reset, and drives the amplifier
+model from the logic's outputs: the output must follow ten times a 10 mVpp,
+1 kHz input within 3.5 mV while chopping, in both static phases and under
+``servo_hold``, and stay within 1 mV of zero in reset. It runs once on the
+RTL and once on the routed netlist.
+
+At ngspice's default tolerances the kit's flip-flops can lose their state
+when the simulator steps across a clock edge in a few large steps. The
+whole-circuit benches therefore write each 5 ns clock edge as ten collinear
+segments, which gives the simulator a breakpoint every half nanosecond.
+With tighter tolerances (reltol 1e-5, trtol 1) the registers keep their state
+through a 10 ns edge too, so the fault lies in the simulation rather than the
+circuit. It remains listed as open.
+
+Review runs
+-----------
+
+``make reviews`` runs the benches of ``bench/reviews.toml`` on the extracted
+core, outside CI. Each answers a case of the design review
+(``doc/design_review.rst``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Bench
+     - Case
+     - Result
+   * - ``static_hold``
+     - Static phase 1 with 5 mV forced at the OTA gate for 1 ms, servo held
+       as with ``chop_en`` low, then released
+     - Held, hp stays within 1 nV of zero at tt; released, it runs to
+       -1.52 V
+   * - ``servo_fit``
+     - Time constant of the output after a 10 mV sensor DC step, fast
+       setting, chopping, against ``servo_corner``
+     - 574 Hz against 606 Hz at tt (5.3% lower)
+   * - ``step_reset``
+     - Sensor common mode stepped by 0.2 V under reset, then a 1 kHz tone
+     - 19.80 dB at tt and 19.82 dB at ss_cold, vg within 18 mV of VCM
+   * - ``vg_drift``, ``vg_level``
+     - Net current into vg while chopping 80 mVppd, and gain and noise with
+       that current applied
+     - 3.1 pA a side at ff_hot moves vg by 13 mV (gain 19.87 to 19.92 dB,
+       noise 21.4 to 21.5 nV/rtHz); under 0.01 pA at ss_cold
+   * - ``itune_range``
+     - Servo corner over itune from 0.05 to 100 nA
+     - The table under Pins
+   * - ``servo_noise_inband``
+     - The servo's output noise in the signal band, referred to the input
+       (static .noise, running minus held, slow setting)
+     - 21.1 nV/rtHz at 1 kHz, 13.4 nV/rtHz at 5 kHz at tt
+   * - ``spectra``
+     - Gain against frequency at both settings and the noise density, for
+       the plots below
+     - 19.15 nV/rtHz at 50 kHz, static phase 1, tt
+
+The last but one is a limitation that the noise row cannot show. The
+specification's noise figure is the static ``.noise`` estimate at 45 to
+55 kHz, where the OTA's noise sits while chopping. The servo's own output
+noise, however, reaches the output in the signal band through CH_hp and
+CH_out, and adds to the chopped OTA noise there. At 1 kHz it is mostly
+Rint's noise integrated on Cint at the slow setting.
 
 Layout
 ------
@@ -607,19 +729,26 @@ Switches
 Limitations
 -----------
 
+- The servo's own output noise reaches the signal band, which the noise
+  row's static estimate at 45 to 55 kHz does not show: 21.1 nV/rtHz at 1 kHz
+  and 13.4 nV/rtHz at 5 kHz referred to the input at tt, slow setting. It
+  adds in power to the chopped OTA noise. It is listed as open.
 - The slow servo corner rises to about 80 Hz at 85 C (ff_hot and ff at
   1.62 V), because the lvt stack devices conduct at zero Vsg there. The gain
-  at 1 kHz then falls by about 0.03 dB.
+  at 1 kHz then falls by about 0.05 dB, and the large-signal THD at ff_hot
+  is the closest figure to its limit (-61.8 dB against -60 dB).
+- The servo's transient corner sits 5.3% below the ``servo_corner`` figure
+  at tt, because its reservoirs do not fully recharge within a chopper half
+  period. The fast setting keeps 10% above 400 Hz at every crossing by the
+  ``.ac`` figure.
 - At the fast setting Rint departs from linear by up to 12.5% (incremental)
   at -40 C with low passives, where its devices leave weak inversion.
-- The servo leaves 2 to 4.3 mV of differential output DC at +-100 mV of
-  sensor DC over the corners and crossings, above the 2 mV aimed at at
-  ff_hot, and within the 10 mV row.
-- Right after reset, the release of vg leaves up to about 120 mV of
-  differential output DC on mismatched parts, which the slow servo removes
-  over tens of milliseconds. Settle at the fast setting first.
-- The tuned Rfb rectifies the chopped feedback swing, so the settled shift
-  of vg depends on the capacitance of the stack's inner node.
+- The servo leaves 1.7 to 4.3 mV of differential output DC at +-100 mV of
+  sensor DC over the corners and crossings, within the 10 mV row.
+- A leakage of about 21 pA on ``itune`` moves the slow corner by 10%.
+- The model is differential only and has no offsets, so it shows no even
+  harmonics. Its THD is within 2.1 dB of the transistors' at tt and 8 to
+  12 dB lower at ss_cold and ff_hot.
 - The noise stretch goal of 20 nV/rtHz is missed at ff_hot.
 - At ngspice's default tolerances, the kit's flip-flops lose their state
   when the clock arrives as a single ramp of 5 ns or more, although the

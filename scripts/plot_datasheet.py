@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Datasheet plots from bench outputs"""
 import argparse
+import os
+import re
 import sys
+import tomllib
 
 import matplotlib
 matplotlib.use("Agg")
@@ -88,16 +91,61 @@ def plot_servo(arguments):
     finish(figure, arguments.image, "the servo bench")
 
 
+def model_figures(path):
+    found = {}
+    try:
+        with open(path) as handle:
+            for line in handle:
+                match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+                if match:
+                    found[match.group(1)] = float(match.group(2))
+    except OSError as error:
+        sys.exit(f"plot_datasheet: cannot read {path}: {error}")
+    return found
+
+
+def plot_model(arguments):
+    runs, reference_path = arguments.inputs[0], arguments.inputs[1]
+    with open(reference_path, "rb") as handle:
+        reference = tomllib.load(handle)
+    corners = ["tt", "ss_cold", "ff_hot"]
+    pairs = {"large_thd_db": "thd_db", "large_gain_db": "large_gain_db", "top_gain_db": "top_gain_db"}
+    model = {}
+    for corner in corners:
+        found = model_figures(os.path.join(runs, corner, "command.log"))
+        missing = [name for name in pairs.values() if name not in found]
+        if missing or corner not in reference:
+            sys.exit(f"plot_datasheet: no {', '.join(missing) or 'reference'} for {corner}")
+        model[corner] = found
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7, 3.2))
+    positions = np.arange(len(corners))
+    for axes, keys, unit in ((left, ["large_thd_db"], "THD (dB)"),
+                             (right, ["large_gain_db", "top_gain_db"], "gain (dB)")):
+        for offset, key in zip((-0.1, 0.1), keys):
+            axes.plot(positions + offset, [reference[c][key] for c in corners], "o",
+                      label=f"transistors, {key.split('_')[0]}")
+            axes.plot(positions + offset, [model[c][pairs[key]] for c in corners], "x",
+                      label=f"model, {key.split('_')[0]}")
+        axes.set_xticks(positions, corners)
+        axes.set_ylabel(unit)
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=7)
+    left.set_title("80 mVppd at 1 kHz on +100 mV", fontsize=9)
+    right.set_title("large signal and chopping top run", fontsize=9)
+    finish(figure, arguments.image, "make model-compare and model/transistors.toml")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["gain", "noise", "servo"])
+    parser.add_argument("kind", choices=["gain", "noise", "servo", "model"])
     parser.add_argument("image")
     parser.add_argument("inputs", nargs="+")
     parser.add_argument("--labels", nargs="*")
     parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args()
     print(f"plot_datasheet: {arguments.kind} from {', '.join(arguments.inputs)}")
-    {"gain": plot_gain, "noise": plot_noise, "servo": plot_servo}[arguments.kind](arguments)
+    plots = {"gain": plot_gain, "noise": plot_noise, "servo": plot_servo, "model": plot_model}
+    plots[arguments.kind](arguments)
 
 
 if __name__ == "__main__":

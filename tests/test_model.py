@@ -104,18 +104,14 @@ def test_missing_parameter_file_fails(tmp_path):
     assert "cannot open" in result.stdout + result.stderr
 
 
-def test_garbled_parameter_file_fails(tmp_path):
-    print("running the model on a garbled parameter file")
+@pytest.mark.parametrize("what, text, message", [
+    ("a garbled parameter file", "step 1e-8\ncin 1e-11x\n", "bad line"),
+    ("a parameter file without its tables", "step 1e-8\ncin 1e-11\n", ""),
+])
+def test_bad_parameter_file_fails(tmp_path, what, text, message):
+    print(f"running the model on {what}")
     binary = icarus_model(tmp_path)
-    (tmp_path / "params.txt").write_text("step 1e-8\ncin 1e-11x\n")
+    (tmp_path / "params.txt").write_text(text)
     result = run_icarus(binary, tmp_path)
     assert result.returncode != 0
-    assert "bad line" in result.stdout + result.stderr
-
-
-def test_parameter_file_missing_a_value_fails(tmp_path):
-    print("running the model on a parameter file without its tables")
-    binary = icarus_model(tmp_path)
-    (tmp_path / "params.txt").write_text("step 1e-8\ncin 1e-11\n")
-    result = run_icarus(binary, tmp_path)
-    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
