@@ -214,7 +214,7 @@ Blocks
    * - Clock logic
      - ``rtl/chop_clock.sv``
      - divide by 2, cross-coupled NOR pair with 40 dlygate4sd3_1 per chain
-       started from the NOR outputs, clkinv_8 and clkbuf_8 drivers,
+       started from the driven gate lines, clkinv_8 and clkbuf_8 drivers,
        reset and start sequence; 117 cells
      - 0.3 uA
 
@@ -272,9 +272,9 @@ further figures:
      - 0.00
      - 0.02
 
-The dead times above are those of the earlier chains of 32 cells, whose
-dead time lost the fall time of each loaded phase line. The chains now have
-40 cells, still started at the NOR outputs. The vg
+The dead times above are those of the earlier chains of 32 cells, started
+at the NOR outputs, whose dead time lost the fall time of each loaded phase
+line. The chains now start from the driven gate lines and have 40 cells. The vg
 common mode is left
 below VCM by the charge of the vg release and returns through Rfb over tens
 of milliseconds; the input pair keeps its tail headroom at every corner.

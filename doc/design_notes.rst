@@ -452,16 +452,17 @@ Dead time was 6 ns at ss_cold in the whole circuit
    top bench with 5 ns clock edges gives 14 ns at ss_cold and 21 ns at tt.
    With segmented 5 ns edges the clock bench gives 12.7 ns at ff_hot.
 
-The flow timed the phase outputs without their select path
+The flow cannot time the phase outputs from their select register
    With the chains started from the driven gate lines, the gate NORs and
    the line drivers sit inside the dead-time loop. OpenSTA breaks a loop
-   where its search closes it, whatever arcs the SDC disables, and closed
+   where its search closes it, whatever arcs the SDC disables, and breaks
    this one at p1_gate A to Y, so the path from the select register to p1
-   went untimed and the flow script failed. The chains start from the NOR
-   outputs again and keep 40 cells, so the loop closes at the NOR's B arc,
-   which the SDC disables. The dead time then loses the lines' fall time
-   again (about 4 ns at ss_cold by the runs above); the whole-circuit figure
-   of this arrangement comes from the CI run's top bench.
+   goes untimed. Started from the NOR outputs with 40 cells, the loop closed
+   at the NOR's disabled B arc, but in a CI run the whole circuit ran its
+   start sequence again at 251 and 441 us at tt (top 19.57 dB), the
+   flip-flop upset below. The chains start from the driven lines, and the
+   flow script counts a loop that the timer cuts as a violation, so the
+   flow_violations row stays open.
 
 Registers lost their state with slow clock edges
    With 2 ns clock edges in the top bench, a register flipped at about

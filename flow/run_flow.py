@@ -124,12 +124,15 @@ def timing(run_dir, corner, liberty):
     run(["sta", "-no_init", "-exit", os.path.join(FLOW_DIR, "timing.tcl")], run_dir, log, env)
     text = read(os.path.join(run_dir, log))
 
-    # Check that the SDC cuts every loop and constrains every endpoint
-    # A loop that the timer cuts itself, for example behind a renamed NOR, drops paths
-    # without a word.
+    # Count the loops that the timer cuts itself
+    # Such a cut, for example behind a renamed NOR, drops paths without a word, so each
+    # counts as a violation.
+    loop_cuts = 0
     for line in text.splitlines():
         if re.search(r"\bloop$", line) and "constraint" not in line:
-            raise FlowError(f"{log}: a loop is cut by the timer, not by the SDC: {line}")
+            say(f"{log}: a loop is cut by the timer, not by the SDC: {line}")
+            loop_cuts += 1
+    # Check that every endpoint is constrained
     if re.search(r"unconstrained endpoint|unclocked|no clock", text):
         raise FlowError(f"{log}: check_setup found unconstrained or unclocked endpoints")
 
@@ -142,7 +145,7 @@ def timing(run_dir, corner, liberty):
     electrical = text.split("electrical checks", 1)[-1].count("(VIOLATED)")
     say(f"{corner} corner: setup {slacks[0]:.3f} ns, hold {slacks[1]:.3f} ns, "
         f"{electrical} slew or capacitance violations")
-    return min(slacks)
+    return min(slacks), loop_cuts
 
 
 def main():
@@ -186,8 +189,10 @@ def main():
 
         # Time each corner alone
         lib_dir = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
-        slack = {corner: timing(run_dir, corner, os.path.join(lib_dir, f"sky130_fd_sc_hd__{view}.lib"))
+        timed = {corner: timing(run_dir, corner, os.path.join(lib_dir, f"sky130_fd_sc_hd__{view}.lib"))
                  for corner, view in CORNERS.items()}
+        slack = {corner: value for corner, (value, _) in timed.items()}
+        loop_cuts = max(cuts for _, cuts in timed.values())
 
         if args.netlist:
             shutil.copyfile(os.path.join(run_dir, RESULTS, "6_final.v"), args.netlist)
@@ -195,7 +200,7 @@ def main():
     except (FlowError, OSError) as error:
         sys.exit(f"run_flow: error: {error}")
 
-    print(f"violations = {routing + antenna + drc + changed}")
+    print(f"violations = {routing + antenna + drc + changed + loop_cuts}")
     print(f"slack_slow_ns = {slack['slow']:.4f}")
     print(f"slack_fast_ns = {slack['fast']:.4f}")
 

@@ -120,12 +120,12 @@ module chop_clock (
     (* keep, dont_touch = "true" *)
     sky130_fd_sc_hd__nor2_1 phase2_nor (.A(select_n), .B(phase1_tap[DELAY_CELLS]), .Y(phase2_on));
 
-    // Start each chain from its NOR
-    // Started from the driven gate lines, the chains put the gate drivers inside the loop,
-    // where the timer cuts it at p1_gate and leaves the select path to p1 untimed. The chains
-    // are long enough to cover the lines' fall time under the choppers instead.
-    assign phase1_tap[0] = phase1_on;
-    assign phase2_tap[0] = phase2_on;
+    // Start each chain from its driven gate line
+    // The other phase waits until this line has fallen, so the fall time of the line under the
+    // four choppers' gates does not come out of the dead time. Leaving the all-on state, both
+    // lines fall and p1 rises one dead time later.
+    assign phase1_tap[0] = p1;
+    assign phase2_tap[0] = p2;
 
     for (genvar i = 0; i < DELAY_CELLS; i++) begin : delay
         (* keep, dont_touch = "true" *)

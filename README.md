@@ -156,6 +156,10 @@ Longer records run outside CI and keep their logs in `build/`:
 | `make blocks` | the block benches of `bench/blocks/` at the three corners |
 | `make crossings` | each block's shortest bench and the gain, loop, noise, servo_corner and servo benches at the crossings of `bench/crossings.toml` |
 | `make large-signal` | the large-signal gain and THD at the three corners and both signs of sensor DC |
+| `make reviews` | the review runs of `bench/reviews.toml` (servo hold, servo time constant, common-mode step under reset, vg drift, itune range, in-band servo noise, spectra) |
+| `make model-compare` | the model beside the recorded transistor figures of `model/transistors.toml` at the three corners |
+| `make model-params` | the model's parameter file at tt that the clock logic's testbench reads, `tests/cases/model_params_tt.txt` |
+| `make plots` | the datasheet's gain, noise and servo-settling plots from runs at tt |
 
 ![Whole-circuit outputs at tt](doc/top_tt.png)
 
@@ -171,7 +175,7 @@ Longer records run outside CI and keep their logs in `build/`:
 | chop_en, phase | input | chop_en low holds the choppers static in the phase that `phase` selects (0: phase 1) and holds the servo |
 | servo_hold | input | high holds the servo at zero correction |
 | ibias | input | 5 uA into the chip |
-| itune | input | servo tuning current into the chip: 11 nA fast (corner about 570 Hz at tt), 0.2 nA slow (about 15 Hz at tt) |
+| itune | input | servo tuning current into the chip: 11 nA fast (corner about 600 Hz at tt), 0.2 nA slow (about 15 Hz at tt); 0.05 to 20 nA in use, and 21 pA of leakage moves the slow corner by 10% |
 
 After `rst_n` rises, the logic keeps vg tied for two more clock periods,
 releases it with every chopper gate still on for one period, and then starts
@@ -206,6 +210,8 @@ machine well inside CI's limit; this is on `signoff/pending` as ci_time.
 - `doc/datasheet.rst`: the design, its figures per corner, the layout, the
   large-signal, mismatch and crossing results, and what changed from the
   3.3 V design.
+- `doc/model.rst`: the real-number model, its parameters and where each
+  comes from.
 - `doc/design_review.rst`: the faults found in the plan and the tests that
   cover them.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
