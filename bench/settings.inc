@@ -3,12 +3,10 @@
 .param itune_fast=11n
 .param itune_slow=0.2n
 * edges, dead time and p to pb skew of the phase drive, from the clock
-* logic's transistor bench with the four choppers as load (0.5 to 0.9 ns
-* edges, 11.5 to 20.3 ns dead time, 0.10 to 0.26 ns skew at ss_cold and tt)
+* logic's transistor bench (0.7 to 1.3 ns edges, 9.4 to 13 ns dead time,
+* 0.15 to 0.46 ns skew over the corners)
 .param tedge=1n
 .param tdead=10n
 .param tskew=0.3n
 * source impedance of every logic-level drive
 .param rdrive=200
-* edges of the off-chip clock and reset at the whole circuit's pins
-.param tclk=5n

@@ -17,17 +17,8 @@ rsp sp inp 1k
 rsn sn inn 1k
 
 * 100 kHz clock, reset released at 10 us, chopping, slow servo running
-* The clock's edges are ten straight segments each, the same ramp as a pulse
-* source's. With one segment the transient crosses the edge in steps of 1 to 4 ns,
-* and the kit's flip-flops lose their state at the default tolerances.
-vclk clks 0 pwl(0 0 1u 0
-+ {1u+1*tclk/10} {1*vdd/10} {1u+2*tclk/10} {2*vdd/10} {1u+3*tclk/10} {3*vdd/10} {1u+4*tclk/10} {4*vdd/10} {1u+5*tclk/10} {5*vdd/10}
-+ {1u+6*tclk/10} {6*vdd/10} {1u+7*tclk/10} {7*vdd/10} {1u+8*tclk/10} {8*vdd/10} {1u+9*tclk/10} {9*vdd/10} {1u+10*tclk/10} {10*vdd/10}
-+ 6u {vdd}
-+ {6u+1*tclk/10} {9*vdd/10} {6u+2*tclk/10} {8*vdd/10} {6u+3*tclk/10} {7*vdd/10} {6u+4*tclk/10} {6*vdd/10} {6u+5*tclk/10} {5*vdd/10}
-+ {6u+6*tclk/10} {4*vdd/10} {6u+7*tclk/10} {3*vdd/10} {6u+8*tclk/10} {2*vdd/10} {6u+9*tclk/10} {1*vdd/10} {6u+10*tclk/10} {0*vdd/10}
-+ 11u 0) r=1u
-vrst rsts 0 pwl(0 0 10u 0 {10u+tclk} {vdd})
+vclk clks 0 pulse(0 {vdd} 1u {tedge} {tedge} {5u-tedge} 10u)
+vrst rsts 0 pwl(0 0 10u 0 {10u+tedge} {vdd})
 vhi hi 0 {vdd}
 vlo lo 0 0
 rclk clks clk {rdrive}

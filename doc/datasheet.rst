@@ -213,18 +213,143 @@ Blocks
      - 7 uA plus 2 uA divider
    * - Clock logic
      - ``rtl/chop_clock.sv``
-     - divide by 2, cross-coupled NOR pair with 40 dlygate4sd3_1 per chain
-       started from the driven gate lines, clkinv_8 and clkbuf_8 drivers,
+     - divide by 2, cross-coupled NOR pair with 32 dlygate4sd3_1 per chain
+       started from the NOR outputs, clkinv_8 and clkbuf_8 drivers,
        reset and start sequence; 117 cells
      - 0.3 uA
 
 Performance
 -----------
 
-The specification's rows, with their figures at each corner, are in the
-README's results table, from one whole ``signoff run signoff/ccia.toml`` on
-the committed sources with the extracted core. The same run gives these
-further figures:
+The specification's rows at each corner are below, with the README's notes
+on where each figure comes from. Transistor figures are on the extracted
+core with the rest of the circuit as its schematic; the model's are from
+the model with parameters from that corner's block runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+     - Status
+   * - Gain at 1 kHz, static phases 1 and 2
+     - 19.7 to 20.3 dB
+     - 19.92
+     - 19.93
+     - 19.83
+     - gain
+     - met
+   * - Input noise, 45 to 55 kHz, static (.noise estimate)
+     - <= 25 nV/rtHz
+     - 19.2
+     - 16.8
+     - 22.4
+     - noise
+     - met
+   * - Output DC after 4 ms at +-100 mV input DC, fast servo
+     - <= 10 mV
+     - 2.37
+     - 1.86
+     - 2.52
+     - servo
+     - met
+   * - Servo corner, fast setting
+     - >= 400 Hz
+     - 606
+     - 599
+     - 636
+     - servo_corner
+     - met
+   * - Servo corner, slow setting
+     - reported
+     - 14.8
+     - 14.4
+     - 79.7
+     - servo_corner
+     - reported
+   * - Residual offset, servo held, mean +- 3 sigma, 20 samples
+     - +-50 uV
+     - -4.75 to -1.78
+     -  
+     -  
+     - offset
+     - met
+   * - Phase margin, main loop, both phases
+     - >= 55 deg
+     - 91.8
+     - 93.1
+     - 91.5
+     - loop
+     - met
+   * - Phase margin, common-mode loop, both phases
+     - >= 55 deg
+     - 68.5
+     - 75.6
+     - 63.2
+     - loop
+     - met
+   * - Phase margin, servo amplifier
+     - >= 55 deg
+     - 65.5
+     - 66.1
+     - 66.1
+     - servo_loop
+     - met
+   * - Start-up from the supply ramp to +-50 mV of VDD/2
+     - <= 500 us
+     - 75.5
+     - 80.6
+     - 64.3
+     - startup
+     - met
+   * - THD on the model, 80 mVppd at 1 kHz on 100 mV
+     - <= -60 dB
+     - -76.3
+     - -80.7
+     - -73.6
+     - model
+     - met
+   * - Model against transistors, static gain at 1 kHz
+     - <= 0.2 dB
+     - 0.024
+     - 0.018
+     - 0.059
+     - model
+     - met
+   * - Supply current, chopping
+     - <= 140 uA
+     - 89.1
+     -  
+     -  
+     - supply
+     - met (1)
+   * - Whole circuit with logic, gain of 1 kHz while chopping
+     - 19.7 to 20.3 dB
+     - 19.80
+     - 19.81
+     - 19.80
+     - top
+     - met (2)
+   * - Clock logic testbench failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     -  
+     -  
+     - logic
+     - met (3)
+   * - Logic flow: violations, slack slow and fast
+     - 0, >= 0 ns
+     - 0, 0.666, 0.178
+     -  
+     -  
+     - flow
+     - met (3)
+
+The CI run before the logic was routed gives these further figures:
 
 .. list-table::
    :header-rows: 1
@@ -266,18 +391,37 @@ further figures:
      - 2.01
      - 1.89
      - 2.31
-   * - Output DC with no sensor DC (mV)
-     - servo
-     - 0.00
-     - 0.00
-     - 0.02
 
-The dead times above are those of the earlier chains of 32 cells, started
-at the NOR outputs, whose dead time lost the fall time of each loaded phase
-line. The chains now start from the driven gate lines and have 40 cells. The vg
+The chains start from the NOR outputs, so the dead time loses the fall time
+of each phase line under the four choppers' gates; at ss_cold it is 7 ns.
+The vg
 common mode is left
 below VCM by the charge of the vg release and returns through Rfb over tens
 of milliseconds; the input pair keeps its tail headroom at every corner.
+
+Curves
+------
+
+The plots are made by ``scripts/plot_datasheet.py`` and
+``scripts/plot_top.py`` from runs at tt on the extracted core: the gain and
+noise from the ``spectra`` bench of ``bench/reviews.toml``, the servo's
+settling and the chopped output from the CI run's ``servo`` and ``top``
+benches (``make plots`` and ``make`` repeat them).
+
+.. image:: gain_tt.png
+
+The fast setting peaks by about 0.15 dB near 4 kHz, where the servo's
+second pole (the reservoir behind its isolation resistor) meets its corner.
+
+.. image:: noise_tt.png
+
+Below about 20 kHz this static estimate shows the OTA's flicker noise,
+which chopping moves to 50 kHz. The figure that the specification's row
+reads is the mean over 45 to 55 kHz.
+
+.. image:: servo_tt.png
+
+.. image:: top_tt.png
 
 Block figures
 -------------
@@ -398,7 +542,10 @@ ss_cold and ff_hot from ``make large-signal`` runs of the same netlists):
      - HD2 (dB)
      - HD3 (dB)
    * - tt, +100 mV
-     - LS_TT
+     - 19.79
+     - -76.7
+     - -87.7
+     - -77.5
    * - ss_cold, +100 mV
      - 19.80
      - -70.4
@@ -438,19 +585,85 @@ parameter files, or take ``tests/cases/model_params_tt.txt`` for tt.
 
 The ``model`` bench compares the model's static gain at 1 kHz with the
 transistors' ``.ac`` gain at the same corner (model_agreement), and gives the
-THD of 80 mVppd at 1 kHz on 100 mV of sensor DC (thd). MODEL_TABLE
+THD of 80 mVppd at 1 kHz on 100 mV of sensor DC (thd). The figures below are from the ``model`` bench in
+``make model-compare`` (the CI run gives the same):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - THD on the model (dB)
+     - Static gain, model / transistors (dB)
+     - model_agreement (dB)
+   * - tt
+     - -76.3
+     - 19.946 / 19.922
+     - 0.024
+   * - ss_cold
+     - -80.7
+     - 19.951 / 19.933
+     - 0.018
+   * - ff_hot
+     - -73.6
+     - 19.887 / 19.828
+     - 0.059
 
 On the same large-signal stimulus and on the chopping top run, the model
 reads as follows (``make model-compare``; transistors on the extracted core,
-large signal at ss_cold and ff_hot from ``make large-signal`` runs, the rest
-from the CI run):
+large signal at tt from the CI run and at ss_cold and ff_hot from
+``make large-signal`` runs, top from the CI run before the logic was routed
+and before the servo's isolation resistors went from 400 to 100 kOhm):
 
-MODEL_COMPARE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Large-signal gain (dB)
+     - Large-signal THD (dB)
+     - Top gain (dB)
+     - Glitch depth (%)
+     - Glitch width (us)
+   * - tt, transistors
+     - 19.79
+     - -76.7
+     - 19.81
+     - 49.5
+     - 0.15
+   * - tt, model
+     - 19.82
+     - -76.3
+     - 19.82
+     - 51.5
+     - 0.20
+   * - ss_cold, transistors
+     - 19.80
+     - -70.4
+     - 19.81
+     - 50.7
+     - 0.15
+   * - ss_cold, model
+     - 19.83
+     - -80.7
+     - 19.83
+     - 57.3
+     - 0.18
+   * - ff_hot, transistors
+     - 19.76
+     - -61.8
+     - 19.80
+     - 45.6
+     - 0.21
+   * - ff_hot, model
+     - 19.81
+     - -73.6
+     - 19.81
+     - 41.4
+     - 0.22
 
 The model agrees with the transistors within 0.1 dB of gain everywhere and
-within 6 dB of THD at tt. At ss_cold and ff_hot the transistors' THD is set
+within 0.4 dB of THD at tt. At ss_cold and ff_hot the transistors' THD is set
 by a second harmonic that the model, being differential only and free of
-offsets, cannot produce, so the model reads 8 to 12 dB lower there. The
+offsets, cannot produce, so the model reads 10 to 12 dB lower there. The
 thd row is judged on the model, as the specification asks, and the
 transistors' own large-signal rows stay in CI at tt.
 
@@ -473,9 +686,9 @@ signoff/ccia.toml``:
      - Mean +- 3 sigma
    * - Residual input offset, servo held (uV)
      - 20
-     - -3.24
-     - 0.49
-     - -4.72 to -1.77
+     - -3.27
+     - 0.50
+     - -4.75 to -1.78
    * - Output DC from the servo's own mismatch (mV)
      - 30
      - 0.24
@@ -493,16 +706,14 @@ signoff/ccia.toml``:
      - -18.1 to 20.8
    * - Gain right after reset release (dB)
      - 3
-     - 19.82
-     - 0.12
-     - 19.68 to 19.91 (range)
+     - 19.77
+     - 0.05
+     - 19.74 to 19.83 (range)
 
-The residual offset's mean of -3.2 uV comes from the layout's parasitic
+The residual offset's mean of -3.3 uV comes from the layout's parasitic
 capacitance: the schematic reads 0 uV without mismatch. The gain right after
-reset misses 19.7 dB on one sample when the fit starts 20 us after chopping
-begins, and reads 19.84 dB on the same run from 70 us. That sample leaves
--44 mV of output DC at the release of vg, and the other two +117 and +22 mV.
-The row stays on the pending list.
+reset is taken with the servo held and cleared until chopping starts, as the
+logic does; the output DC then stays within 4 mV of zero.
 
 Crossings
 ---------
@@ -578,7 +789,7 @@ Clock logic
 -----------
 
 ``rtl/chop_clock.sv`` divides ``clk`` by two and makes the four phases with a
-cross-coupled NOR pair whose feedback runs through 40 dlygate4sd3_1 cells a
+cross-coupled NOR pair whose feedback runs through 32 dlygate4sd3_1 cells a
 side, which sets the dead time. Matched clkinv_8 and clkbuf_8 cells drive
 each phase and its complement from one node. It goes through the stock
 OpenROAD flow for sky130hd (``flow/``, ``make logic``): every cell that the
@@ -594,17 +805,17 @@ into the kit's transistor netlists by ``scripts/gen_spice.py``.
      - Value
      - Run
    * - Routing, antenna and DRC violations, changed named cells
-     - FLOW_VIOLATIONS
-     - ``flow`` bench, CI run
+     - 0
+     - ``flow`` bench, ``signoff sim``
    * - Worst slack at ss_n40C_1v60 and ff_100C_1v95, 5% derate
-     - FLOW_SLACK
-     - ``flow`` bench, CI run
+     - 0.666 ns (hold) and 0.178 ns (hold)
+     - ``flow`` bench, ``signoff sim``
    * - Testbench failures and unknown outputs, RTL and gate level
-     - LOGIC_FIGURES
-     - ``logic`` bench, CI run
+     - 0 and 0
+     - ``logic`` bench, ``signoff sim``
    * - Dead time at the chopper gates, whole circuit, tt / ss_cold / ff_hot
-     - DEAD_TIMES
-     - ``top`` bench, CI run
+     - 13 / 7 / 10 ns
+     - ``top`` bench, CI run before the logic was routed
 
 The testbench (``tb/chop_clock_tb.sv``) checks the phases, the start
 sequence, ``servo_hold``, ``chop_en`` and reset, and drives the amplifier
@@ -615,11 +826,12 @@ RTL and once on the routed netlist.
 
 At ngspice's default tolerances the kit's flip-flops can lose their state
 when the simulator steps across a clock edge in a few large steps. The
-whole-circuit benches therefore write each 5 ns clock edge as ten collinear
-segments, which gives the simulator a breakpoint every half nanosecond.
-With tighter tolerances (reltol 1e-5, trtol 1) the registers keep their state
-through a 10 ns edge too, so the fault lies in the simulation rather than the
-circuit. It remains listed as open.
+whole-circuit benches therefore drive ``clk`` with 1 ns edges. With 5 ns
+edges, even written as ten collinear segments, the routed logic restarted
+its start sequence in the top bench at tt. With tighter tolerances (reltol
+1e-5, trtol 1) the registers keep their state through a 10 ns edge, so the
+fault lies in the simulation rather than the circuit. It remains listed as
+open, together with the dead time at ss_cold.
 
 Review runs
 -----------
@@ -747,11 +959,12 @@ Limitations
   sensor DC over the corners and crossings, within the 10 mV row.
 - A leakage of about 21 pA on ``itune`` moves the slow corner by 10%.
 - The model is differential only and has no offsets, so it shows no even
-  harmonics. Its THD is within 2.1 dB of the transistors' at tt and 8 to
+  harmonics. Its THD is within 0.4 dB of the transistors' at tt and 10 to
   12 dB lower at ss_cold and ff_hot.
 - The noise stretch goal of 20 nV/rtHz is missed at ff_hot.
 - At ngspice's default tolerances, the kit's flip-flops lose their state
-  when the clock arrives as a single ramp of 5 ns or more, although the
-  circuit captures every edge in a run with tight tolerances. The
-  whole-circuit benches write each 5 ns clock edge as ten segments, which
-  the transient follows closely, and the item is open on the pending list.
+  when the clock arrives with edges of 5 ns or more, although the circuit
+  captures every edge in a run with tight tolerances. The whole-circuit
+  benches use 1 ns clock edges, and the item is open on the pending list.
+- The dead time at the chopper gates is 7 ns at ss_cold in the whole
+  circuit, above the logic's 5 ns minimum but below the 8 ns wanted.

@@ -441,28 +441,27 @@ Dead time was 6.3 ns at tt
    chain has 32 cells (9.4 ns at ff_hot, 13.1 ns at tt).
 
 Dead time was 6 ns at ss_cold in the whole circuit
-   The delay chains started from the NOR outputs, ahead of the drivers, and
+   The delay chains start from the NOR outputs, ahead of the drivers, and
    the four choppers load each phase line with about 1.1 pF rather than the
-   0.6 pF first assumed, so the slow fall of the line came out of the dead
-   time. Each chain now starts from its driven gate line (p1 or p2), so the
-   other phase waits until the line has fallen, and has 40 cells. Leaving
-   the all-on state, both lines fall and p1 rises one dead time later.
-   With 1 ns clock edges the clock bench gives a shortest dead time of
-   11.5 ns at ss_cold and 20.3 ns at tt (longest 16.3 and 20.6 ns), and the
-   top bench with 5 ns clock edges gives 14 ns at ss_cold and 21 ns at tt.
-   With segmented 5 ns edges the clock bench gives 12.7 ns at ff_hot.
+   0.6 pF first assumed, so the slow fall of the line comes out of the dead
+   time. Chains of 40 cells started from the driven gate lines (p1 and p2)
+   gave 11.5 ns at ss_cold and 20.3 ns at tt in the clock bench with 1 ns
+   edges, and 14 ns at ss_cold and 21 ns at tt in the top bench with 5 ns
+   edges on the synthesised netlist, but see the next entry.
 
-The flow cannot time the phase outputs from their select register
-   With the chains started from the driven gate lines, the gate NORs and
-   the line drivers sit inside the dead-time loop. OpenSTA breaks a loop
-   where its search closes it, whatever arcs the SDC disables, and breaks
-   this one at p1_gate A to Y, so the path from the select register to p1
-   goes untimed. Started from the NOR outputs with 40 cells, the loop closed
-   at the NOR's disabled B arc, but in a CI run the whole circuit ran its
-   start sequence again at 251 and 441 us at tt (top 19.57 dB), the
-   flip-flop upset below. The chains start from the driven lines, and the
-   flow script counts a loop that the timer cuts as a violation, so the
-   flow_violations row stays open.
+The routed logic restarted with 5 ns clock edges
+   With 40 delay cells a chain and 5 ns clock edges written as ten segments,
+   the top bench passed at tt and ss_cold on the synthesised netlist. On the
+   routed netlist, in two CI runs, the whole circuit ran its start sequence
+   again at tt: at 251 and 441 us with the chains started from the NOR
+   outputs (19.57 dB), and at 271 us and between 401 and 521 us with the
+   chains started from the driven gate lines (18.06 dB). The driven-line
+   chains also put the gate NORs and line drivers inside the dead-time
+   loop, which OpenSTA breaks at p1_gate A to Y whatever arcs the SDC
+   disables, leaving the select path to p1 untimed. The logic and the
+   whole-circuit benches are back at 32 cells from the NOR outputs and 1 ns
+   clock edges, which passed at tt on the routed netlist (19.80 dB), and
+   both the flip-flop upsets and the 7 ns dead time at ss_cold stay open.
 
 Registers lost their state with slow clock edges
    With 2 ns clock edges in the top bench, a register flipped at about

@@ -17,7 +17,7 @@ module chop_clock (
 );
 
     // Each chain sets the dead time between one phase falling and the other rising.
-    localparam int DELAY_CELLS = 40;
+    localparam int DELAY_CELLS = 32;
 
     localparam logic [1:0] STEP_VG_1 = 2'd0;
     localparam logic [1:0] STEP_VG_2 = 2'd1;
@@ -120,12 +120,8 @@ module chop_clock (
     (* keep, dont_touch = "true" *)
     sky130_fd_sc_hd__nor2_1 phase2_nor (.A(select_n), .B(phase1_tap[DELAY_CELLS]), .Y(phase2_on));
 
-    // Start each chain from its driven gate line
-    // The other phase waits until this line has fallen, so the fall time of the line under the
-    // four choppers' gates does not come out of the dead time. Leaving the all-on state, both
-    // lines fall and p1 rises one dead time later.
-    assign phase1_tap[0] = p1;
-    assign phase2_tap[0] = p2;
+    assign phase1_tap[0] = phase1_on;
+    assign phase2_tap[0] = phase2_on;
 
     for (genvar i = 0; i < DELAY_CELLS; i++) begin : delay
         (* keep, dont_touch = "true" *)
