@@ -199,25 +199,28 @@ the slow one.
 
 ## Bench CPU time
 
-Elapsed time of each single-threaded ngspice run during the whole
-`.ci/run` on eight cores (eight runs at once, so close to CPU time), on a
-clean clone with the core extracted. The whole run took 43 minutes of wall
-time and 221 CPU minutes, over the 200 CPU minutes that keep a 2-core
+Elapsed time of each single-threaded run during the last `.ci/run` on eight
+cores (up to eight runs at once, so close to CPU time), on a clean clone of
+the commit with 40 delay cells and 5 ns clock edges. With the committed
+32-cell logic and 1 ns edges, top took 24 to 27 minutes a corner in the CI
+run before. The whole run is over the 200 CPU minutes that keep a 2-core
 machine well inside CI's limit; this is on `signoff/pending` as ci_time.
 
 | Bench | Runs | Time per run |
 |---|---|---|
-| top | 3 corners | 24 to 27 min |
-| servo | 6 (the positive runs add a 2 ms run without DC) | 10 to 17 min |
-| offset | 20 mismatch samples at tt | 1.5 min |
-| large_signal | 1 at tt | 9.1 min |
-| supply | 1 at tt | 6.2 min |
+| top | 3 corners | 28 min at tt, over 35 min at ss_cold and ff_hot |
+| servo | 6 (3 corners, both signs of DC) | 7 to 10 min |
+| offset | 20 mismatch samples at tt | 1.4 min |
+| supply | 1 at tt | 8.4 min |
+| large_signal | 1 at tt | 7.0 min |
+| flow | 1 | 5.8 min (and once more in `make logic`) |
+| startup | 3 corners | 1.5 to 4.6 min |
+| model | 3 corners | 2.3 to 3.1 min |
 | gain_after_reset | 3 mismatch samples at tt | 2.2 min |
-| startup | 3 corners | 1.6 to 4.4 min |
-| output_cm | 60 mismatch samples at tt and ss_cold | 9 s |
-| loop, gain, noise, servo_corner, servo_loop | 21 runs | 14 to 38 s |
-| servo_offset | 30 mismatch samples at tt | 3 s |
-| ccia_core: drc, lvs, pex, core_gain, fault | 1 configuration | 1.3 min |
+| output_cm | 60 mismatch samples at tt and ss_cold | 7 s |
+| loop, gain, noise, servo_corner, servo_loop, logic | 25 runs | 8 to 35 s |
+| servo_offset | 30 mismatch samples at tt | 2 s |
+| faults | 3 in ccia, 1 in ccia_core | each reruns its row at every corner in a copy |
 
 ## Documents
 
