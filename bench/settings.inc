@@ -8,5 +8,8 @@
 .param tedge=1n
 .param tdead=10n
 .param tskew=0.3n
+* edge time of the clock and reset pins in the whole-circuit benches, where
+* the clock logic makes the phases
+.param tclk=5n
 * source impedance of every logic-level drive
 .param rdrive=200

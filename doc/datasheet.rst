@@ -60,8 +60,8 @@ Pins
      - Differential output at VDD/2, for up to 5 pF per side.
    * - ``clk``
      - digital in
-     - 100 kHz; chopping runs at half of it. Benches drive it with 1 ns
-       edges through 200 Ohm.
+     - 100 kHz; chopping runs at half of it. The whole-circuit benches
+       drive it with 5 ns edges through 200 Ohm.
    * - ``rst_n``
      - digital in
      - Low resets the logic: every chopper gate on, vg tied to VCM, servo
@@ -824,14 +824,19 @@ model from the logic's outputs: the output must follow ten times a 10 mVpp,
 ``servo_hold``, and stay within 1 mV of zero in reset. It runs once on the
 RTL and once on the routed netlist.
 
-At ngspice's default tolerances the kit's flip-flops can lose their state
-when the simulator steps across a clock edge in a few large steps. The
-whole-circuit benches therefore drive ``clk`` with 1 ns edges. With 5 ns
-edges, even written as ten collinear segments, the routed logic restarted
-its start sequence in the top bench at tt. With tighter tolerances (reltol
-1e-5, trtol 1) the registers keep their state through a 10 ns edge, so the
-fault lies in the simulation rather than the circuit. It remains listed as
-open, together with the dead time at ss_cold.
+The benches that clock the logic on transistors write ``clk`` as a
+repeating PWL with each edge in five collinear segments, repeating from a
+point in the quiet low phase. ngspice's PULSE source can drop the breakpoint
+at the end of an edge when a time point lands a rounding error before it,
+and then crosses the whole edge in one step; with a single segment of 5 ns
+the transient crosses the clock buffer's switching in steps of 0.5 to 2 ns.
+In both cases a flip-flop could land in the wrong state, which ran the start
+sequence again (doc/design_notes.rst, "Registers lost their state at some
+clock edges"). With this source the top bench takes 5 ns clock edges at
+every corner; in ``signoff sim`` runs of the present netlists the registers
+held their state through all 220 clock edges of the 1.1 ms run at tt,
+ss_cold and ff_hot, and the first time step after every edge corner was
+100 ps.
 
 Review runs
 -----------
@@ -962,9 +967,11 @@ Limitations
   harmonics. Its THD is within 0.4 dB of the transistors' at tt and 10 to
   12 dB lower at ss_cold and ff_hot.
 - The noise stretch goal of 20 nV/rtHz is missed at ff_hot.
-- At ngspice's default tolerances, the kit's flip-flops lose their state
-  when the clock arrives with edges of 5 ns or more, although the circuit
-  captures every edge in a run with tight tolerances. The whole-circuit
-  benches use 1 ns clock edges, and the item is open on the pending list.
-- The dead time at the chopper gates is 7 ns at ss_cold in the whole
-  circuit, above the logic's 5 ns minimum but below the 8 ns wanted.
+- Benches that clock the logic must write the clock edges as segmented
+  PWL (see Clock logic): with ngspice's PULSE source, or one 5 ns segment,
+  the kit's flip-flops can land in the wrong state at the default
+  tolerances.
+- At ngspice's default tolerances the whole-circuit dead time reads up to
+  4 ns short at ss_cold (7.4 to 13.2 ns between intervals in the clock
+  bench, against 11.3 to 11.6 ns with ``trtol=1``); the clock bench runs with
+  ``trtol=1``.

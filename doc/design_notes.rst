@@ -447,7 +447,13 @@ Dead time was 6 ns at ss_cold in the whole circuit
    time. Chains of 40 cells started from the driven gate lines (p1 and p2)
    gave 11.5 ns at ss_cold and 20.3 ns at tt in the clock bench with 1 ns
    edges, and 14 ns at ss_cold and 21 ns at tt in the top bench with 5 ns
-   edges on the synthesised netlist, but see the next entry.
+   edges on the synthesised netlist, but see the next entry. The 6 to 7 ns
+   was partly the simulator's: at the default ``trtol`` of 7 the clock
+   bench's dead time at ss_cold reads 7.4 to 13.2 ns from one interval to
+   the next with the 32-cell chains, against 11.5 to 11.6 ns with
+   ``trtol=1`` and 11.3 ns with ``trtol=1`` and ``reltol=1e-4``. The chains
+   stay at 32 cells, and the clock bench, which times the dead time, runs
+   with ``trtol=1``.
 
 The routed logic restarted with 5 ns clock edges
    With 40 delay cells a chain and 5 ns clock edges written as ten segments,
@@ -459,45 +465,54 @@ The routed logic restarted with 5 ns clock edges
    chains also put the gate NORs and line drivers inside the dead-time
    loop, which OpenSTA breaks at p1_gate A to Y whatever arcs the SDC
    disables, leaving the select path to p1 untimed. The logic and the
-   whole-circuit benches are back at 32 cells from the NOR outputs and 1 ns
-   clock edges, which passed at tt on the routed netlist (19.80 dB), and
-   both the flip-flop upsets and the 7 ns dead time at ss_cold stay open.
+   whole-circuit benches went back to 32 cells from the NOR outputs and 1 ns
+   clock edges. The upsets came from the clock source in the benches, not
+   the logic (next entry); with the clock written as described there, the
+   32-cell logic passes the top bench with 5 ns edges at every corner.
 
-Registers lost their state with slow clock edges
-   With 2 ns clock edges in the top bench, a register flipped at about
-   0.27 ms and the start sequence ran again (gain 18.97 dB at tt). The clock
-   bench shows the same failure on the logic alone, with the four choppers as
-   load and the default tolerances, once the edges are slower. With the
-   present chains at tt, 1, 2 and 5 ns edges chop correctly and 10 ns edges
-   never leave the start sequence. At ss_cold a single 5 ns ramp never starts
-   chopping. With the earlier chains, 5 ns edges gave a wrong phase at tt.
+Registers lost their state at some clock edges
+   With 2 ns clock edges in the top bench a register flipped at about
+   0.27 ms (18.97 dB at tt). With 5 ns edges written as ten segments the
+   routed logic ran its start sequence again at 251, 271 and 441 us at tt,
+   and at ss_cold p1 rose 20 ns early at 1091 us. With 1 ns edges the CI run
+   of the 32-cell logic read 19.30 dB at tt: enable_d fell to 0.09 V for
+   0.7 ns at the clock edge at 311 us and the sequence restarted. In the
+   clock bench, 10 ns edges never left the start sequence and a single 5 ns
+   ramp failed at ss_cold.
 
-   The circuit is not at fault. After each corner of the clock ramp the
-   transient takes a tenth of the edge time as its step and then doubles it,
-   so it crosses the point where clk_buf switches in steps of 0.5 to 4 ns.
-   clk_buf's own edge is 0.25 ns and the flip-flops' internal clock edges are
-   60 ps. Within one such step a master latch closes while its keeper shares
-   charge with a floating node of its stack (a_651_413 of dfrtp_1, lifted to
-   1.98 V by the clock), and the solution lands in the wrong state. The same
-   deck with ``reltol=1e-5`` and ``trtol=1`` captures every edge of a 10 ns
-   ramp.
+   There are two causes, both in the simulation of the clock source. A rerun
+   of the top bench that saved the registers shows the first step after the
+   clock edge at 216 of 220 edges is 100 ps, a tenth of the 1 ns ramp, but
+   312.5 ps at 271, 311 and 1091 us and 9.6 ns at 31 us: the edges where the
+   upsets were seen. ngspice's PULSE source finds its place in the period
+   with floor(); a time point that lands a rounding error (about 5e-20 s)
+   before an edge counts as the end of the previous period, so the end of
+   the ramp is not set as a breakpoint and the step across the edge is a
+   tenth of the step before it. The ten-segment PWL of the 5 ns runs repeated
+   from the start of its rising edge (``r=1u``) and met the same rounding at
+   each repeat. Second, with every breakpoint kept, a single 5 ns ramp is
+   crossed in steps of 0.5 to 2 ns, while clk_buf's own edge is 0.25 ns and
+   the flip-flops' internal clock edges are 60 ps. Within such a step a
+   master latch closes while its keeper shares charge with a floating node
+   of its stack (a_651_413 of dfrtp_1, lifted to 1.98 V by the clock), and
+   the solution lands in the wrong state: the clock bench with one 5 ns
+   ramp restarts 12 times in 170 us at tt.
 
-   Two netlist changes did not remove it: 2 fF of wire load on every net of
-   the logic, and cell netlists extracted by Magic from the kit's layouts
-   with their parasitic capacitance and drawn junctions. The logic and its
-   benches have no supply or ground impedance, floating input or wiring
-   error. A clock edge written as ten straight segments gives the transient
-   a breakpoint every tenth of the edge and removes the failure: at ss_cold
-   with 5 ns edges the same deck chops correctly with the segmented edge and
-   never starts with a single ramp (2167 against 704 time points in 120 us).
-   The whole-circuit benches therefore take their 5 ns clock edges
-   (``tclk`` in ``bench/settings.inc``) in that form. This is a workaround
-   for the simulator, so the item stays open on the pending list. In the top
-   run at ss_cold with segmented edges, p1 still rose about 20 ns before the
-   clock edge at 1091 us, fell at the edge and rose again 4 ns later, and
-   the differential output dipped by 19 mV for about 1 us (gain 19.81 dB).
-   That run took about 41 CPU minutes, against 24 to 27 minutes for the top
-   runs with 1 ns edges in CI.
+   Fix: every bench that clocks the logic (top, supply and the clock bench)
+   writes the clock as a PWL that repeats from a point in the quiet low
+   phase, with each edge as five collinear segments, so the edge's
+   breakpoints come from inside the period and every fifth of the ramp is
+   one. With that source the clock bench chops correctly with 5 ns edges at
+   tt, ss_cold and ff_hot and with 10 ns edges at tt, and the top bench with
+   one-segment 1 ns edges took a 100 ps first step at all 220 edges
+   (19.79 dB at tt). The whole-circuit benches now take 5 ns clock edges.
+
+   Tried before the cause was found, without removing it: 2 fF of wire load
+   on every net of the logic, cell netlists extracted by Magic with their
+   parasitic capacitance and drawn junctions, and ``method=gear`` (one dead
+   interval missed at ss_cold with 5 ns edges). ``trtol=1`` removes the
+   second cause but takes 2.4 to 3.5 times as long in the clock bench, and
+   ``chgtol=1e-17`` did not finish the clock bench in 20 minutes.
 
 p to pb skew was 0.67 ns at tt
    The high-Vt PMOS of inv_4 and buf_4 rises slower than the NMOS falls.

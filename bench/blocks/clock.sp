@@ -13,7 +13,11 @@ Vhalf half 0 {vdd/2}
 
 * Clock and controls through 200 Ohm
 * tedge, the edge time of every control, is given with --at.
-Vclk clk_src 0 pulse(0 {vdd} 5u {tedge} {tedge} {5u-tedge} 10u)
+* The clock is a repeating PWL with the same form as in the whole-circuit
+* benches (see bench/top.sp): it repeats from 2.5 us, in the quiet low phase,
+* and each edge is five collinear segments.
+Vclk clk_src 0 pwl(0 0 2.5u 0 5u 0 {5u+tedge/5} {vdd/5} {5u+2*tedge/5} {2*vdd/5} {5u+3*tedge/5} {3*vdd/5} {5u+4*tedge/5} {4*vdd/5} {5u+tedge} {vdd}
++ 10u {vdd} {10u+tedge/5} {4*vdd/5} {10u+2*tedge/5} {3*vdd/5} {10u+3*tedge/5} {2*vdd/5} {10u+4*tedge/5} {vdd/5} {10u+tedge} 0 12.5u 0) r=2.5u
 Rclk clk_src clk 200
 Vrst rst_src 0 pwl(0 0 3u 0 {3u+tedge} {vdd})
 Rrst rst_src rst_n 200
@@ -42,6 +46,11 @@ Crst rst_vg 0 0.1p
 Crstb rst_vg_b 0 0.1p
 Chold hold 0 0.1p
 Cholb hold_b 0 0.1p
+
+* Time the delay chains at a tighter truncation-error tolerance: at the default
+* trtol of 7 the dead time at ss_cold read 7.4 to 13.2 ns from one interval to
+* the next, and 11.5 to 11.6 ns with trtol=1.
+.options trtol=1
 
 .control
 set num_threads=1
