@@ -66,7 +66,7 @@ large-signal: logic
 reviews: logic layout
 	@mkdir -p build/reviews
 	signoff sim bench/reviews.toml static_hold -j 3 | tee build/reviews/static_hold.log
-	signoff sim bench/reviews.toml servo_fit --corner tt --at vdc=0.01 | tee build/reviews/servo_fit.log
+	signoff sim bench/reviews.toml servo_fit --corner tt,ss_cold,ff_hot --at vdc=0.01 -j 3 | tee build/reviews/servo_fit.log
 	signoff sim bench/reviews.toml step_reset --corner tt,ss_cold --at vstep=0.2 -j 2 | tee build/reviews/step_reset.log
 	signoff sim bench/reviews.toml vg_drift --corner ss_cold,ff_hot -j 2 | tee build/reviews/vg_drift.log
 	signoff sim bench/reviews.toml itune_range servo_noise_inband spectra -j 3 | tee build/reviews/small.log

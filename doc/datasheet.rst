@@ -221,8 +221,8 @@ Blocks
 Performance
 -----------
 
-The specification's rows at each corner are below, with the README's notes
-on where each figure comes from. Transistor figures are on the extracted
+The specification's rows at each corner are below, from the CI run named
+under the table. Transistor figures are on the extracted
 core with the rest of the circuit as its schematic; the model's are from
 the model with parameters from that corner's block runs.
 
@@ -326,30 +326,34 @@ the model with parameters from that corner's block runs.
      -  
      -  
      - supply
-     - met (1)
+     - met
    * - Whole circuit with logic, gain of 1 kHz while chopping
      - 19.7 to 20.3 dB
+     - 19.79
      - 19.80
-     - 19.81
-     - 19.80
+     - 19.76
      - top
-     - met (2)
+     - met (1)
    * - Clock logic testbench failures, unknown outputs after reset
      - 0, 0
      - 0, 0
      -  
      -  
      - logic
-     - met (3)
+     - met
    * - Logic flow: violations, slack slow and fast
      - 0, >= 0 ns
      - 0, 0.666, 0.178
      -  
      -  
      - flow
-     - met (3)
+     - met
 
-The CI run before the logic was routed gives these further figures:
+(1) The routed clock logic with 32 delay cells a chain and 5 ns clock
+edges written as a segmented PWL (see Clock logic).
+
+Every figure in this table is from the ``.ci/run`` of commit 343fa17 on a
+clean clone (``SIGNOFF PASS``). The same CI run gives these further figures:
 
 .. list-table::
    :header-rows: 1
@@ -359,18 +363,18 @@ The CI run before the logic was routed gives these further figures:
      - tt
      - ss_cold
      - ff_hot
-   * - Dead time at the chopper gates, whole circuit (ns, about 1 ns
-       resolution)
+   * - Dead time at the chopper gates, whole circuit, one pair of edges at
+       the default tolerances (ns, about 1 ns resolution; see Clock logic)
      - top
-     - 13
-     - 7
-     - 10
+     - 14
+     - 8
+     - 9
    * - Output glitch at the chopper edges near the signal peaks, depth (%)
        and width at half depth (us)
      - top
-     - 49.5, 0.15
-     - 50.7, 0.15
-     - 45.6, 0.21
+     - 49.6, 0.16
+     - 50.9, 0.15
+     - 46.6, 0.21
    * - OTA tail voltage after start-up (V)
      - startup
      - 1.137
@@ -388,12 +392,15 @@ The CI run before the logic was routed gives these further figures:
      - 63.6
    * - Servo summing-node difference at full correction (mV)
      - servo
-     - 2.01
-     - 1.89
-     - 2.31
+     - 1.94
+     - 1.81
+     - 2.24
 
 The chains start from the NOR outputs, so the dead time loses the fall time
-of each phase line under the four choppers' gates; at ss_cold it is 7 ns.
+of each phase line under the four choppers' gates. The top bench reads it
+from one pair of edges at the default tolerances, which put up to 4 ns of
+error on the delay chains at ss_cold; the clock bench with ``trtol=1`` gives
+11.4 ns there (Clock logic).
 The vg
 common mode is left
 below VCM by the charge of the vg release and returns through Rfb over tens
@@ -813,9 +820,14 @@ into the kit's transistor netlists by ``scripts/gen_spice.py``.
    * - Testbench failures and unknown outputs, RTL and gate level
      - 0 and 0
      - ``logic`` bench, ``signoff sim``
-   * - Dead time at the chopper gates, whole circuit, tt / ss_cold / ff_hot
-     - 13 / 7 / 10 ns
-     - ``top`` bench, CI run before the logic was routed
+   * - Dead time at the chopper gates, least of 12 intervals, tt / ss_cold
+       / ff_hot, 5 ns clock edges, the four choppers as load
+     - 13.2 / 11.4 / 9.5 ns
+     - ``clock`` bench of ``bench/blocks/blocks.toml`` with ``trtol=1``,
+       ``signoff sim`` on the routed netlist
+   * - p to pb skew, and p1's 10 to 90% rise and fall at tt
+     - 0.10 / 0.16 / 0.20 ns; 0.43 and 0.48 ns
+     - same runs
 
 The testbench (``tb/chop_clock_tb.sv``) checks the phases, the start
 sequence, ``servo_hold``, ``chop_en`` and reset, and drives the amplifier
@@ -860,7 +872,9 @@ core, outside CI. Each answers a case of the design review
    * - ``servo_fit``
      - Time constant of the output after a 10 mV sensor DC step, fast
        setting, chopping, against ``servo_corner``
-     - 574 Hz against 606 Hz at tt (5.3% lower)
+     - 605 Hz against 636 Hz at ff_hot, the corner the review names (4.8%
+       lower); 574 against 606 Hz at tt (5.3%) and 562 against 599 Hz at
+       ss_cold (6.2%)
    * - ``step_reset``
      - Sensor common mode stepped by 0.2 V under reset, then a 1 kHz tone
      - 19.80 dB at tt and 19.82 dB at ss_cold, vg within 18 mV of VCM
@@ -954,9 +968,10 @@ Limitations
   1.62 V), because the lvt stack devices conduct at zero Vsg there. The gain
   at 1 kHz then falls by about 0.05 dB, and the large-signal THD at ff_hot
   is the closest figure to its limit (-61.8 dB against -60 dB).
-- The servo's transient corner sits 5.3% below the ``servo_corner`` figure
-  at tt, because its reservoirs do not fully recharge within a chopper half
-  period. The fast setting keeps 10% above 400 Hz at every crossing by the
+- The servo's transient corner sits 4.8% below the ``servo_corner`` figure
+  at ff_hot, 5.3% at tt and 6.2% at ss_cold, because its reservoirs do not
+  fully recharge within a chopper half period and the ``.ac`` response
+  peaks slightly above its corner. The fast setting keeps 10% above 400 Hz at every crossing by the
   ``.ac`` figure.
 - At the fast setting Rint departs from linear by up to 12.5% (incremental)
   at -40 C with low passives, where its devices leave weak inversion.

@@ -65,9 +65,10 @@ Flip-flops lost their state at the extreme corners
    capture at ss_cold and ff_hot. With junction areas, the logic chopped
    correctly at the default ``reltol`` in the whole circuit at every corner
    (phase edges counted in 0.2 ms runs), while ``reltol=1e-4`` made the
-   whole-circuit transient more than 2.5 times slower. Every deck keeps the
-   default tolerances. The clock bench now counts restarts and wrong phase
-   edges, and the clock edge time decides the outcome (see Clock logic).
+   whole-circuit transient more than 2.5 times slower. The whole-circuit
+   decks keep the default tolerances; the clock bench, which times the
+   delay chains, runs with ``trtol=1`` (see Clock logic). It counts
+   restarts and wrong phase edges.
 
 The clock bench stopped in its supply ramp
    With the four choppers on the phase lines, a supply ramp from zero
@@ -75,10 +76,10 @@ The clock bench stopped in its supply ramp
    ``.options klu`` and at 0.4 us at ss_cold without it. The clock bench now
    starts from an operating point with reset asserted and uses the sparse LU
    solver. At ff_hot, gmin stepping fails in that operating point and the
-   run counts three restarts of the start sequence with 1 ns edges, so the
-   bench's ff_hot figures are not trusted yet. A supply ramp with sparse LU
-   gives the same three restarts at ff_hot, and a segmented 5 ns clock edge
-   gives none.
+   run counted three restarts of the start sequence with 1 ns edges from a
+   PULSE source; a supply ramp with sparse LU gave the same three. With the
+   clock written as a segmented PWL (see "Registers lost their state at
+   some clock edges") the ff_hot run with 5 ns edges chops correctly.
 
 The start-up bench timed out
    Two 0.6 ms whole-circuit transients took longer than the bench's 15
@@ -406,7 +407,9 @@ The servo's transient corner sits below its .ac corner
    (4.2 us) the transient gives 574 Hz against 606 Hz from .ac, 5.3% apart;
    the rest comes from the .ac figure, whose fast-setting response peaks by
    0.15 dB near 4 kHz, so its -3 dB point sits higher than a first-order
-   corner's would.
+   corner's would. At ff_hot, the corner that the design review names, the
+   two agree within 4.8% (605 against 636 Hz); at ss_cold they are 6.2%
+   apart (562 against 599 Hz).
 
 The servo's output noise reaches the signal band
    In a static phase the servo's output noise at 1 kHz, referred to the
@@ -421,7 +424,12 @@ The servo's output noise reaches the signal band
    65.5 deg, output DC at +-100 mV stays within 1.7 to 2.5 mV, and the
    row's estimate rises from 21.4 to 22.4 nV/rtHz at ff_hot. What is left at
    1 kHz is mostly Rint's own noise integrated on Cint at the slow setting,
-   which only a larger Cint with a smaller Rint would lower.
+   which only a larger Cint with a smaller Rint would lower. A trial with
+   Cint at 10 pF a side and both itune settings doubled (22 and 0.4 nA), run
+   on a scratch copy and not taken, gave 17.5 nV/rtHz at 1 kHz and
+   12.8 nV/rtHz at 5 kHz (``servo_noise_inband`` at tt): a sixth less, for
+   10 pF more MIM capacitance a side, a fast corner down to 491 to 535 Hz,
+   and a fast tuning current above the 20 nA range in use.
 
 Large-signal THD at ff_hot is partly the drift removal
    At ff_hot the slow corner sits near 80 Hz, so the correction frozen at the

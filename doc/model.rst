@@ -186,27 +186,29 @@ recorded transistor runs on the extracted core and one ``make model-compare``:
      - Glitch depth (%)
      - Glitch width (us)
    * - tt
-     - 19.80 / 19.83
-     - -78.5 / -76.4
-     - 19.81 / 19.83
-     - 49.5 / 51.6
-     - 0.15 / 0.20
+     - 19.79 / 19.82
+     - -76.7 / -76.3
+     - 19.79 / 19.82
+     - 49.6 / 51.7
+     - 0.16 / 0.20
    * - ss_cold
-     - 19.81 / 19.84
-     - -70.9 / -79.5
-     - 19.81 / 19.84
-     - 50.7 / 57.4
-     - 0.15 / 0.18
+     - 19.80 / 19.83
+     - -70.4 / -80.7
+     - 19.80 / 19.83
+     - 50.9 / 57.5
+     - 0.15 / 0.17
    * - ff_hot
-     - 19.79 / 19.85
-     - -63.5 / -73.7
-     - 19.80 / 19.85
-     - 45.6 / 43.2
+     - 19.76 / 19.81
+     - -61.8 / -73.6
+     - 19.76 / 19.81
+     - 46.6 / 41.4
      - 0.21 / 0.22
 
-Gain agrees within 0.06 dB everywhere, and THD at tt within 2.1 dB. At
-ss_cold and ff_hot the model reads 8.6 and 10.2 dB less distortion than the
-transistors, whose second harmonic (-72.3 and -64.4 dB) has no isolated
-source yet. The model has no common mode and no offsets, so it cannot make an
+Gain agrees within 0.05 dB everywhere, and THD at tt within 0.4 dB. At
+ss_cold and ff_hot the model reads 10.3 and 11.8 dB less distortion than the
+transistors, whose second harmonic (-72.1 and -62.7 dB) has no isolated
+source yet. The transistor figures are those of model/transistors.toml: the
+whole-circuit ones from the ``.ci/run`` of commit 343fa17 (5 ns clock edges),
+the large-signal ones from the datasheet's "Large signal" runs. The model has no common mode and no offsets, so it cannot make an
 even harmonic from either. Note that the row thd is judged on the model alone,
 so the model is optimistic by that much at those two corners.

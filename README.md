@@ -30,12 +30,11 @@ Figures at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and
 C) and ff_hot (1.98 V, 85 C, low R and C); where a row has two cases (both
 chopper phases, both signs of DC), the worse is shown. Unless a row says
 otherwise, every figure comes from one run of `.ci/run` on a clean clone
-(`signoff run signoff/ccia.toml`, configuration ccia, kind models) of the
-commit before the clock logic went back to 32 delay cells and 1 ns clock
-edges: the chopped OTA core is its extracted layout (capacitance only), the
-rest of the circuit its schematic. The benches named below do not contain
-the clock logic, so the logic's return does not bear on them. The committed
-sources as a whole have not been through a CI run.
+(`signoff run signoff/ccia.toml`, configuration ccia, kind models) of commit
+343fa17, which ended in `SIGNOFF PASS` for ccia and ccia_core: the chopped
+OTA core is its extracted layout (capacitance only), the rest of the circuit
+its schematic. Later commits change documents, the review and block bench
+lists, and the pending list only.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -51,21 +50,17 @@ sources as a whole have not been through a CI run.
 | Start-up from the supply ramp to +-50 mV of VDD/2 | <= 500 us | 75.5 | 80.6 | 64.3 | startup | met |
 | THD on the model, 80 mVppd at 1 kHz on 100 mV | <= -60 dB | -76.3 | -80.7 | -73.6 | model | met |
 | Model against transistors, static gain at 1 kHz | <= 0.2 dB | 0.024 | 0.018 | 0.059 | model | met |
-| Supply current, chopping | <= 140 uA | 89.1 |  |  | supply | met (1) |
-| Whole circuit with logic, gain of 1 kHz while chopping | 19.7 to 20.3 dB | 19.80 | 19.81 | 19.80 | top | met (2) |
-| Clock logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | logic | met (3) |
-| Logic flow: violations, slack slow and fast | 0, >= 0 ns | 0, 0.666, 0.178 |  |  | flow | met (3) |
+| Supply current, chopping | <= 140 uA | 89.1 |  |  | supply | met |
+| Whole circuit with logic, gain of 1 kHz while chopping | 19.7 to 20.3 dB | 19.79 | 19.80 | 19.76 | top | met (1) |
+| Clock logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | logic | met |
+| Logic flow: violations, slack slow and fast | 0, >= 0 ns | 0, 0.666, 0.178 |  |  | flow | met |
 
-(1) From the CI run of the previous commit, with 40 delay cells and 5 ns
-clock edges; the 32-cell logic drew 89.1 uA in the CI run before.
-(2) tt: `signoff sim signoff/ccia.toml top` on the routed netlist with
-32 cells and 1 ns edges, before the servo's isolation resistors went from
-400 to 100 kOhm; ss_cold and ff_hot: the CI run before the logic was
-routed. With 5 ns clock edges the routed logic restarted its start
-sequence at tt in two CI runs (19.57 and 18.06 dB), which is why the
-benches keep 1 ns edges (see `signoff/pending`, logic_numerics).
-(3) `signoff sim` on the committed logic; the CI run gave 0, 0 and, for the
-flow with the driven-line chains, 2 violations.
+(1) The routed clock logic with 32 delay cells a chain and 5 ns clock
+edges. The benches that clock the logic write the clock as a PWL in five
+segments an edge that repeats from the quiet low phase: ngspice's PULSE
+source could drop the breakpoint at the end of an edge after a rounding
+error, and a flip-flop then lost its state (doc/design_notes.rst,
+"Registers lost their state at some clock edges").
 
 The project's own rows, from the same CI run:
 
@@ -80,10 +75,9 @@ The project's own rows, from the same CI run:
 The drawn core alone (`signoff run signoff/ccia_core.toml`, kind analog)
 passes DRC, LVS and extraction, and its gain (core_gain) is 19.93 to
 19.96 dB at the three corners in both phases. Items not met are listed in
-`signoff/pending` with their reasons and figures: the flip-flop upsets in
-the whole-circuit transient and the dead time at ss_cold, the servo's
-in-band noise, the servo's transient corner against its .ac figure, the
-model's THD against the transistors' at ss_cold and ff_hot, and CI time. Of
+`signoff/pending` with their reasons and figures: the servo's in-band
+noise, the model's THD against the transistors' at ss_cold and ff_hot, and
+CI time. Of
 the stretch rows, the residual offset meets 10 uV and the noise misses
 20 nV/rtHz at ff_hot.
 
@@ -199,28 +193,30 @@ the slow one.
 
 ## Bench CPU time
 
-Elapsed time of each single-threaded run during the last `.ci/run` on eight
-cores (up to eight runs at once, so close to CPU time), on a clean clone of
-the commit with 40 delay cells and 5 ns clock edges. With the committed
-32-cell logic and 1 ns edges, top took 24 to 27 minutes a corner in the CI
-run before. The whole run is over the 200 CPU minutes that keep a 2-core
-machine well inside CI's limit; this is on `signoff/pending` as ci_time.
+The `.ci/run` of commit 343fa17 on a clean clone with an empty HOME took
+62 minutes on eight cores and 262 CPU minutes (user time), over the 200 that
+keep a 2-core machine well inside CI's limit; this is on `signoff/pending`
+as ci_time. During that run up to six other simulations shared the machine,
+so the times below, the elapsed time of each single-threaded run from its
+files' times, are longer than on an idle machine (the three top runs took
+26 to 32 CPU minutes each when run alone with three others).
 
-| Bench | Runs | Time per run |
+| Bench | Runs | Elapsed per run |
 |---|---|---|
-| top | 3 corners | 28 min at tt, over 35 min at ss_cold and ff_hot |
-| servo | 6 (3 corners, both signs of DC) | 7 to 10 min |
-| offset | 20 mismatch samples at tt | 1.4 min |
-| supply | 1 at tt | 8.4 min |
-| large_signal | 1 at tt | 7.0 min |
-| flow | 1 | 5.8 min (and once more in `make logic`) |
-| startup | 3 corners | 1.5 to 4.6 min |
-| model | 3 corners | 2.3 to 3.1 min |
-| gain_after_reset | 3 mismatch samples at tt | 2.2 min |
-| output_cm | 60 mismatch samples at tt and ss_cold | 7 s |
-| loop, gain, noise, servo_corner, servo_loop, logic | 25 runs | 8 to 35 s |
-| servo_offset | 30 mismatch samples at tt | 2 s |
-| faults | 3 in ccia, 1 in ccia_core | each reruns its row at every corner in a copy |
+| top | 3 corners | 32 to 36 min |
+| servo | 6 (3 corners, both signs of DC) | 13 to 16 min |
+| offset | 20 mismatch samples at tt | 1.7 to 2.6 min |
+| large_signal | 1 at tt | 10.8 min |
+| supply | 1 at tt | 9.6 min |
+| startup | 3 corners | 2.4 to 6.4 min |
+| gain_after_reset | 3 mismatch samples at tt | 2.7 to 2.9 min |
+| output_cm | 60 mismatch samples at tt and ss_cold | 9 to 23 s |
+| loop, gain, noise, servo_corner, servo_loop | 24 runs | 7 to 50 s |
+| servo_offset | 30 mismatch samples at tt | 2 to 4 s |
+| model | 3 corners | about 3 min |
+| flow | 1 | 3.3 min (and once more in `make logic`) |
+| logic | 1 | 12 s |
+| faults | 3 in ccia (242 s), 1 in ccia_core (12 s) | each reruns its row at every corner in a copy |
 
 ## Documents
 
