@@ -517,8 +517,9 @@ Registers lost their state at some clock edges
 
    Tried before the cause was found, without removing it: 2 fF of wire load
    on every net of the logic, cell netlists extracted by Magic with their
-   parasitic capacitance and drawn junctions, and ``method=gear`` (one dead
-   interval missed at ss_cold with 5 ns edges). ``trtol=1`` removes the
+   parasitic capacitance and drawn junctions, and ``method=gear`` (two wrong
+   phase edges, one overlap and one missed dead interval at ss_cold with a
+   5 ns PULSE edge). ``trtol=1`` removes the
    second cause but takes 2.4 to 3.5 times as long in the clock bench, and
    ``chgtol=1e-17`` did not finish the clock bench in 20 minutes.
 
