@@ -82,9 +82,10 @@ plots: logic layout $(VENV)/.done
 	  build/signoff/ccia.sim.servo/spec/servo/tt_vdc_-0.1/servo_out.txt --labels "+100 mV" "-100 mV"
 
 # Model beside the recorded transistor figures at the three corners
-model-compare: logic layout
+model-compare: logic layout $(VENV)/.done
 	@mkdir -p build/model_compare
 	MODEL_COMPARE=1 signoff sim signoff/ccia.toml model --corner tt,ss_cold,ff_hot -j 2 | tee build/model_compare/model.log
+	$(VPY) scripts/plot_datasheet.py model doc/model_compare.png build/signoff/ccia.sim.model/spec/model model/transistors.toml
 	python3 scripts/model_compare.py build/signoff/ccia.sim.model/spec/model build/model_compare/compare.md
 
 # Model parameter file of the clock logic's testbench, from the model bench at tt

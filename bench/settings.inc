@@ -1,10 +1,10 @@
 * bench settings shared by the decks
 * servo tuning currents: fixed bench values, the same at every corner
-.param itune_fast=11n
+.param itune_fast=28n
 .param itune_slow=0.2n
 * edges, dead time and p to pb skew of the phase drive, from the clock
 * logic's transistor bench with 5 ns clock edges and trtol=1 (0.4 to 0.7 ns
-* edges, 9.5 to 13.2 ns dead time, 0.10 to 0.20 ns skew over the corners)
+* edges, 9.4 to 13.2 ns dead time, 0.10 to 0.20 ns skew over the corners)
 .param tedge=1n
 .param tdead=10n
 .param tskew=0.3n

@@ -25,7 +25,9 @@ cloadn outn 0 5p
 .save v(outp) v(outn) v(xdut.p1) v(xdut.p2)
 * Use KLU: sparse LU takes 1.7 times as long here. KLU breaks .noise, so noise decks keep sparse LU.
 .options klu
-.tran 50n 1.1m 0 200n
+* A 400 ns step limit, where the other transients take 200 ns: at tt the gain
+* moved by 0.0003 dB and the glitch depth not at all, for 8% less CPU time.
+.tran 50n 1.1m 0 400n
 
 .control
 run

@@ -27,15 +27,15 @@ ahead of the 10 pF input capacitors. The folded-cascode OTA amplifies at
 50 kHz, the output chopper CH_out demodulates, and the feedback chopper CH_fb
 modulates the output again for the 1 pF feedback capacitor and the feedback
 pseudo-resistor Rfb, so the gain is Cin/Cfb = 10. The servo integrates the
-demodulated output through the current-tuned resistors Rint onto Cint = 5 pF;
+demodulated output through the current-tuned resistors Rint onto Cint = 10 pF;
 CH_hp modulates its output into the virtual ground through Chp = 2 pF. The
 servo corner is f_hp = (Chp/Cfb) / (2 pi Rint Cint), and the servo output
 needed for an input DC of V_in is V_in Cin/Chp, so +-100 mV of sensor DC
 takes +-0.5 V differential at the servo output.
 
-You select the servo corner with the current into ``itune``: 11 nA gives the
-fast setting (about 570 Hz at tt) used to settle after reset or a sensor
-change, and 0.2 nA the slow setting (about 15 Hz) used while measuring. Each
+You select the servo corner with the current into ``itune``: 28 nA gives the
+fast setting (about 600 Hz at tt) used to settle after reset or a sensor
+change, and 0.2 nA the slow setting (about 7 Hz) used while measuring. Each
 side of Rint is a stack of fourteen cells whose gate and well ride on a tap of
 a resistor ladder at the cell's own middle, so the output swing divides over
 the stack and the resistance stays within a few percent over +-0.2 V per
@@ -81,7 +81,7 @@ Pins
      - 5 uA into the pin from VDD; sets every bias, VCM aside.
    * - ``itune``
      - current in
-     - Servo tuning, into the pin from VDD: 11 nA for the fast setting,
+     - Servo tuning, into the pin from VDD: 28 nA for the fast setting,
        0.2 nA for the slow one. See the table below.
    * - ``vdd``, ``vss``
      - supply
@@ -100,38 +100,39 @@ corner with the servo held, as the ``servo_corner`` row does:
      - ss_cold (Hz)
      - ff_hot (Hz)
    * - 0.05
-     - 4.1
-     - 3.6
-     - 73
+     - 2.0
+     - 1.8
+     - 37
    * - 0.2 (slow)
-     - 14.8
-     - 14.4
-     - 79
+     - 7.4
+     - 7.2
+     - 40
    * - 1
-     - 69
-     - 69
-     - 114
+     - 35
+     - 35
+     - 58
    * - 5
-     - 302
-     - 299
-     - 328
-   * - 11 (fast)
+     - 155
+     - 155
+     - 167
+   * - 28 (fast)
+     - 601
      - 572
-     - 559
-     - 608
+     - 633
    * - 50
-     - 1500
-     - 1326
-     - 1651
+     - 863
+     - 776
+     - 924
 
-Use ``itune`` between 0.05 and 20 nA. Above 20 nA the corner approaches the
-signal band, and the gain at 20 kHz rises by 0.1 dB or more as the servo's
-phase lead reaches it. At 85 C the stack devices conduct at zero bias, so
-the corner no longer falls below about 75 Hz. The net is a high-impedance
-node at the slow setting: a leakage of 21 pA into or out of it moves the
-slow corner by 10% at tt and ss_cold (0.20 to 0.22 nA moves it from 14.8 to
-16.2 Hz at tt, and from 14.4 to 15.8 Hz at ss_cold). At ff_hot the same
-10% takes about 190 pA. Keep pads, ESD devices and routing on ``itune``
+Use ``itune`` between 0.05 and 40 nA. Toward 40 nA the corner nears 800 Hz,
+and the gain at 20 kHz sits 0.17 dB above its value with the servo held, as
+the servo's phase lead reaches the signal band. At 85 C the stack devices
+conduct at zero bias, so the corner no longer falls below about 37 Hz.
+
+The net is a high-impedance node at the slow setting: a leakage of 21 pA
+into or out of it moves the slow corner by 10% at tt and ss_cold (0.20 to
+0.22 nA moves it from 7.4 to 8.1 Hz at tt, and from 7.2 to 7.9 Hz at
+ss_cold). At ff_hot the same 10% takes about 190 pA. Keep pads, ESD devices and routing on ``itune``
 within that leakage over temperature.
 
 Intended sequence
@@ -213,10 +214,10 @@ Blocks
      - 7 uA plus 2 uA divider
    * - Clock logic
      - ``rtl/chop_clock.sv``
-     - divide by 2, cross-coupled NOR pair with 32 dlygate4sd3_1 per chain
-       started from the NOR outputs, clkinv_8 and clkbuf_8 drivers,
-       reset and start sequence; 117 cells
-     - 0.3 uA
+     - divide by 2, break-before-make NORs on the select and the select
+       delayed by 32 dlygate4sd3_1, clkinv_8 and clkbuf_8 drivers, reset
+       and start sequence; 75 cells
+     - 0.2 uA
 
 Performance
 -----------
@@ -396,11 +397,11 @@ clean clone (``SIGNOFF PASS``). The same CI run gives these further figures:
      - 1.81
      - 2.24
 
-The chains start from the NOR outputs, so the dead time loses the fall time
-of each phase line under the four choppers' gates. The top bench reads it
-from one pair of edges at the default tolerances, which put up to 4 ns of
-error on the delay chains at ss_cold; the clock bench with ``trtol=1`` gives
-11.4 ns there (Clock logic).
+The delay chain acts ahead of the phase drivers, so the dead time loses the
+fall time of each phase line under the four choppers' gates. The top bench
+reads it from one pair of edges at the default tolerances, which put up to
+4 ns of error on the delay chain at ss_cold; the clock bench with
+``trtol=1`` gives 9.5 ns there (Clock logic).
 The vg
 common mode is left
 below VCM by the charge of the vg release and returns through Rfb over tens
@@ -537,8 +538,9 @@ whole periods from 2 to 4 ms, the amplifier keeps its gain and stays under
 -60 dB of THD (harmonics 2 to 5). The ``large_signal`` bench removes the slow
 servo's DC drift (the correction frozen when the setting changes) as a
 straight line before the Fourier integrals. Figures are on the extracted
-core (``signoff sim signoff/ccia.toml large_signal``, tt from the CI run,
-ss_cold and ff_hot from ``make large-signal`` runs of the same netlists):
+core, from ``make large-signal`` (``signoff sim signoff/ccia.toml
+large_signal`` at the three corners and both signs of DC) on the present
+netlists:
 
 .. list-table::
    :header-rows: 1
@@ -550,27 +552,42 @@ ss_cold and ff_hot from ``make large-signal`` runs of the same netlists):
      - HD3 (dB)
    * - tt, +100 mV
      - 19.79
-     - -76.7
-     - -87.7
-     - -77.5
+     - -83.7
+     - -94.3
+     - -84.4
+   * - tt, -100 mV
+     - 19.79
+     - -83.1
+     - -88.8
+     - -84.8
    * - ss_cold, +100 mV
      - 19.80
-     - -70.4
-     - -72.1
-     - -76.3
+     - -70.9
+     - -72.0
+     - -78.0
+   * - ss_cold, -100 mV
+     - 19.80
+     - -76.4
+     - -83.9
+     - -77.5
    * - ff_hot, +100 mV
-     - 19.76
-     - -61.8
-     - -62.7
-     - -72.7
+     - 19.77
+     - -67.1
+     - -67.9
+     - -79.6
+   * - ff_hot, -100 mV
+     - 19.77
+     - -68.2
+     - -69.3
+     - -78.9
 
-At ff_hot the second harmonic dominates. Its source has not been isolated.
-Part of it is the drift removal: the slow corner is near 80 Hz there, so the
-drift is curved over the window, and a fit with an exponential drift reads
--63.7 dB (HD2 -64.5 dB) on the same waveform. With the servo's isolation
-resistors at 400 kOhm (before the in-band noise was found), the same runs
-read -70.9 dB at ss_cold and -63.5 dB at ff_hot, and -77.2 to -78.5 dB at tt
-for both signs of DC. With the servo held and no sensor DC, the main path
+At ss_cold and ff_hot the second harmonic dominates. Its source has not
+been isolated. Part of it is the drift removal: the correction frozen at the
+change of setting decays with the slow corner, so the drift is curved over
+the window. With Cint at 5 pF the slow corner was near 80 Hz at ff_hot and
+the same run read -61.8 dB (HD2 -62.7 dB), against -63.7 dB for a fit with
+an exponential drift on the same waveform; halving the slow corner gave the
+present -67.1 dB. With the servo held and no sensor DC, the main path
 alone gave 19.79 dB and -102.6 dB of THD (HD3 -105.9 dB) at tt.
 
 Model
@@ -592,8 +609,8 @@ parameter files, or take ``tests/cases/model_params_tt.txt`` for tt.
 
 The ``model`` bench compares the model's static gain at 1 kHz with the
 transistors' ``.ac`` gain at the same corner (model_agreement), and gives the
-THD of 80 mVppd at 1 kHz on 100 mV of sensor DC (thd). The figures below are from the ``model`` bench in
-``make model-compare`` (the CI run gives the same):
+THD of 80 mVppd at 1 kHz on 100 mV of sensor DC (thd). The figures below are
+from the ``model`` bench in ``make model-compare`` on the present netlists:
 
 .. list-table::
    :header-rows: 1
@@ -603,23 +620,22 @@ THD of 80 mVppd at 1 kHz on 100 mV of sensor DC (thd). The figures below are fro
      - Static gain, model / transistors (dB)
      - model_agreement (dB)
    * - tt
-     - -76.3
-     - 19.946 / 19.922
-     - 0.024
+     - -75.9
+     - 19.945 / 19.919
+     - 0.026
    * - ss_cold
-     - -80.7
-     - 19.951 / 19.933
-     - 0.018
+     - -79.0
+     - 19.950 / 19.931
+     - 0.019
    * - ff_hot
-     - -73.6
-     - 19.887 / 19.828
-     - 0.059
+     - -77.8
+     - 19.918 / 19.865
+     - 0.054
 
 On the same large-signal stimulus and on the chopping top run, the model
 reads as follows (``make model-compare``; transistors on the extracted core,
-large signal at tt from the CI run and at ss_cold and ff_hot from
-``make large-signal`` runs, top from the CI run before the logic was routed
-and before the servo's isolation resistors went from 400 to 100 kOhm):
+large signal from ``make large-signal`` and top from ``signoff sim`` runs of
+the top bench at the three corners, both on the present netlists):
 
 .. list-table::
    :header-rows: 1
@@ -632,47 +648,48 @@ and before the servo's isolation resistors went from 400 to 100 kOhm):
      - Glitch width (us)
    * - tt, transistors
      - 19.79
-     - -76.7
-     - 19.81
-     - 49.5
-     - 0.15
+     - -83.7
+     - 19.79
+     - 49.8
+     - 0.17
    * - tt, model
      - 19.82
-     - -76.3
+     - -75.9
      - 19.82
-     - 51.5
+     - 51.4
      - 0.20
    * - ss_cold, transistors
      - 19.80
-     - -70.4
-     - 19.81
-     - 50.7
-     - 0.15
+     - -70.9
+     - 19.80
+     - 51.0
+     - 0.17
    * - ss_cold, model
      - 19.83
-     - -80.7
+     - -79.0
      - 19.83
-     - 57.3
+     - 57.1
      - 0.18
    * - ff_hot, transistors
-     - 19.76
-     - -61.8
-     - 19.80
-     - 45.6
-     - 0.21
+     - 19.77
+     - -67.1
+     - 19.77
+     - 46.0
+     - 0.17
    * - ff_hot, model
-     - 19.81
-     - -73.6
-     - 19.81
-     - 41.4
+     - 19.83
+     - -77.8
+     - 19.83
+     - 42.5
      - 0.22
 
-The model agrees with the transistors within 0.1 dB of gain everywhere and
-within 0.4 dB of THD at tt. At ss_cold and ff_hot the transistors' THD is set
-by a second harmonic that the model, being differential only and free of
-offsets, cannot produce, so the model reads 10 to 12 dB lower there. The
-thd row is judged on the model, as the specification asks, and the
-transistors' own large-signal rows stay in CI at tt.
+The model agrees with the transistors within 0.1 dB of gain everywhere. Its
+THD is 7.8 dB above the transistors' at tt and 8.1 and 10.7 dB below it at
+ss_cold and ff_hot. There the transistors' THD is set by a second harmonic
+whose source is not isolated, which the model, being differential only and
+free of offsets, does not reproduce. The thd row is judged on the model, as
+the specification asks, and the transistors' own large-signal rows stay in
+CI at tt.
 
 .. image:: model_compare.png
 
@@ -728,10 +745,11 @@ Crossings
 ``make crossings`` runs each block's shortest bench and the gain, loop,
 noise, servo_corner and servo benches at seven crossings that CI does not
 run, on the schematic (``bench/crossings.toml``). Every row holds there. The
-gain, noise, loop and servo_corner figures are from runs of the present
-netlists; the servo's output DC is from the run before the servo's
-isolation resistors went from 400 to 100 kOhm, which moved it by less than
-0.2 mV at the three CI corners:
+gain and servo_corner figures are from runs of the present netlists. The
+noise and loop figures are from runs before Cint went from 5 to 10 pF, and
+the servo's output DC from the run before the servo's isolation resistors
+went from 400 to 100 kOhm, which moved it by less than 0.2 mV at the three
+CI corners:
 
 .. list-table::
    :header-rows: 1
@@ -746,58 +764,61 @@ isolation resistors went from 400 to 100 kOhm, which moved it by less than
      - 19.91
      - 21.8
      - 92.7 / 70.2
-     - 484 / 11.8
+     - 488 / 5.9
      - 2.91
    * - ff, 1.62 V, 85 C, passives low
-     - 19.82
+     - 19.85
      - 22.8
      - 92.1 / 62.9
-     - 646 / 79.5
+     - 663 / 39.7
      - 2.65
    * - ff, 1.98 V, -40 C, passives low
      - 19.92
      - 16.6
      - 92.1 / 64.6
-     - 783 / 19.5
+     - 752 / 9.8
      - 2.01
    * - sf, 1.8 V, 27 C
      - 19.93
      - 18.8
      - 92.4 / 68.0
-     - 599 / 14.3
+     - 588 / 7.2
      - 2.94
    * - fs, 1.8 V, 27 C
      - 19.91
      - 19.6
      - 92.3 / 66.3
-     - 611 / 24.0
+     - 609 / 12.0
      - 2.37
    * - ff, 1.98 V, 85 C, passives high
-     - 19.87
+     - 19.89
      - 21.3
      - 92.3 / 69.2
-     - 487 / 62.5
+     - 474 / 31.2
      - 4.33
    * - ss, 1.62 V, -40 C, passives low
-     - 19.93
+     - 19.92
      - 17.5
      - 93.0 / 67.6
-     - 787 / 18.4
+     - 778 / 9.2
      - 2.12
 
 The fast servo corner keeps at least 10% above 400 Hz at every crossing
-(484 Hz at ss with 1.62 V and 85 C). Rint's conductance stays within 3% over
-+-0.2 V per side at the hot crossings, but at the fast setting it departs by
-up to 12.5% (incremental) and 6.4% (chord) at ss with low passives and -40 C,
+(474 Hz at ff with 1.98 V, 85 C and high passives). Rint's conductance stays
+within 5% over +-0.2 V per side at the hot crossings, but at the fast setting
+it departs by up to 15.3% (incremental) and 5.7% (chord) at ss with low
+passives and -40 C,
 where its devices leave weak inversion (``rint_sweep``). The switch Ron at
 ss with low passives is the largest, 1.12 kOhm for CH_in.
 
 Clock logic
 -----------
 
-``rtl/chop_clock.sv`` divides ``clk`` by two and makes the four phases with a
-cross-coupled NOR pair whose feedback runs through 32 dlygate4sd3_1 cells a
-side, which sets the dead time. Matched clkinv_8 and clkbuf_8 cells drive
+``rtl/chop_clock.sv`` divides ``clk`` by two and delays the phase select
+through 32 dlygate4sd3_1 cells. Phase 1 is on while the select and its
+delayed copy are both low and phase 2 while both are high, so each phase
+turns off on the select edge and the other turns on one chain delay later,
+which sets the dead time in both directions. Matched clkinv_8 and clkbuf_8 cells drive
 each phase and its complement from one node. It goes through the stock
 OpenROAD flow for sky130hd (``flow/``, ``make logic``): every cell that the
 RTL names is dont_touch with its output net, ports are not buffered, and the
@@ -822,7 +843,7 @@ into the kit's transistor netlists by ``scripts/gen_spice.py``.
      - ``logic`` bench, ``signoff sim``
    * - Dead time at the chopper gates, least of 12 intervals, tt / ss_cold
        / ff_hot, 5 ns clock edges, the four choppers as load
-     - 13.2 / 11.4 / 9.5 ns
+     - 12.9 / 9.5 / 9.4 ns
      - ``clock`` bench of ``bench/blocks/blocks.toml`` with ``trtol=1``,
        ``signoff sim`` on the routed netlist
    * - p to pb skew, and p1's 10 to 90% rise and fall at tt
@@ -845,10 +866,12 @@ the transient crosses the clock buffer's switching in steps of 0.5 to 2 ns.
 In both cases a flip-flop could land in the wrong state, which ran the start
 sequence again (doc/design_notes.rst, "Registers lost their state at some
 clock edges"). With this source the top bench takes 5 ns clock edges at
-every corner; in ``signoff sim`` runs of the present netlists the registers
-held their state through all 220 clock edges of the 1.1 ms run at tt,
-ss_cold and ff_hot, and the first time step after every edge corner was
-100 ps.
+every corner. In ``signoff sim`` runs of the netlist with two delay chains
+(one behind each NOR of a cross-coupled pair), which the present single
+chain replaced, the registers held their state through all 220 clock edges
+of the 1.1 ms run at tt, ss_cold and ff_hot, and the first time step after
+every edge corner was 100 ps. With the single chain, the registers were not
+saved; the top bench's gain at the three corners shows no restart.
 
 Review runs
 -----------
@@ -872,12 +895,12 @@ core, outside CI. Each answers a case of the design review
    * - ``servo_fit``
      - Time constant of the output after a 10 mV sensor DC step, fast
        setting, chopping, against ``servo_corner``
-     - 605 Hz against 636 Hz at ff_hot, the corner the review names (4.8%
-       lower); 574 against 606 Hz at tt (5.3%) and 562 against 599 Hz at
-       ss_cold (6.2%)
+     - 605 Hz against 633 Hz at ff_hot, the corner the review names (4.6%
+       lower); 571 against 601 Hz at tt (5.1%) and 539 against 572 Hz at
+       ss_cold (5.8%)
    * - ``step_reset``
      - Sensor common mode stepped by 0.2 V under reset, then a 1 kHz tone
-     - 19.80 dB at tt and 19.82 dB at ss_cold, vg within 18 mV of VCM
+     - 19.79 dB at tt and 19.81 dB at ss_cold, vg within 18 mV of VCM
    * - ``vg_drift``, ``vg_level``
      - Net current into vg while chopping 80 mVppd, and gain and noise with
        that current applied
@@ -889,18 +912,20 @@ core, outside CI. Each answers a case of the design review
    * - ``servo_noise_inband``
      - The servo's output noise in the signal band, referred to the input
        (static .noise, running minus held, slow setting)
-     - 21.1 nV/rtHz at 1 kHz, 13.4 nV/rtHz at 5 kHz at tt
+     - 16.1 / 14.1 / 25.0 nV/rtHz at 1 kHz and 12.7 / 11.1 / 14.2 nV/rtHz
+       at 5 kHz at tt / ss_cold / ff_hot
    * - ``spectra``
      - Gain against frequency at both settings and the noise density, for
        the plots below
-     - 19.15 nV/rtHz at 50 kHz, static phase 1, tt
+     - 19.13 nV/rtHz at 50 kHz, static phase 1, tt
 
 The last but one is a limitation that the noise row cannot show. The
 specification's noise figure is the static ``.noise`` estimate at 45 to
 55 kHz, where the OTA's noise sits while chopping. The servo's own output
 noise, however, reaches the output in the signal band through CH_hp and
-CH_out, and adds to the chopped OTA noise there. At 1 kHz it is mostly
-Rint's noise integrated on Cint at the slow setting.
+CH_out, and adds to the chopped OTA noise there. At 1 kHz it is Rint's
+noise integrated on Cint at the slow setting together with the isolation
+resistors' noise, which is nearly flat and makes most of it at 5 kHz.
 
 Layout
 ------
@@ -961,19 +986,17 @@ Limitations
 -----------
 
 - The servo's own output noise reaches the signal band, which the noise
-  row's static estimate at 45 to 55 kHz does not show: 21.1 nV/rtHz at 1 kHz
-  and 13.4 nV/rtHz at 5 kHz referred to the input at tt, slow setting. It
-  adds in power to the chopped OTA noise. It is listed as open.
-- The slow servo corner rises to about 80 Hz at 85 C (ff_hot and ff at
-  1.62 V), because the lvt stack devices conduct at zero Vsg there. The gain
-  at 1 kHz then falls by about 0.05 dB, and the large-signal THD at ff_hot
-  is the closest figure to its limit (-61.8 dB against -60 dB).
-- The servo's transient corner sits 4.8% below the ``servo_corner`` figure
-  at ff_hot, 5.3% at tt and 6.2% at ss_cold, because its reservoirs do not
+  row's static estimate at 45 to 55 kHz does not show: 16.1 nV/rtHz at
+  1 kHz at tt and 25.0 nV/rtHz at ff_hot, referred to the input, slow
+  setting. It adds in power to the chopped OTA noise. It is listed as open.
+- The slow servo corner rises to about 40 Hz at 85 C (ff_hot), because the
+  lvt stack devices conduct at zero Vsg there.
+- The servo's transient corner sits 4.6% below the ``servo_corner`` figure
+  at ff_hot, 5.1% at tt and 5.8% at ss_cold, because its reservoirs do not
   fully recharge within a chopper half period and the ``.ac`` response
   peaks slightly above its corner. The fast setting keeps 10% above 400 Hz at every crossing by the
   ``.ac`` figure.
-- At the fast setting Rint departs from linear by up to 12.5% (incremental)
+- At the fast setting Rint departs from linear by up to 15.3% (incremental)
   at -40 C with low passives, where its devices leave weak inversion.
 - The servo leaves 1.7 to 4.3 mV of differential output DC at +-100 mV of
   sensor DC over the corners and crossings, within the 10 mV row.

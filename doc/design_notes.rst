@@ -67,7 +67,7 @@ Flip-flops lost their state at the extreme corners
    (phase edges counted in 0.2 ms runs), while ``reltol=1e-4`` made the
    whole-circuit transient more than 2.5 times slower. The whole-circuit
    decks keep the default tolerances; the clock bench, which times the
-   delay chains, runs with ``trtol=1`` (see Clock logic). It counts
+   delay chain, runs with ``trtol=1`` (see Clock logic). It counts
    restarts and wrong phase edges.
 
 The clock bench stopped in its supply ramp
@@ -431,6 +431,26 @@ The servo's output noise reaches the signal band
    10 pF more MIM capacitance a side, a fast corner down to 491 to 535 Hz,
    and a fast tuning current above the 20 nA range in use.
 
+   The same bench at ff_hot gave 42.7 nV/rtHz at 1 kHz, and 41.3 to 42.7
+   nV/rtHz for a slow itune of 0.05 to 0.2 nA: at 85 C the stack devices
+   conduct at zero bias, so Rint no longer follows itune at the slow setting
+   and its noise current is fixed there. Only a larger Cint lowers that
+   part. Cint is now 10 pF a side with the slow itune left at 0.2 nA, so
+   the slow corner halves (7.2 to 39.8 Hz). Doubling the fast itune to
+   22 nA left the fast corner at 491 to 535 Hz over the corners but at
+   403 Hz at ff with high passives and 411 Hz at ss at 1.62 V and 85 C,
+   under the 440 Hz that the crossings hold, because Rint's conductance
+   grows more slowly than its tuning current; at 28 nA it is 572 to 633 Hz
+   over the corners and 474 Hz at the lowest crossing. The servo path then gives 16.1,
+   14.1 and 25.0 nV/rtHz at 1 kHz at tt, ss_cold and ff_hot (from 21.1, 17.6
+   and 42.7), and at 5 kHz 12.7, 11.1 and 14.2 nV/rtHz, most of which is the
+   isolation resistors'. With 22 nA at the fast setting, output DC at
+   +-100 mV was 1.78 to 2.31 mV, the servo amplifier's phase margin
+   63.6 deg at worst, and the large-signal THD -84.1, -71.1 and -66.7 dB
+   at tt, ss_cold and ff_hot (from -76.7, -70.4 and -61.8), because the
+   lower slow corner also slows the drift that the THD window takes as a
+   line.
+
 Large-signal THD at ff_hot is partly the drift removal
    At ff_hot the slow corner sits near 80 Hz, so the correction frozen at the
    change of setting decays with a time constant of about 1.7 ms, curved
@@ -447,6 +467,29 @@ Clock logic
 Dead time was 6.3 ns at tt
    16 delay cells a chain left too little margin above 5 ns at ff_hot. Each
    chain has 32 cells (9.4 ns at ff_hot, 13.1 ns at tt).
+
+Two delay chains set most of the whole circuit's CPU time
+   With a chain behind each NOR of the cross-coupled pair, the 64 delay
+   cells were 512 of the logic's 996 MOSFETs, and at each select edge the
+   two chains rippled one after the other. In a 100 us run of the whole
+   circuit at tt, 120 of the 210 time points of a clock period fell in the
+   50 ns after the rising edge, and the top bench took 1062 s at tt on an
+   otherwise idle machine (26,252 time points, 141,801 iterations). One
+   chain of 32 cells now delays the select itself: phase 1 is on while the
+   select and the delayed select are both low, phase 2 while both are high,
+   so each phase turns off on the select edge and the other turns on a chain
+   delay later, in both directions. Run side by side, the same 100 us took
+   39 s of transient analysis against 63 s. The chain ripples up in one
+   direction and down in the other, so the two dead intervals differ: the
+   clock bench with ``trtol=1`` gives 12.9 and 13.2 ns at tt, 9.5 and 11.5 ns
+   at ss_cold and 9.4 and 9.5 ns at ff_hot, still at least 8 ns at ss_cold.
+   The SPICE generator also merges the parallel fingers of a kit cell into
+   one instance with ``m``, which takes the four clkinv_8 and clkbuf_8
+   phase drivers from 80 devices to 8. With both changes the top bench at
+   tt took 556 s (21,787 time points, 100,159 iterations), and with a step
+   limit of 400 ns instead of 200 ns 512 s, the two run side by side; the
+   gain moved by 0.0003 dB (19.7856 and 19.7859 dB), so the top bench takes
+   400 ns.
 
 Dead time was 6 ns at ss_cold in the whole circuit
    The delay chains start from the NOR outputs, ahead of the drivers, and
@@ -595,11 +638,12 @@ The routed netlist lists its ports in another order
    any order but the RTL's. It now checks the set of ports and connects them
    by name.
 
-OpenSTA still reports one combinational loop
-   ``check_setup -loops`` lists the NOR pair's loop through the delay chains
-   even with the B to Y arcs disabled. ``report_disabled_edges`` shows the
-   timer's cut point on the disabled arc of phase1_nor, so no path through
-   the loop is timed.
+OpenSTA reported a combinational loop
+   With the cross-coupled NOR pair, ``check_setup -loops`` listed the loop
+   through the two delay chains even with the NORs' B to Y arcs disabled in
+   the SDC, and the timer cut it at the disabled arc of phase1_nor. The
+   single chain on the select has no loop, so the SDC disables no arc and
+   the select path through the chain to every phase line is timed.
 
 The flow's DRC deck checks no front-end rules
    The sky130hd deck of the flow sets ``FEOL = false``, so npc and diffusion
@@ -735,4 +779,7 @@ The model's THD is 9 to 10 dB low at ss_cold and ff_hot
    -70.7 dB (half the current, -72.6 dB); at tt, a 5 ns step instead of
    10 ns moved THD by 0.9 dB. The transistors' excess is mostly the second
    harmonic, which a differential model without offsets cannot make, and
-   its source in the transistors is not isolated yet.
+   its source in the transistors is not isolated yet. With Cint at 10 pF
+   the transistors read -83.7, -70.9 and -67.1 dB at tt, ss_cold and ff_hot
+   and the model -75.9, -79.0 and -77.8 dB (``make model-compare``), so the
+   model now reads high at tt as well, by 7.8 dB.

@@ -67,7 +67,7 @@ Ports
      - high holds the servo at zero correction
    * - fast
      - input
-     - servo setting, 1 fast (itune 11 nA), 0 slow (0.2 nA)
+     - servo setting, 1 fast (itune 28 nA), 0 slow (0.2 nA)
    * - outp, outn
      - output, real
      - outputs, common mode VDD/2
@@ -93,7 +93,7 @@ below are those at tt.
      - tt
      - Source
    * - cin, cfb, chp, cint, cres
-     - 10.0, 1.00, 2.00, 5.00, 40.0 pF
+     - 10.0, 1.00, 2.00, 10.0, 40.0 pF
      - the netlists' own instances (xcinp, xcfbp, xchpp, xcip, xcrp) in a
        1 kHz .ac at the corner
    * - cp

@@ -27,8 +27,3 @@ set_false_path -hold -from $inputs
 # The phase, reset and hold lines feed switches, not registers, so each only has to settle
 # within the period. Their skew and dead time are checked on transistors.
 set_output_delay 0 -clock clk [concat $gate_lines $flag_lines]
-
-# Cut the break-before-make loop
-# Each NOR's B input closes the self-timed dead-time loop through the other phase's delay
-# chain, so only the select edge through the A pins is a clocked path.
-set_disable_timing -from B -to Y [get_cells {phase1_nor phase2_nor}]

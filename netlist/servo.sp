@@ -115,9 +115,9 @@ xbias itune bp vdd vss servo_rint_bias
 xrp inp sp ctr bp itune vdd vss servo_rint
 xrn inn sn ctr bp itune vdd vss servo_rint
 
-* integrating capacitors, 5 units of 1 pF, bottom plate on the output
-xcip sp op sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=5 mult=5 mf=5 ; 5 pF
-xcin sn on sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=5 mult=5 mf=5 ; 5 pF
+* integrating capacitors, 10 units of 1 pF, bottom plate on the output
+xcip sp op sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=10 mult=10 mf=10 ; 10 pF
+xcin sn on sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 m=10 mult=10 mf=10 ; 10 pF
 
 * clear T-switches, middle node held at vcm while the servo runs
 xtp sp op hold hold_b vcm vdd vss servo_tswitch

@@ -16,7 +16,7 @@ module chop_clock (
     output wire hold_b
 );
 
-    // Each chain sets the dead time between one phase falling and the other rising.
+    // The chain sets the dead time between one phase falling and the other rising.
     localparam int DELAY_CELLS = 32;
 
     localparam logic [1:0] STEP_VG_1 = 2'd0;
@@ -106,30 +106,32 @@ module chop_clock (
 
     // Break before make
     wire select_n;
+    wire select_late_n;
     wire phase1_on;
     wire phase2_on;
-    wire [DELAY_CELLS:0] phase1_tap;
-    wire [DELAY_CELLS:0] phase2_tap;
+    wire [DELAY_CELLS:0] select_tap;
 
     (* keep, dont_touch = "true" *)
     sky130_fd_sc_hd__inv_1 select_inv (.A(select), .Y(select_n));
 
-    (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__nor2_1 phase1_nor (.A(select), .B(phase2_tap[DELAY_CELLS]), .Y(phase1_on));
-
-    (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__nor2_1 phase2_nor (.A(select_n), .B(phase1_tap[DELAY_CELLS]), .Y(phase2_on));
-
-    assign phase1_tap[0] = phase1_on;
-    assign phase2_tap[0] = phase2_on;
+    // Delay the select
+    // A phase turns off on the select edge itself and on again only when the delayed select
+    // agrees, so the one chain gives the dead time in both directions.
+    assign select_tap[0] = select;
 
     for (genvar i = 0; i < DELAY_CELLS; i++) begin : delay
         (* keep, dont_touch = "true" *)
-        sky130_fd_sc_hd__dlygate4sd3_1 phase1_dly (.A(phase1_tap[i]), .X(phase1_tap[i+1]));
-
-        (* keep, dont_touch = "true" *)
-        sky130_fd_sc_hd__dlygate4sd3_1 phase2_dly (.A(phase2_tap[i]), .X(phase2_tap[i+1]));
+        sky130_fd_sc_hd__dlygate4sd3_1 select_dly (.A(select_tap[i]), .X(select_tap[i+1]));
     end
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__inv_1 select_late_inv (.A(select_tap[DELAY_CELLS]), .Y(select_late_n));
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__nor2_1 phase1_nor (.A(select), .B(select_tap[DELAY_CELLS]), .Y(phase1_on));
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__nor2_1 phase2_nor (.A(select_n), .B(select_late_n), .Y(phase2_on));
 
     // Force both phases on in the start sequence
     wire p1_n;

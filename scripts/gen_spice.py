@@ -129,6 +129,34 @@ def add_junctions(line):
     return (f"{line} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
 
+def merge_fingers(lines):
+    # Fingers of one device (same nets, either way round, same model and size) become one
+    # instance with m, which the simulator evaluates once a time point instead of per finger.
+    merged, order = {}, []
+    for line in lines:
+        if not MOS_LINE.match(line):
+            order.append(line)
+            continue
+        words = line.split()
+        if any(re.match(r"(m|mult)=", word) for word in words[6:]):
+            raise NetlistError(f"kit device already has a multiplier: {line}")
+        drain, gate, source, bulk, model = words[1:6]
+        key = (tuple(sorted((drain, source))), gate, bulk, model, tuple(words[6:]))
+        if key in merged:
+            merged[key][1] += 1
+        else:
+            merged[key] = [words, 1]
+            order.append(key)
+    out = []
+    for item in order:
+        if isinstance(item, str):
+            out.append(item)
+            continue
+        words, count = merged[item]
+        out.append(" ".join(words) + (f" m={count} mult={count}" if count > 1 else ""))
+    return out
+
+
 class Nets:
     def __init__(self):
         self.parent = {}
@@ -194,10 +222,11 @@ def build(verilog_text, cells, source):
 
     # Copy the kit cells used, with junction geometry
     lines.append("")
-    lines.append(f"* Kit cells; MOS junctions estimated as {DIFFUSION_UM} um of diffusion each side")
+    lines.append(f"* Kit cells; MOS junctions estimated as {DIFFUSION_UM} um of diffusion each side,")
+    lines.append("* parallel fingers of one device merged into one instance with m")
     for cell in sorted(used):
         lines.append("")
-        lines.extend(add_junctions(line) for line in cells[cell]["lines"])
+        lines.extend(merge_fingers([add_junctions(line) for line in cells[cell]["lines"]]))
     return "\n".join(lines) + "\n", len(instances), used
 
 

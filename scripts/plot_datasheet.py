@@ -36,7 +36,7 @@ def plot_gain(arguments):
     data = load(arguments.inputs[0], 3)
     figure, axes = plt.subplots(figsize=(6, 3.5))
     axes.semilogx(data[:, 0], data[:, 1], label="slow setting (itune 0.2 nA)")
-    axes.semilogx(data[:, 0], data[:, 2], label="fast setting (itune 11 nA)")
+    axes.semilogx(data[:, 0], data[:, 2], label="fast setting (itune 28 nA)")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
     axes.set_ylim(-20, 25)

@@ -47,9 +47,9 @@ Crstb rst_vg_b 0 0.1p
 Chold hold 0 0.1p
 Cholb hold_b 0 0.1p
 
-* Time the delay chains at a tighter truncation-error tolerance: at the default
+* Time the delay chain at a tighter truncation-error tolerance: at the default
 * trtol of 7 the dead time at ss_cold read 7.4 to 13.2 ns from one interval to
-* the next, and 11.5 to 11.6 ns with trtol=1.
+* the next, and 11.5 to 11.6 ns with trtol=1 (logic with two chains).
 .options trtol=1
 
 .control

@@ -49,11 +49,11 @@ meas ac f0_slow when hs=0 fall=1
 meas ac a0_fast_db find hf at=0.01
 meas ac ph_fast find phf at=f0_fast
 
-* corner through Chp/Cfb = 2, Rint from Cint = 5 pF
+* corner through Chp/Cfb = 2, Rint from Cint = 10 pF
 let fc_fast_hz = 2*f0_fast
 let fc_slow_hz = 2*f0_slow
-let rint_fast_mohm = 1/(2*pi*f0_fast*5p)/1e6
-let rint_slow_mohm = 1/(2*pi*f0_slow*5p)/1e6
+let rint_fast_mohm = 1/(2*pi*f0_fast*10p)/1e6
+let rint_slow_mohm = 1/(2*pi*f0_slow*10p)/1e6
 let fast_over_slow = f0_fast/f0_slow
 echo "fc_fast_hz = $&fc_fast_hz"
 echo "fc_slow_hz = $&fc_slow_hz"

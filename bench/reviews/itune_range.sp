@@ -50,7 +50,7 @@ echo "fc_held_hz = $f3_held"
 * servo running, one itune current after another
 alter vhold dc=0
 alter vholdb dc=$&vsup
-foreach itune 0.05n 0.1n 0.2n 0.22n 0.5n 1n 2n 5n 11n 20n 50n 100n
+foreach itune 0.05n 0.1n 0.2n 0.22n 0.5n 1n 2n 5n 11n 28n 40n 50n 100n
   alter iit dc=$itune
   ac dec 40 0.1 1meg
   let gdb = db(v(outp)-v(outn))

@@ -19,7 +19,7 @@ III.D), moved to 1.8 V.
                               |               [ DDA CMFB ]          |
                               +--||-- Cfb 1p --+--[ CH_fb ]---------+
                               +-- Rfb (tuned) -+                    |
-                              +--||-- Chp 2p --[ CH_hp ]--< hp <--[ servo: Rint(itune), Cint 5p ]
+                              +--||-- Chp 2p --[ CH_hp ]--< hp <--[ servo: Rint(itune), Cint 10p ]
  clk 100 kHz --[ chop_clock: /2, non-overlap, reset sequence ]--> p1 p1b p2 p2b rst_vg hold
  ibias 5 uA  --[ bias: mirrors, VCM divider, Rfb gate bias ]--> every block
 ```
@@ -111,12 +111,13 @@ whole circuit's logic netlist from the final netlist; the `flow` bench of
 `signoff/ccia.toml` runs it again under its own run folder.
 
 Every cell that the RTL instantiates by name (the clock buffer, the select
-inverter, the NOR pair, the delay cells, the gate NORs and the line drivers)
+inverters, the phase NORs, the delay cells, the gate NORs and the line drivers)
 is kept dont_touch from synthesis on, together with its output nets, and the
 ports are not buffered. The script counts every named cell that the flow
-changed, removed or moved off its nets as a violation. The NOR pair's
-B to Y arcs are disabled in the SDC, because the break-before-make feedback
-through the delay chains is self-timed and only the select edge is clocked.
+changed, removed or moved off its nets as a violation. The logic has no
+combinational loop: the dead time comes from one delay chain on the phase
+select, and the path from the select register through the chain to every
+phase line is timed.
 
 | Figure | Limit | Value |
 |---|---|---|
@@ -183,7 +184,7 @@ Longer records run outside CI and keep their logs in `build/`:
 | chop_en, phase | input | chop_en low holds the choppers static in the phase that `phase` selects (0: phase 1) and holds the servo |
 | servo_hold | input | high holds the servo at zero correction |
 | ibias | input | 5 uA into the chip |
-| itune | input | servo tuning current into the chip: 11 nA fast (corner about 600 Hz at tt), 0.2 nA slow (about 15 Hz at tt); 0.05 to 20 nA in use, and 21 pA of leakage moves the slow corner by 10% |
+| itune | input | servo tuning current into the chip: 28 nA fast (corner about 600 Hz at tt), 0.2 nA slow (about 7 Hz at tt); 0.05 to 40 nA in use, and 21 pA of leakage moves the slow corner by 10% |
 
 After `rst_n` rises, the logic keeps vg tied for two more clock periods,
 releases it with every chopper gate still on for one period, and then starts
