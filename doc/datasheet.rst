@@ -241,40 +241,40 @@ the model with parameters from that corner's block runs.
      - 19.7 to 20.3 dB
      - 19.92
      - 19.93
-     - 19.83
+     - 19.86
      - gain
      - met
    * - Input noise, 45 to 55 kHz, static (.noise estimate)
      - <= 25 nV/rtHz
-     - 19.2
+     - 19.1
      - 16.8
      - 22.4
      - noise
      - met
    * - Output DC after 4 ms at +-100 mV input DC, fast servo
      - <= 10 mV
-     - 2.37
-     - 1.86
-     - 2.52
+     - 2.00
+     - 1.81
+     - 2.40
      - servo
      - met
    * - Servo corner, fast setting
      - >= 400 Hz
-     - 606
-     - 599
-     - 636
+     - 601
+     - 572
+     - 633
      - servo_corner
      - met
    * - Servo corner, slow setting
      - reported
-     - 14.8
-     - 14.4
-     - 79.7
+     - 7.4
+     - 7.2
+     - 39.8
      - servo_corner
      - reported
    * - Residual offset, servo held, mean +- 3 sigma, 20 samples
      - +-50 uV
-     - -4.75 to -1.78
+     - -4.77 to -1.77
      -  
      -  
      - offset
@@ -295,9 +295,9 @@ the model with parameters from that corner's block runs.
      - met
    * - Phase margin, servo amplifier
      - >= 55 deg
-     - 65.5
-     - 66.1
-     - 66.1
+     - 63.6
+     - 64.5
+     - 63.7
      - servo_loop
      - met
    * - Start-up from the supply ramp to +-50 mV of VDD/2
@@ -309,16 +309,16 @@ the model with parameters from that corner's block runs.
      - met
    * - THD on the model, 80 mVppd at 1 kHz on 100 mV
      - <= -60 dB
-     - -76.3
-     - -80.7
-     - -73.6
+     - -75.9
+     - -79.0
+     - -77.8
      - model
      - met
    * - Model against transistors, static gain at 1 kHz
      - <= 0.2 dB
-     - 0.024
-     - 0.018
-     - 0.059
+     - 0.026
+     - 0.019
+     - 0.054
      - model
      - met
    * - Supply current, chopping
@@ -332,7 +332,7 @@ the model with parameters from that corner's block runs.
      - 19.7 to 20.3 dB
      - 19.79
      - 19.80
-     - 19.76
+     - 19.77
      - top
      - met (1)
    * - Clock logic testbench failures, unknown outputs after reset
@@ -350,10 +350,10 @@ the model with parameters from that corner's block runs.
      - flow
      - met
 
-(1) The routed clock logic with 32 delay cells a chain and 5 ns clock
-edges written as a segmented PWL (see Clock logic).
+(1) The routed clock logic, with one chain of 32 delay cells on the phase
+select and 5 ns clock edges written as a segmented PWL (see Clock logic).
 
-Every figure in this table is from the ``.ci/run`` of commit 343fa17 on a
+Every figure in this table is from the ``.ci/run`` of commit c477a5f on a
 clean clone (``SIGNOFF PASS``). The same CI run gives these further figures:
 
 .. list-table::
@@ -367,15 +367,15 @@ clean clone (``SIGNOFF PASS``). The same CI run gives these further figures:
    * - Dead time at the chopper gates, whole circuit, one pair of edges at
        the default tolerances (ns, about 1 ns resolution; see Clock logic)
      - top
-     - 14
-     - 8
+     - 11
+     - 7
      - 9
    * - Output glitch at the chopper edges near the signal peaks, depth (%)
        and width at half depth (us)
      - top
-     - 49.6, 0.16
-     - 50.9, 0.15
-     - 46.6, 0.21
+     - 49.8, 0.17
+     - 51.5, 0.17
+     - 45.9, 0.17
    * - OTA tail voltage after start-up (V)
      - startup
      - 1.137
@@ -401,7 +401,7 @@ The delay chain acts ahead of the phase drivers, so the dead time loses the
 fall time of each phase line under the four choppers' gates. The top bench
 reads it from one pair of edges at the default tolerances, which put up to
 4 ns of error on the delay chain at ss_cold; the clock bench with
-``trtol=1`` gives 9.5 ns there (Clock logic).
+``trtol=1`` gives 9.5 ns there against the 7 ns read here (Clock logic).
 The vg
 common mode is left
 below VCM by the charge of the vg release and returns through Rfb over tens
@@ -412,14 +412,16 @@ Curves
 
 The plots are made by ``scripts/plot_datasheet.py`` and
 ``scripts/plot_top.py`` from runs at tt on the extracted core: the gain and
-noise from the ``spectra`` bench of ``bench/reviews.toml``, the servo's
-settling and the chopped output from the CI run's ``servo`` and ``top``
-benches (``make plots`` and ``make`` repeat them).
+noise from the ``spectra`` bench of ``bench/reviews.toml`` and the servo's
+settling from the ``servo`` bench, both in ``make plots``, and the chopped
+output from the ``top`` bench of the CI run of commit c477a5f (``make``
+repeats it).
 
 .. image:: gain_tt.png
 
-The fast setting peaks by about 0.15 dB near 4 kHz, where the servo's
-second pole (the reservoir behind its isolation resistor) meets its corner.
+At the fast setting the gain rises up to 0.09 dB above the slow setting's,
+with its peak near 9 kHz, from the servo's second pole (the reservoir
+behind its isolation resistor).
 
 .. image:: noise_tt.png
 
@@ -669,7 +671,7 @@ the top bench at the three corners, both on the present netlists):
      - -79.0
      - 19.83
      - 57.1
-     - 0.18
+     - 0.17
    * - ff_hot, transistors
      - 19.77
      - -67.1
@@ -677,7 +679,7 @@ the top bench at the three corners, both on the present netlists):
      - 46.0
      - 0.17
    * - ff_hot, model
-     - 19.83
+     - 19.82
      - -77.8
      - 19.83
      - 42.5
@@ -698,7 +700,7 @@ Mismatch
 
 Mismatch runs use fixed seeds at tt (and at ss_cold for the output common
 mode), on the extracted core, from the CI run of ``signoff run
-signoff/ccia.toml``:
+signoff/ccia.toml`` of commit c477a5f:
 
 .. list-table::
    :header-rows: 1
@@ -712,7 +714,7 @@ signoff/ccia.toml``:
      - 20
      - -3.27
      - 0.50
-     - -4.75 to -1.78
+     - -4.77 to -1.77
    * - Output DC from the servo's own mismatch (mV)
      - 30
      - 0.24
@@ -732,7 +734,7 @@ signoff/ccia.toml``:
      - 3
      - 19.77
      - 0.05
-     - 19.74 to 19.83 (range)
+     - 19.73 to 19.83 (range)
 
 The residual offset's mean of -3.3 uV comes from the layout's parasitic
 capacitance: the schematic reads 0 uV without mismatch. The gain right after
@@ -1001,15 +1003,15 @@ Limitations
 - The servo leaves 1.7 to 4.3 mV of differential output DC at +-100 mV of
   sensor DC over the corners and crossings, within the 10 mV row.
 - A leakage of about 21 pA on ``itune`` moves the slow corner by 10%.
-- The model is differential only and has no offsets, so it shows no even
-  harmonics. Its THD is within 0.4 dB of the transistors' at tt and 10 to
-  12 dB lower at ss_cold and ff_hot.
-- The noise stretch goal of 20 nV/rtHz is missed at ff_hot.
+- The model is differential only and has no offsets. Its THD is 7.8 dB
+  above the transistors' at tt, and 8.1 and 10.7 dB below it at ss_cold and
+  ff_hot, where the transistors' second harmonic is the larger.
+- The noise stretch goal of 20 nV/rtHz is missed at ff_hot (22.4 nV/rtHz).
 - Benches that clock the logic must write the clock edges as segmented
   PWL (see Clock logic): with ngspice's PULSE source, or one 5 ns segment,
   the kit's flip-flops can land in the wrong state at the default
   tolerances.
 - At ngspice's default tolerances the whole-circuit dead time reads up to
   4 ns short at ss_cold (7.4 to 13.2 ns between intervals in the clock
-  bench, against 11.3 to 11.6 ns with ``trtol=1``); the clock bench runs with
-  ``trtol=1``.
+  bench, against 11.3 to 11.6 ns with ``trtol=1``, for the logic with two
+  delay chains); the clock bench runs with ``trtol=1``.

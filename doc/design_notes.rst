@@ -409,7 +409,9 @@ The servo's transient corner sits below its .ac corner
    0.15 dB near 4 kHz, so its -3 dB point sits higher than a first-order
    corner's would. At ff_hot, the corner that the design review names, the
    two agree within 4.8% (605 against 636 Hz); at ss_cold they are 6.2%
-   apart (562 against 599 Hz).
+   apart (562 against 599 Hz). With Cint at 10 pF and 28 nA at the fast
+   setting the figures are 4.6% at ff_hot (605 against 633 Hz), 5.1% at tt
+   and 5.8% at ss_cold.
 
 The servo's output noise reaches the signal band
    In a static phase the servo's output noise at 1 kHz, referred to the

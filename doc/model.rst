@@ -187,28 +187,30 @@ recorded transistor runs on the extracted core and one ``make model-compare``:
      - Glitch width (us)
    * - tt
      - 19.79 / 19.82
-     - -76.7 / -76.3
+     - -83.7 / -75.9
      - 19.79 / 19.82
-     - 49.6 / 51.7
-     - 0.16 / 0.20
+     - 49.8 / 51.4
+     - 0.17 / 0.20
    * - ss_cold
      - 19.80 / 19.83
-     - -70.4 / -80.7
+     - -70.9 / -79.0
      - 19.80 / 19.83
-     - 50.9 / 57.5
-     - 0.15 / 0.17
+     - 51.0 / 57.1
+     - 0.17 / 0.17
    * - ff_hot
-     - 19.76 / 19.81
-     - -61.8 / -73.6
-     - 19.76 / 19.81
-     - 46.6 / 41.4
-     - 0.21 / 0.22
+     - 19.77 / 19.82
+     - -67.1 / -77.8
+     - 19.77 / 19.83
+     - 46.0 / 42.5
+     - 0.17 / 0.22
 
-Gain agrees within 0.05 dB everywhere, and THD at tt within 0.4 dB. At
-ss_cold and ff_hot the model reads 10.3 and 11.8 dB less distortion than the
-transistors, whose second harmonic (-72.1 and -62.7 dB) has no isolated
-source yet. The transistor figures are those of model/transistors.toml: the
-whole-circuit ones from the ``.ci/run`` of commit 343fa17 (5 ns clock edges),
-the large-signal ones from the datasheet's "Large signal" runs. The model has no common mode and no offsets, so it cannot make an
+Gain agrees within 0.06 dB everywhere. THD does not agree within 6 dB at any
+corner: the model reads 7.8 dB more distortion than the transistors at tt,
+and 8.1 and 10.7 dB less at ss_cold and ff_hot, where the transistors'
+second harmonic (-72.0 and -67.9 dB) has no isolated source yet. The
+transistor figures are those of model/transistors.toml: the whole-circuit
+ones from ``signoff sim`` runs of the top bench at the three corners, the
+large-signal ones from the datasheet's "Large signal" runs, both on the
+present netlists. The model has no common mode and no offsets, so it cannot make an
 even harmonic from either. Note that the row thd is judged on the model alone,
 so the model is optimistic by that much at those two corners.

@@ -31,32 +31,31 @@ C) and ff_hot (1.98 V, 85 C, low R and C); where a row has two cases (both
 chopper phases, both signs of DC), the worse is shown. Unless a row says
 otherwise, every figure comes from one run of `.ci/run` on a clean clone
 (`signoff run signoff/ccia.toml`, configuration ccia, kind models) of commit
-343fa17, which ended in `SIGNOFF PASS` for ccia and ccia_core: the chopped
+c477a5f, which ended in `SIGNOFF PASS` for ccia and ccia_core: the chopped
 OTA core is its extracted layout (capacitance only), the rest of the circuit
-its schematic. Later commits change documents, the review and block bench
-lists, and the pending list only.
+its schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Gain at 1 kHz, static phases 1 and 2 | 19.7 to 20.3 dB | 19.92 | 19.93 | 19.83 | gain | met |
-| Input noise, 45 to 55 kHz, static (.noise estimate) | <= 25 nV/rtHz | 19.2 | 16.8 | 22.4 | noise | met |
-| Output DC after 4 ms at +-100 mV input DC, fast servo | <= 10 mV | 2.37 | 1.86 | 2.52 | servo | met |
-| Servo corner, fast setting | >= 400 Hz | 606 | 599 | 636 | servo_corner | met |
-| Servo corner, slow setting | reported | 14.8 | 14.4 | 79.7 | servo_corner | reported |
-| Residual offset, servo held, mean +- 3 sigma, 20 samples | +-50 uV | -4.75 to -1.78 |  |  | offset | met |
+| Gain at 1 kHz, static phases 1 and 2 | 19.7 to 20.3 dB | 19.92 | 19.93 | 19.86 | gain | met |
+| Input noise, 45 to 55 kHz, static (.noise estimate) | <= 25 nV/rtHz | 19.1 | 16.8 | 22.4 | noise | met |
+| Output DC after 4 ms at +-100 mV input DC, fast servo | <= 10 mV | 2.00 | 1.81 | 2.40 | servo | met |
+| Servo corner, fast setting | >= 400 Hz | 601 | 572 | 633 | servo_corner | met |
+| Servo corner, slow setting | reported | 7.4 | 7.2 | 39.8 | servo_corner | reported |
+| Residual offset, servo held, mean +- 3 sigma, 20 samples | +-50 uV | -4.77 to -1.77 |  |  | offset | met |
 | Phase margin, main loop, both phases | >= 55 deg | 91.8 | 93.1 | 91.5 | loop | met |
 | Phase margin, common-mode loop, both phases | >= 55 deg | 68.5 | 75.6 | 63.2 | loop | met |
-| Phase margin, servo amplifier | >= 55 deg | 65.5 | 66.1 | 66.1 | servo_loop | met |
+| Phase margin, servo amplifier | >= 55 deg | 63.6 | 64.5 | 63.7 | servo_loop | met |
 | Start-up from the supply ramp to +-50 mV of VDD/2 | <= 500 us | 75.5 | 80.6 | 64.3 | startup | met |
-| THD on the model, 80 mVppd at 1 kHz on 100 mV | <= -60 dB | -76.3 | -80.7 | -73.6 | model | met |
-| Model against transistors, static gain at 1 kHz | <= 0.2 dB | 0.024 | 0.018 | 0.059 | model | met |
+| THD on the model, 80 mVppd at 1 kHz on 100 mV | <= -60 dB | -75.9 | -79.0 | -77.8 | model | met |
+| Model against transistors, static gain at 1 kHz | <= 0.2 dB | 0.026 | 0.019 | 0.054 | model | met |
 | Supply current, chopping | <= 140 uA | 89.1 |  |  | supply | met |
-| Whole circuit with logic, gain of 1 kHz while chopping | 19.7 to 20.3 dB | 19.79 | 19.80 | 19.76 | top | met (1) |
+| Whole circuit with logic, gain of 1 kHz while chopping | 19.7 to 20.3 dB | 19.79 | 19.80 | 19.77 | top | met (1) |
 | Clock logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | logic | met |
 | Logic flow: violations, slack slow and fast | 0, >= 0 ns | 0, 0.666, 0.178 |  |  | flow | met |
 
-(1) The routed clock logic with 32 delay cells a chain and 5 ns clock
-edges. The benches that clock the logic write the clock as a PWL in five
+(1) The routed clock logic, whose dead time comes from one chain of 32 delay
+cells on the phase select, with 5 ns clock edges. The benches that clock the logic write the clock as a PWL in five
 segments an edge that repeats from the quiet low phase: ngspice's PULSE
 source could drop the breakpoint at the end of an edge after a rounding
 error, and a flip-flop then lost its state (doc/design_notes.rst,
@@ -67,19 +66,18 @@ The project's own rows, from the same CI run:
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
 | Large-signal gain, 80 mVppd at 1 kHz on +100 mV, tt | 19.7 to 20.3 dB | 19.79 | large_signal | met |
-| Large-signal THD, same run | <= -60 dB | -76.7 | large_signal | met |
+| Large-signal THD, same run | <= -60 dB | -83.7 | large_signal | met |
 | Output DC from the servo's own mismatch, 30 samples, tt | +-3 mV at 3 sigma | -2.43 to 2.90 | servo_offset | met |
 | Output common mode against VDD/2, 30 samples, tt and ss_cold | +-25 mV at 3 sigma | -15.6 to 17.9, -18.1 to 20.8 | output_cm | met |
-| Gain right after reset release, 3 samples, tt | 19.7 to 20.3 dB | 19.74 to 19.83 | gain_after_reset | met |
+| Gain right after reset release, 3 samples, tt | 19.7 to 20.3 dB | 19.73 to 19.83 | gain_after_reset | met |
 
 The drawn core alone (`signoff run signoff/ccia_core.toml`, kind analog)
 passes DRC, LVS and extraction, and its gain (core_gain) is 19.93 to
 19.96 dB at the three corners in both phases. Items not met are listed in
 `signoff/pending` with their reasons and figures: the servo's in-band
-noise, the model's THD against the transistors' at ss_cold and ff_hot, and
-CI time. Of
-the stretch rows, the residual offset meets 10 uV and the noise misses
-20 nV/rtHz at ff_hot.
+noise, the model's THD against the transistors', and the noise stretch goal.
+Of the stretch rows, the residual offset meets 10 uV and the noise misses
+20 nV/rtHz at ff_hot (22.4 nV/rtHz).
 
 ## Layout
 
@@ -194,30 +192,39 @@ the slow one.
 
 ## Bench CPU time
 
-The `.ci/run` of commit 343fa17 on a clean clone with an empty HOME took
-62 minutes on eight cores and 262 CPU minutes (user time), over the 200 that
-keep a 2-core machine well inside CI's limit; this is on `signoff/pending`
-as ci_time. During that run up to six other simulations shared the machine,
-so the times below, the elapsed time of each single-threaded run from its
-files' times, are longer than on an idle machine (the three top runs took
-26 to 32 CPU minutes each when run alone with three others).
+The `.ci/run` of commit c477a5f on a clean clone with an empty HOME took
+21 minutes on eight cores and 99 CPU minutes of user time, with no other
+work on the machine. A 2-core machine needs about 50 minutes for the same
+run. Eight simulations at once slow each one down here: eight copies of one
+offset sample took 1.3 to 1.7 times its CPU time alone, so on a loaded
+machine the same run takes about 160 CPU minutes, under the 200 that keep a
+2-core machine inside CI's limit.
+
+The table gives the elapsed time of each single-threaded run of that CI run,
+from its files' times, with up to eight runs sharing the machine:
 
 | Bench | Runs | Elapsed per run |
 |---|---|---|
-| top | 3 corners | 32 to 36 min |
-| servo | 6 (3 corners, both signs of DC) | 13 to 16 min |
-| offset | 20 mismatch samples at tt | 1.7 to 2.6 min |
-| large_signal | 1 at tt | 10.8 min |
-| supply | 1 at tt | 9.6 min |
-| startup | 3 corners | 2.4 to 6.4 min |
-| gain_after_reset | 3 mismatch samples at tt | 2.7 to 2.9 min |
-| output_cm | 60 mismatch samples at tt and ss_cold | 9 to 23 s |
-| loop, gain, noise, servo_corner, servo_loop | 24 runs | 7 to 50 s |
-| servo_offset | 30 mismatch samples at tt | 2 to 4 s |
-| model | 3 corners | about 3 min |
-| flow | 1 | 3.3 min (and once more in `make logic`) |
-| logic | 1 | 12 s |
-| faults | 3 in ccia (242 s), 1 in ccia_core (12 s) | each reruns its row at every corner in a copy |
+| top | 3 corners | 8.5 to 11.3 min |
+| servo | 6 (3 corners, both signs of DC) | 3.5 to 4.0 min |
+| large_signal | 1 at tt | 3.7 min |
+| supply | 1 at tt | 2.9 min |
+| startup | 3 corners | 0.8 to 2.2 min |
+| model | 3 corners | 1.1 to 1.6 min |
+| gain_after_reset | 3 mismatch samples at tt | 0.8 to 1.1 min |
+| offset | 20 mismatch samples at tt | 33 to 46 s |
+| output_cm | 60 mismatch samples at tt and ss_cold | 3 to 8 s |
+| loop, gain, noise, servo_corner, servo_loop | 24 runs | 2 to 13 s |
+| servo_offset | 30 mismatch samples at tt | 1 to 2 s |
+| flow | 1 | 1.4 min (and once more in `make logic`) |
+| logic | 1 | 7 s |
+| faults | 3 in ccia (155 s), 1 in ccia_core (9 s) | each reruns its row at every corner in a copy |
+
+The whole-circuit runs (top and supply) were half of the CPU time before the
+clock logic took one delay chain in place of two and the SPICE netlist
+merged the kit cells' parallel fingers (doc/design_notes.rst, "Two delay
+chains set most of the whole circuit's CPU time"); the run of commit 343fa17
+took 62 minutes and 262 CPU minutes with other simulations on the machine.
 
 ## Documents
 
