@@ -259,6 +259,20 @@ HD3 was -57 dB in the main path with the servo held
    (up to 0.18 V for 0.3 us at the peak) costs gain but scales with the
    level. The fix belongs to Rint's linearisation in the servo.
 
+The noise stretch goal was missed at ff_hot
+   The noise row read 22.4 nV/rtHz at ff_hot against the stretch goal of
+   20 nV/rtHz (19.1 at tt, 16.8 at ss_cold). At 50 kHz the servo's two
+   isolation resistors gave 5.4 nV/rtHz each, referred to the input, and
+   the OTA's pair, folding sinks and sources the rest. The OTA's bias from
+   the bias block is now 3 uA instead of 2 uA, which runs the whole OTA at
+   1.5 times its unit currents (tail 60 uA, sources 7.5 uA) and makes no
+   change to the drawn core. The noise row then reads 16.7, 14.9 and
+   19.4 nV/rtHz at tt, ss_cold and ff_hot, the supply current at tt rises
+   from 89.1 to 116.8 uA, the common-mode loop's phase margin at ff_hot
+   falls from 63.2 to 61.2 deg, and the whole circuit's gain rises by
+   0.04 dB. The transistors' large-signal THD at tt rises from -83.7 to
+   -77.0 dB, now set by the second harmonic (HD2 -78.5 dB).
+
 Choppers, pseudo-resistors and servo
 ------------------------------------
 
@@ -443,10 +457,10 @@ The servo's output noise reaches the signal band
    403 Hz at ff with high passives and 411 Hz at ss at 1.62 V and 85 C,
    under the 440 Hz that the crossings hold, because Rint's conductance
    grows more slowly than its tuning current; at 28 nA it is 572 to 633 Hz
-   over the corners and 474 Hz at the lowest crossing. The servo path then gives 16.1,
-   14.1 and 25.0 nV/rtHz at 1 kHz at tt, ss_cold and ff_hot (from 21.1, 17.6
-   and 42.7), and at 5 kHz 12.7, 11.1 and 14.2 nV/rtHz, most of which is the
-   isolation resistors'. With 22 nA at the fast setting, output DC at
+   over the corners and 474 Hz at the lowest crossing. The servo path then
+   gives 16.1, 14.1 and 25.0 nV/rtHz at 1 kHz at tt, ss_cold and ff_hot
+   (from 21.1, 17.6 and 42.7), and at 5 kHz 12.7, 11.1 and 14.2 nV/rtHz,
+   most of which is the isolation resistors'. With 22 nA at the fast setting, output DC at
    +-100 mV was 1.78 to 2.31 mV, the servo amplifier's phase margin
    63.6 deg at worst, and the large-signal THD -84.1, -71.1 and -66.7 dB
    at tt, ss_cold and ff_hot (from -76.7, -70.4 and -61.8), because the
@@ -454,14 +468,16 @@ The servo's output noise reaches the signal band
    line.
 
 Large-signal THD at ff_hot is partly the drift removal
-   At ff_hot the slow corner sits near 80 Hz, so the correction frozen at the
-   change of setting decays with a time constant of about 1.7 ms, curved
-   over the 2 ms window that ``large_signal`` takes as a straight line. With
-   100 kOhm isolation the bench reads -61.8 dB (HD2 -62.7 dB). Fitting the
-   same waveform with an exponential drift and harmonics 1 to 5 gives
-   -63.7 dB, with HD2 at -64.5 dB, so about 2 dB of the figure is the line
-   and the rest is a second harmonic whose source is not isolated. The bench
-   keeps the line, which errs on the pessimistic side.
+   With Cint at 5 pF the slow corner sat near 80 Hz at ff_hot, so the
+   correction frozen at the change of setting decayed with a time constant
+   of about 1.7 ms, curved over the 2 ms window that ``large_signal`` takes
+   as a straight line. With 100 kOhm isolation the bench read -61.8 dB
+   (HD2 -62.7 dB). Fitting the same waveform with an exponential drift and
+   harmonics 1 to 5 gave -63.7 dB, with HD2 at -64.5 dB, so about 2 dB of
+   the figure was the line and the rest a second harmonic whose source is
+   not isolated. Halving the slow corner (Cint 10 pF) took it to -67.1 dB,
+   and the OTA at 3 uA to -66.1 dB. The bench keeps the line, which errs on
+   the pessimistic side.
 
 Clock logic
 -----------
@@ -784,4 +800,7 @@ The model's THD is 9 to 10 dB low at ss_cold and ff_hot
    its source in the transistors is not isolated yet. With Cint at 10 pF
    the transistors read -83.7, -70.9 and -67.1 dB at tt, ss_cold and ff_hot
    and the model -75.9, -79.0 and -77.8 dB (``make model-compare``), so the
-   model now reads high at tt as well, by 7.8 dB.
+   model read high at tt as well, by 7.8 dB. With the OTA biased at 3 uA the
+   transistors read -77.0, -69.5 and -66.1 dB and the model -76.7, -78.8 and
+   -79.0 dB: within 0.3 dB at tt, 9.3 and 12.9 dB apart at ss_cold and
+   ff_hot.

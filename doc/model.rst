@@ -186,30 +186,29 @@ recorded transistor runs on the extracted core and one ``make model-compare``:
      - Glitch depth (%)
      - Glitch width (us)
    * - tt
-     - 19.79 / 19.82
-     - -83.7 / -75.9
-     - 19.79 / 19.82
-     - 49.8 / 51.4
-     - 0.17 / 0.20
+     - 19.83 / 19.86
+     - -77.0 / -76.7
+     - 19.83 / 19.86
+     - 51.8 / 48.8
+     - 0.12 / 0.14
    * - ss_cold
-     - 19.80 / 19.83
-     - -70.9 / -79.0
-     - 19.80 / 19.83
-     - 51.0 / 57.1
-     - 0.17 / 0.17
+     - 19.84 / 19.86
+     - -69.5 / -78.8
+     - 19.84 / 19.86
+     - 53.7 / 58.7
+     - 0.10 / 0.12
    * - ff_hot
-     - 19.77 / 19.82
-     - -67.1 / -77.8
-     - 19.77 / 19.83
-     - 46.0 / 42.5
-     - 0.17 / 0.22
+     - 19.82 / 19.88
+     - -66.1 / -79.0
+     - 19.81 / 19.88
+     - 47.2 / 32.2
+     - 0.14 / 0.16
 
-Gain agrees within 0.06 dB everywhere. THD does not agree within 6 dB at any
-corner: the model reads 7.8 dB more distortion than the transistors at tt,
-and 8.1 and 10.7 dB less at ss_cold and ff_hot, where the transistors'
-second harmonic (-72.0 and -67.9 dB) has no isolated source yet. The
-transistor figures are those of model/transistors.toml: the whole-circuit
-ones from ``signoff sim`` runs of the top bench at the three corners, the
+Gain agrees within 0.07 dB everywhere, and THD at tt within 0.3 dB. At
+ss_cold and ff_hot the model reads 9.3 and 12.9 dB less distortion than the
+transistors, whose second harmonic (-70.3 and -66.7 dB) has no isolated
+source yet. The transistor figures are those of model/transistors.toml: the
+whole-circuit ones from the whole ``signoff run`` of the README's results, the
 large-signal ones from the datasheet's "Large signal" runs, both on the
 present netlists. The model has no common mode and no offsets, so it cannot make an
 even harmonic from either. Note that the row thd is judged on the model alone,

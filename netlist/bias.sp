@@ -6,9 +6,9 @@
 xmr0 rx   ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ five 1 uA fingers
 xmr1 ibias ibias rx vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ wide, holds xmr0 at low vds
 
-* ota bias, 2 uA
-xmo0 ox     ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two fingers
-xmo1 ib_ota ibias ox  vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ cascode
+* ota bias, 3 uA: the OTA runs at 1.5 times its unit currents, for the noise stretch goal at ff_hot
+xmo0 ox     ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=8 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ three fingers
+xmo1 ib_ota ibias ox  vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ cascode
 
 * cmfb bias, 1 uA
 xmc0 cx      ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger

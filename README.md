@@ -4,9 +4,9 @@ jujchopfrontend is a capacitively coupled chopper instrumentation amplifier
 (CCIA) with a DC servo loop, designed at transistor level in the SKY130 1.8 V
 devices. It is the preamplifier of an eddy-current inspection chip that reads
 multiplexed magnetoresistive sensors: 20 dB of gain set by Cin/Cfb = 10 pF /
-1 pF, 16.8 to 22.4 nV/rtHz of input noise at the chopping frequency, up to
-+-100 mV of sensor DC removed by the servo, and 89 uA from one 1.62 to 1.98 V
-supply. The topology follows the 0.35 um, 3.3 V design of "Integrated Eddy
+1 pF, 14.9 to 19.4 nV/rtHz of input noise at the chopping frequency, up to
++-100 mV of sensor DC removed by the servo, and 117 uA from one 1.62 to
+1.98 V supply. The topology follows the 0.35 um, 3.3 V design of "Integrated Eddy
 Current based Non-destructive Testing System for High-end Applications: A
 Capacitively Coupled Chopper Instrumentation Amplifier" (Sections III.B to
 III.D), moved to 1.8 V.
@@ -29,28 +29,28 @@ III.D), moved to 1.8 V.
 Figures at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and
 C) and ff_hot (1.98 V, 85 C, low R and C); where a row has two cases (both
 chopper phases, both signs of DC), the worse is shown. Unless a row says
-otherwise, every figure comes from one run of `.ci/run` on a clean clone
-(`signoff run signoff/ccia.toml`, configuration ccia, kind models) of commit
-c477a5f, which ended in `SIGNOFF PASS` for ccia and ccia_core: the chopped
-OTA core is its extracted layout (capacitance only), the rest of the circuit
-its schematic.
+otherwise, every figure comes from one whole `signoff run signoff/ccia.toml`
+(configuration ccia, kind models) on the netlists of this version, with the
+OTA biased at 3 uA, which ended in `SIGNOFF PASS`, as did `signoff run
+signoff/ccia_core.toml`: the chopped OTA core is its extracted layout
+(capacitance only), the rest of the circuit its schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Gain at 1 kHz, static phases 1 and 2 | 19.7 to 20.3 dB | 19.92 | 19.93 | 19.86 | gain | met |
-| Input noise, 45 to 55 kHz, static (.noise estimate) | <= 25 nV/rtHz | 19.1 | 16.8 | 22.4 | noise | met |
-| Output DC after 4 ms at +-100 mV input DC, fast servo | <= 10 mV | 2.00 | 1.81 | 2.40 | servo | met |
-| Servo corner, fast setting | >= 400 Hz | 601 | 572 | 633 | servo_corner | met |
+| Gain at 1 kHz, static phases 1 and 2 | 19.7 to 20.3 dB | 19.92 | 19.94 | 19.87 | gain | met |
+| Input noise, 45 to 55 kHz, static (.noise estimate) | <= 25 nV/rtHz | 16.7 | 14.9 | 19.4 | noise | met |
+| Output DC after 4 ms at +-100 mV input DC, fast servo | <= 10 mV | 2.11 | 1.89 | 2.24 | servo | met |
+| Servo corner, fast setting | >= 400 Hz | 603 | 573 | 635 | servo_corner | met |
 | Servo corner, slow setting | reported | 7.4 | 7.2 | 39.8 | servo_corner | reported |
-| Residual offset, servo held, mean +- 3 sigma, 20 samples | +-50 uV | -4.77 to -1.77 |  |  | offset | met |
-| Phase margin, main loop, both phases | >= 55 deg | 91.8 | 93.1 | 91.5 | loop | met |
-| Phase margin, common-mode loop, both phases | >= 55 deg | 68.5 | 75.6 | 63.2 | loop | met |
+| Residual offset, servo held, mean +- 3 sigma, 20 samples | +-50 uV | -4.81 to -2.08 |  |  | offset | met |
+| Phase margin, main loop, both phases | >= 55 deg | 92.4 | 94.2 | 91.9 | loop | met |
+| Phase margin, common-mode loop, both phases | >= 55 deg | 66.7 | 74.7 | 61.2 | loop | met |
 | Phase margin, servo amplifier | >= 55 deg | 63.6 | 64.5 | 63.7 | servo_loop | met |
-| Start-up from the supply ramp to +-50 mV of VDD/2 | <= 500 us | 75.5 | 80.6 | 64.3 | startup | met |
-| THD on the model, 80 mVppd at 1 kHz on 100 mV | <= -60 dB | -75.9 | -79.0 | -77.8 | model | met |
-| Model against transistors, static gain at 1 kHz | <= 0.2 dB | 0.026 | 0.019 | 0.054 | model | met |
-| Supply current, chopping | <= 140 uA | 89.1 |  |  | supply | met |
-| Whole circuit with logic, gain of 1 kHz while chopping | 19.7 to 20.3 dB | 19.79 | 19.80 | 19.77 | top | met (1) |
+| Start-up from the supply ramp to +-50 mV of VDD/2 | <= 500 us | 75.2 | 80.5 | 64.0 | startup | met |
+| THD on the model, 80 mVppd at 1 kHz on 100 mV | <= -60 dB | -76.7 | -78.8 | -79.0 | model | met |
+| Model against transistors, static gain at 1 kHz | <= 0.2 dB | 0.021 | 0.014 | 0.045 | model | met |
+| Supply current, chopping | <= 140 uA | 116.8 |  |  | supply | met |
+| Whole circuit with logic, gain of 1 kHz while chopping | 19.7 to 20.3 dB | 19.83 | 19.84 | 19.81 | top | met (1) |
 | Clock logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | logic | met |
 | Logic flow: violations, slack slow and fast | 0, >= 0 ns | 0, 0.666, 0.178 |  |  | flow | met |
 
@@ -61,23 +61,22 @@ source could drop the breakpoint at the end of an edge after a rounding
 error, and a flip-flop then lost its state (doc/design_notes.rst,
 "Registers lost their state at some clock edges").
 
-The project's own rows, from the same CI run:
+The project's own rows, from the same run:
 
 | Row | Limit | Figure | Bench | Status |
 |---|---|---|---|---|
-| Large-signal gain, 80 mVppd at 1 kHz on +100 mV, tt | 19.7 to 20.3 dB | 19.79 | large_signal | met |
-| Large-signal THD, same run | <= -60 dB | -83.7 | large_signal | met |
+| Large-signal gain, 80 mVppd at 1 kHz on +100 mV, tt | 19.7 to 20.3 dB | 19.83 | large_signal | met |
+| Large-signal THD, same run | <= -60 dB | -77.0 | large_signal | met |
 | Output DC from the servo's own mismatch, 30 samples, tt | +-3 mV at 3 sigma | -2.43 to 2.90 | servo_offset | met |
-| Output common mode against VDD/2, 30 samples, tt and ss_cold | +-25 mV at 3 sigma | -15.6 to 17.9, -18.1 to 20.8 | output_cm | met |
-| Gain right after reset release, 3 samples, tt | 19.7 to 20.3 dB | 19.73 to 19.83 | gain_after_reset | met |
+| Output common mode against VDD/2, 30 samples, tt and ss_cold | +-25 mV at 3 sigma | -14.6 to 18.9, -17.1 to 21.7 | output_cm | met |
+| Gain right after reset release, 3 samples, tt | 19.7 to 20.3 dB | 19.78 to 19.87 | gain_after_reset | met |
 
 The drawn core alone (`signoff run signoff/ccia_core.toml`, kind analog)
 passes DRC, LVS and extraction, and its gain (core_gain) is 19.93 to
 19.96 dB at the three corners in both phases. Items not met are listed in
 `signoff/pending` with their reasons and figures: the servo's in-band
-noise, the model's THD against the transistors', and the noise stretch goal.
-Of the stretch rows, the residual offset meets 10 uV and the noise misses
-20 nV/rtHz at ff_hot (22.4 nV/rtHz).
+noise and the model's THD against the transistors'. Both stretch rows are
+met: the residual offset within 10 uV and the noise within 20 nV/rtHz.
 
 ## Layout
 
