@@ -353,9 +353,10 @@ the model with parameters from that corner's block runs.
 (1) The routed clock logic, with one chain of 32 delay cells on the phase
 select and 5 ns clock edges written as a segmented PWL (see Clock logic).
 
-Every figure in this table is from one whole ``signoff run
-signoff/ccia.toml`` on the netlists of this version (``SIGNOFF PASS``),
-with the OTA biased at 3 uA. The same run gives these further figures:
+Every figure in this table is from the ``.ci/run`` of commit 37521ea on a
+clean clone (``SIGNOFF PASS``), with the OTA biased at 3 uA; a whole
+``signoff run`` of the same netlists before that commit gave the same
+figures. The same CI run gives these further figures:
 
 .. list-table::
    :header-rows: 1
@@ -701,8 +702,8 @@ Mismatch
 --------
 
 Mismatch runs use fixed seeds at tt (and at ss_cold for the output common
-mode), on the extracted core, from the same whole ``signoff run
-signoff/ccia.toml`` as the Performance table:
+mode), on the extracted core, from the same CI run as the Performance
+table:
 
 .. list-table::
    :header-rows: 1

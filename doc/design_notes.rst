@@ -29,9 +29,8 @@ A planted fault stopped applying after a comment change
    The OTA's device comments were brought to the 3 uA bias, and the
    ``ota_swing_lost`` patch, whose context includes those comments, no
    longer applied, so the fault check ended in an error in CI. The patch is
-   now made against the present netlist, and every patch in
-   ``tests/faults`` is checked with ``git apply --check`` after a netlist
-   edit.
+   now made against the present netlist, and all four patches in
+   ``tests/faults`` pass ``git apply --check`` on it.
 
 The start-up bench ran the clock logic for 10 minutes
    The start-up row is the analog's, and the logic is covered by the top and

@@ -29,11 +29,12 @@ III.D), moved to 1.8 V.
 Figures at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and
 C) and ff_hot (1.98 V, 85 C, low R and C); where a row has two cases (both
 chopper phases, both signs of DC), the worse is shown. Unless a row says
-otherwise, every figure comes from one whole `signoff run signoff/ccia.toml`
-(configuration ccia, kind models) on the netlists of this version, with the
-OTA biased at 3 uA, which ended in `SIGNOFF PASS`, as did `signoff run
-signoff/ccia_core.toml`: the chopped OTA core is its extracted layout
-(capacitance only), the rest of the circuit its schematic.
+otherwise, every figure comes from one run of `.ci/run` on a clean clone
+(`signoff run signoff/ccia.toml`, configuration ccia, kind models) of commit
+37521ea, which ended in `SIGNOFF PASS` for ccia and ccia_core: the chopped
+OTA core is its extracted layout (capacitance only), the rest of the circuit
+its schematic. A whole `signoff run` of the same netlists before that commit
+gave the same figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -191,33 +192,34 @@ the slow one.
 
 ## Bench CPU time
 
-The `.ci/run` of commit c477a5f on a clean clone with an empty HOME took
-21 minutes on eight cores and 99 CPU minutes of user time, with no other
-work on the machine. A 2-core machine needs about 50 minutes for the same
-run. Eight simulations at once slow each one down here: eight copies of one
+The `.ci/run` of commit 37521ea on a clean clone with an empty HOME took
+21 minutes on eight cores and 104 CPU minutes of user time, with no other
+work on the machine (99 CPU minutes for commit c477a5f, with the OTA at
+2 uA). A 2-core machine needs about 55 minutes for the same run. Eight simulations at once slow each one down here: eight copies of one
 offset sample took 1.3 to 1.7 times its CPU time alone, so on a loaded
-machine the same run takes about 160 CPU minutes, under the 200 that keep a
-2-core machine inside CI's limit.
+machine the same run takes about 170 CPU minutes, under the 200 that keep a
+2-core machine inside CI's limit. The `.ci/run` of commit 9ea01b1, which ran
+while a whole `signoff run` shared the machine, took 133 CPU minutes.
 
 The table gives the elapsed time of each single-threaded run of that CI run,
 from its files' times, with up to eight runs sharing the machine:
 
 | Bench | Runs | Elapsed per run |
 |---|---|---|
-| top | 3 corners | 8.5 to 11.3 min |
-| servo | 6 (3 corners, both signs of DC) | 3.5 to 4.0 min |
-| large_signal | 1 at tt | 3.7 min |
-| supply | 1 at tt | 2.9 min |
-| startup | 3 corners | 0.8 to 2.2 min |
-| model | 3 corners | 1.1 to 1.6 min |
-| gain_after_reset | 3 mismatch samples at tt | 0.8 to 1.1 min |
-| offset | 20 mismatch samples at tt | 33 to 46 s |
-| output_cm | 60 mismatch samples at tt and ss_cold | 3 to 8 s |
-| loop, gain, noise, servo_corner, servo_loop | 24 runs | 2 to 13 s |
+| top | 3 corners | 8.7 to 11.4 min |
+| servo | 6 (3 corners, both signs of DC) | 4.0 to 5.0 min |
+| large_signal | 1 at tt | 3.6 min |
+| supply | 1 at tt | 2.8 min |
+| startup | 3 corners | 0.8 to 2.1 min |
+| model | 3 corners | 1.3 to 1.7 min |
+| gain_after_reset | 3 mismatch samples at tt | 1.0 to 1.2 min |
+| offset | 20 mismatch samples at tt | 35 to 43 s |
+| output_cm | 60 mismatch samples at tt and ss_cold | 3 to 6 s |
+| loop, gain, noise, servo_corner, servo_loop | 24 runs | 3 to 14 s |
 | servo_offset | 30 mismatch samples at tt | 1 to 2 s |
-| flow | 1 | 1.4 min (and once more in `make logic`) |
-| logic | 1 | 7 s |
-| faults | 3 in ccia (155 s), 1 in ccia_core (9 s) | each reruns its row at every corner in a copy |
+| flow | 1 | 1.6 min (and once more in `make logic`) |
+| logic | 1 | 9 s |
+| faults | 3 in ccia (122 s), 1 in ccia_core (8 s) | each reruns its row at every corner in a copy |
 
 The whole-circuit runs (top and supply) were half of the CPU time before the
 clock logic took one delay chain in place of two and the SPICE netlist
