@@ -83,63 +83,13 @@ Parameters
 
 ``scripts/model_bench.py`` writes the parameter file from three ngspice runs
 at the corner (``model_ota``, ``model_servo`` and ``model_rint``), each with
-the kit's models and the extracted core that signoff supplies. The values
-below are those at tt.
+the kit's models and the extracted core that signoff supplies. The servo
+amplifier takes its current from the bias block, and the hold switches'
+resistance comes from the whole servo held, as in the amplifier. The table
+below is written by the same bench at tt (``make model-params``), together
+with the parameter file that the clock logic's testbench reads.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - tt
-     - Source
-   * - cin, cfb, chp, cint, cres
-     - 10.0, 1.00, 2.00, 10.0, 40.0 pF
-     - the netlists' own instances (xcinp, xcfbp, xchpp, xcip, xcrp) in a
-       1 kHz .ac at the corner
-   * - cp
-     - 0.80 pF
-     - OTA gate capacitance from the open-loop .ac at 100 kHz, plus the
-       route estimate at vg of ``netlist/ccia.sp``
-   * - cload, cw_fb, cw_c
-     - 5.03, 0.015, 0.025 pF
-     - the bench's 5 pF load and the route estimates of ``netlist/ccia.sp``
-   * - cota
-     - 0.70 pF
-     - OTA output node: the load that the open-loop gain at 20 kHz shows for
-       the transconductance with the outputs held at VDD/2 (322 uS), less the
-       loads that the model holds on its own
-   * - ota_isc table
-     - gm 320 uS, 6.2 uA at the limit
-     - short-circuit output current against the gate voltage, outputs held
-       at VDD/2, static phase 1
-   * - ota_vin table
-     - A0 2235, swing +-1.22 V
-     - the core's DC transfer in an inverting gain of 10 through gigaohm
-       resistors, gate voltage against output
-   * - pole2
-     - 32.8 MHz
-     - phase of the open-loop response at its unity-gain frequency
-       (7.6 MHz), less the dominant pole's 90 degrees
-   * - g_rfb
-     - 49 pS (20 GOhm)
-     - pseudo_resistor with its own bias block, +-10 mV about VCM
-   * - rint_fast, rint_slow tables
-     - 10 nS and 0.2 nS at 0 V
-     - one side of Rint swept over +-0.3 V at each itune, as
-       ``bench/blocks/rint_sweep.sp``
-   * - servo_sum table
-     - gain 1109, swing +-1.65 V
-     - the servo amplifier alone, differential DC sweep
-   * - r_iso, r_hold
-     - 100 kOhm (read from the netlist), 5 kOhm
-     - the isolation resistor of ``netlist/servo.sp`` and the hold switches'
-       resistance at VCM
-   * - noise_density
-     - from .noise
-     - input-referred density over 45 to 55 kHz of ccia in static phase 1
-   * - step
-     - 20, 10 or 2.5 ns
-     - set for each run
+.. include:: model_values.rst
 
 The OTA runs use the drawn core with its bias block alone, because DC sweeps
 of the whole ccia needed gmin stepping at every point.
@@ -159,6 +109,15 @@ After the block runs it runs the transistors' static .ac gain of ccia at
   gives ``model.thd_db`` (harmonics 2 to 5), ``model.hd2_db`` and
   ``model.hd3_db`` from a joint fit of harmonics 1 to 5, offset and drift
   over 2 to 4 ms.
+
+At tt the bench also reads ``tests/cases/model_params_tt.txt``, the
+parameter file of the clock logic's testbench, and prints how many of its
+parameters differ from its own by more than 1% (``model.params_stale``, a
+table counting as one parameter). The row ``model_params_current`` holds that
+count at 0, so a design change that moves the model must come with a new
+file from ``make model-params``. The noise run is a copy of
+``bench/gain.sp`` with a few lines replaced, and the bench stops with an
+error when a line to be replaced is not found.
 
 The command exits non-zero when a simulation fails or a figure can't be
 made. The model itself stops with an error on a missing, incomplete or

@@ -18,6 +18,9 @@ import sine_fit  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SAMPLE_NS = 50.0
 
+# Parameter file of the clock logic's testbench, written at tt by make model-params
+COMMITTED_PARAMS = "tests/cases/model_params_tt.txt"
+
 # Model time step of each run: static phases need no edge resolution
 STEP_NS = {"gain": 20.0, "large": 10.0, "top": 2.5}
 
@@ -258,23 +261,32 @@ wrdata rint_slow.txt vr ir
 
 
 def servo_deck(env):
-    """The servo amplifier's transfer and Rfb at its operating point"""
+    """The servo amplifier's transfer, Rfb and the hold switch at their operating points"""
     return deck_head("model blocks: servo amplifier and Rfb", env) + f"""
 * supply and bias
 vdd vdd 0 {{vdd}}
 vcm cm 0 {{vdd/2}}
 iib vdd ibias 5u
 
-* servo amplifier alone, common-mode loop closed, 2 uA out of its bias
-isb sib 0 2u
+* bias block: the servo amplifier's current and Rfb's gate bias
+xbias ibias vcmb ibo ibc sib vrfb vdd 0 bias
+
+* servo amplifier alone, common-mode loop closed
 vsd sd 0 0
 esp sgp cm sd 0 0.5
 esn sgn cm sd 0 -0.5
 xsamp sgp sgn sop son scmc scmc cm sib vdd 0 servo_ota
 
-* Rfb with its own bias block
-xbias ibias vcmb ibo ibc ibs vrfb vdd 0 bias
-vsrv vdd ibs 0.6
+* whole servo held, hpp driven about VCM through its hold switches
+iibh vdd ibiash 5u
+xbiash ibiash vcmh iboh ibch sibh vrfbh vdd 0 bias
+iith vdd ith {{itune_slow}}
+vhh hh 0 {{vdd}}
+vhl hl 0 0
+vhp hps cm 0
+xservo cm cm hps hns hh hl ith cm sibh vdd 0 servo
+
+* Rfb about the bias block's VCM
 vfb rfa vcmb 0
 vfbr vcmb rfb 0
 xrfb rfa rfb vcmb vrfb 0 pseudo_resistor
@@ -294,6 +306,12 @@ dc vfb -10m 10m 10m
 let irfb = i(vfbr)
 let g = abs(irfb[2]-irfb[0])/0.02
 echo "g_rfb = $&g"
+
+* hold switch about VCM
+dc vhp -10m 10m 10m
+let ihold = i(vhp)
+let rh = 0.02/abs(ihold[2]-ihold[0])
+echo "r_hold = $&rh"
 .endc
 .end
 """
@@ -304,10 +322,11 @@ def gain_deck(env, phase):
     with open(os.path.join(ROOT, "bench/gain.sp")) as handle:
         text = handle.read()
     body = text.split("\n", 1)[1]
-    body = body.replace("$ROOT", ROOT)
-    body = body.replace("ac dec 20 1 10meg", "ac dec 20 100 20k")
-    body = body.replace("rsp sp inp 1k", "rsp sp inp 1k noisy=0").replace("rsn sn inn 1k", "rsn sn inn 1k noisy=0")
-    body = body.replace(".endc", """
+    body = substitute(body, "$ROOT", ROOT)
+    body = substitute(body, "ac dec 20 1 10meg", "ac dec 20 100 20k")
+    body = substitute(body, "rsp sp inp 1k", "rsp sp inp 1k noisy=0")
+    body = substitute(body, "rsn sn inn 1k", "rsn sn inn 1k noisy=0")
+    body = substitute(body, ".endc", """
 * input-referred noise over the chopping band, as bench/noise.sp
 noise v(outp,outn) vsp lin 11 45k 55k 1
 setplot noise1
@@ -317,6 +336,13 @@ echo "noise_density = $&en"
 .endc""")
     return (f"model check: static .ac gain of ccia\n.include {env['header']}\n"
             f".include {env['netlist']}\n.param phase={phase}\n" + body)
+
+
+def substitute(text, old, new):
+    """Replace every old with new; fail when old is absent, so a changed bench cannot slip through"""
+    if old not in text:
+        raise ModelError(f"nothing to replace: the copied bench has no {old!r}")
+    return text.replace(old, new)
 
 
 def run_spice(name, text, folder):
@@ -500,7 +526,7 @@ def read_params(path):
     """Reader of the parameter file, with the model's own checks"""
     scalars, tables = {}, {}
     with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
+        lines = [line.split() for line in handle if line.strip() and not line.lstrip().startswith("#")]
     index = 0
     while index < len(lines):
         fields = lines[index]
@@ -519,6 +545,92 @@ def read_params(path):
             scalars[fields[0]] = float(fields[1])
             index += 1
     return scalars, tables
+
+
+def stale_parameters(committed, scalars, tables, tolerance=0.01):
+    """Names whose committed value differs from this run's by more than the tolerance
+
+    A scalar is compared relative to the larger magnitude; a table by its
+    header and by each point against its largest magnitude.
+    """
+    old_scalars, old_tables = read_params(committed)
+    stale = []
+    for name in sorted(set(old_scalars) | set(scalars)):
+        if name not in old_scalars or name not in scalars:
+            stale.append(name)
+            continue
+        old, new = old_scalars[name], scalars[name]
+        if abs(old - new) > tolerance * max(abs(old), abs(new)):
+            stale.append(name)
+    for name in sorted(set(old_tables) | set(tables)):
+        if name not in old_tables or name not in tables:
+            stale.append(name)
+            continue
+        (old_start, old_step, old_points), (start, step, points) = old_tables[name], tables[name]
+        span = max(max(abs(value) for value in points), max(abs(value) for value in old_points))
+        if (len(old_points) != len(points)
+                or abs(old_start - start) > tolerance * max(abs(old_start), abs(start))
+                or abs(old_step - step) > tolerance * max(abs(old_step), abs(step))
+                or any(abs(a - b) > tolerance * span for a, b in zip(old_points, points))):
+            stale.append(name)
+    return stale
+
+
+def slope_at_zero(table):
+    start, step, points = table
+    middle = round(-start / step)
+    if not 0 < middle < len(points) - 1:
+        raise ModelError("a table does not span zero")
+    return (points[middle + 1] - points[middle - 1]) / (2 * step)
+
+
+def values_table(corner, scalars, tables, ota, servo):
+    """reStructuredText table of the parameters at one corner, for doc/model.rst"""
+    pf = 1e12
+    rows = [
+        ("cin, cfb, chp, cint, cres",
+         ", ".join(f"{scalars[name] * pf:.2f}" for name in ("cin", "cfb", "chp", "cint", "cres")) + " pF",
+         "the netlists' own instances (xcinp, xcfbp, xchpp, xcip, xcrp) in a 1 kHz .ac at the corner"),
+        ("cp", f"{scalars['cp'] * pf:.3f} pF",
+         "OTA gate capacitance from the open-loop .ac at 100 kHz, plus the route estimate at vg "
+         "of ``netlist/ccia.sp``"),
+        ("cload, cw_fb, cw_c", f"{scalars['cload'] * pf:.3f}, {scalars['cw_fb'] * pf:.3f}, "
+         f"{scalars['cw_c'] * pf:.3f} pF",
+         "the bench's 5 pF load and the route estimates of ``netlist/ccia.sp``"),
+        ("cota", f"{scalars['cota'] * pf:.3f} pF",
+         f"OTA output node: the load that the open-loop gain at 20 kHz shows for the transconductance "
+         f"with the outputs held at VDD/2 ({ota['gm_held'] * 1e6:.1f} uS), less the loads that the "
+         f"model holds on its own"),
+        ("ota_isc table", f"gm {ota['gm'] * 1e6:.1f} uS, "
+         f"{max(abs(value) for value in tables['ota_isc'][2]) * 1e6:.2f} uA at the limit",
+         "short-circuit output current against the gate voltage, outputs held at VDD/2, static phase 1"),
+        ("ota_vin table", f"A0 {ota['a0']:.0f}, swing {ota['swing_low']:.2f} to {ota['swing_high']:.2f} V",
+         "the core's DC transfer in an inverting gain of 10 through gigaohm resistors, gate voltage "
+         "against output"),
+        ("pole2", f"{scalars['pole2'] / 1e6:.1f} MHz",
+         f"phase of the open-loop response at its unity-gain frequency ({ota['unity'] / 1e6:.2f} MHz), "
+         f"less the dominant pole's 90 degrees"),
+        ("g_rfb", f"{scalars['g_rfb'] * 1e12:.1f} pS ({1e-9 / scalars['g_rfb']:.1f} GOhm)",
+         "pseudo_resistor with its own bias block, +-10 mV about VCM"),
+        ("rint_fast, rint_slow tables", f"{slope_at_zero(tables['rint_fast']) * 1e9:.2f} nS and "
+         f"{slope_at_zero(tables['rint_slow']) * 1e9:.3f} nS at 0 V",
+         "one side of Rint swept over +-0.3 V at each itune, as ``bench/blocks/rint_sweep.sp``"),
+        ("servo_sum table", f"gain {servo['servo_gain']:.0f}, swing {servo['servo_swing_low']:.2f} "
+         f"to {servo['servo_swing_high']:.2f} V",
+         "the servo amplifier alone, biased by the bias block, differential DC sweep"),
+        ("r_iso, r_hold", f"{scalars['r_iso'] / 1e3:.1f} kOhm, {scalars['r_hold'] / 1e3:.2f} kOhm",
+         "the isolation resistor of ``netlist/servo.sp``, and the hold switches of the whole servo, "
+         "held, swept +-10 mV about VCM"),
+        ("noise_density", f"{scalars['noise_density'] * 1e9:.2f} nV/rtHz",
+         "input-referred density over 45 to 55 kHz of ccia in static phase 1 (.noise)"),
+        ("step", "20, 10 or 2.5 ns", "set for each run"),
+    ]
+    lines = [f".. Generated by scripts/model_bench.py from the model bench at {corner} "
+             f"(make model-params); do not edit.", "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Parameter", f"     - {corner}", "     - Source"]
+    for name, value, source in rows:
+        lines += [f"   * - {name}", f"     - {value}", f"     - {source}"]
+    return "\n".join(lines) + "\n"
 
 
 # Model runs
@@ -604,7 +716,7 @@ def main(argv=None):
             "cw_fb": loads["cw_fb"], "cw_c": loads["cw_c"],
             "cres": loads["cres"], "cint": loads["cint"],
             "g_rfb": need(servo, "g_rfb")[0],
-            "r_iso": need(ota, "r_iso")[0], "r_hold": 5e3,
+            "r_iso": need(ota, "r_iso")[0], "r_hold": need(servo, "r_hold")[0],
             "pole2": ota_values["pole2"],
             "noise_density": need(gain, "noise_density")[0],
         }
@@ -621,6 +733,16 @@ def main(argv=None):
         print(f"model: servo gain {servo_values['servo_gain']:.0f}, swing "
               f"{servo_values['servo_swing_low']:.3f} to {servo_values['servo_swing_high']:.3f} V, "
               f"Rfb {1e-9 / scalars['g_rfb']:.2f} GOhm", flush=True)
+
+        # parameters for the documents and the logic's testbench
+        corner = os.environ.get("SIGNOFF_CORNER", "tt")
+        with open(os.path.join(folder, "model_values.rst"), "w") as handle:
+            handle.write(values_table(corner, scalars, tables, ota_values, servo_values))
+        if corner == "tt":
+            stale = stale_parameters(os.path.join(ROOT, COMMITTED_PARAMS), scalars, tables)
+            print(f"model: parameters of {COMMITTED_PARAMS} that differ by more than 1%: "
+                  f"{', '.join(stale) or 'none'}", flush=True)
+            print(f"params_stale = {len(stale)}")
 
         # model runs
         binary = compile_model(folder)

@@ -81,6 +81,67 @@ def test_truncated_table_fails(tmp_path):
         model_bench.read_params(str(path))
 
 
+def committed_file(tmp_path, scalars, tables):
+    path = tmp_path / "committed.txt"
+    model_bench.write_params(str(path), scalars, tables)
+    path.write_text("# generated, with a comment line the reader skips\n" + path.read_text())
+    return str(path)
+
+
+BASE_SCALARS = {"cin": 1e-11, "cota": 5.8e-13, "r_hold": 2.0e3}
+BASE_TABLES = {"rint_fast": (-0.3, 0.3, [-3e-9, 0.0, 3e-9])}
+
+
+def test_equal_parameters_are_not_stale(tmp_path):
+    print("comparing a parameter file with itself")
+    path = committed_file(tmp_path, BASE_SCALARS, BASE_TABLES)
+    assert model_bench.stale_parameters(path, dict(BASE_SCALARS), dict(BASE_TABLES)) == []
+
+
+def test_scalar_two_percent_off_is_stale_in_both_orders(tmp_path):
+    print("moving cota by 2% each way, and r_hold by 0.5%")
+    for factor in (1.02, 1 / 1.02):
+        path = committed_file(tmp_path, BASE_SCALARS, BASE_TABLES)
+        scalars = dict(BASE_SCALARS, cota=BASE_SCALARS["cota"] * factor, r_hold=2.0e3 * 1.005)
+        assert model_bench.stale_parameters(path, scalars, dict(BASE_TABLES)) == ["cota"]
+        path = committed_file(tmp_path, scalars, BASE_TABLES)
+        assert model_bench.stale_parameters(path, dict(BASE_SCALARS), dict(BASE_TABLES)) == ["cota"]
+
+
+def test_table_point_off_is_stale(tmp_path):
+    print("moving one point of rint_fast by 2% of its span")
+    path = committed_file(tmp_path, BASE_SCALARS, BASE_TABLES)
+    moved = {"rint_fast": (-0.3, 0.3, [-3e-9, 0.06e-9, 3e-9])}
+    assert model_bench.stale_parameters(path, dict(BASE_SCALARS), moved) == ["rint_fast"]
+    small = {"rint_fast": (-0.3, 0.3, [-3e-9, 0.02e-9, 3e-9])}
+    assert model_bench.stale_parameters(path, dict(BASE_SCALARS), small) == []
+
+
+def test_missing_parameter_is_stale_on_either_side(tmp_path):
+    print("dropping g_rfb from one side, then the other")
+    path = committed_file(tmp_path, BASE_SCALARS, BASE_TABLES)
+    assert model_bench.stale_parameters(path, dict(BASE_SCALARS, g_rfb=5e-11), dict(BASE_TABLES)) == ["g_rfb"]
+    path = committed_file(tmp_path, dict(BASE_SCALARS, g_rfb=5e-11), BASE_TABLES)
+    assert model_bench.stale_parameters(path, dict(BASE_SCALARS), dict(BASE_TABLES)) == ["g_rfb"]
+
+
+def test_missing_or_garbled_committed_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        model_bench.stale_parameters(str(tmp_path / "absent.txt"), dict(BASE_SCALARS), dict(BASE_TABLES))
+    path = tmp_path / "garbled.txt"
+    path.write_text("cin 1e-11 extra\n")
+    with pytest.raises(model_bench.ModelError):
+        model_bench.stale_parameters(str(path), dict(BASE_SCALARS), dict(BASE_TABLES))
+
+
+def test_substitution_that_finds_nothing_fails():
+    print("editing a copied deck")
+    assert model_bench.substitute("ac dec 20 1 10meg\n", "ac dec 20 1 10meg", "ac dec 20 100 20k") == \
+        "ac dec 20 100 20k\n"
+    with pytest.raises(model_bench.ModelError):
+        model_bench.substitute("ac dec 10 1 10meg\n", "ac dec 20 1 10meg", "ac dec 20 100 20k")
+
+
 # Icarus runs of the model itself
 
 def icarus_model(tmp_path):
