@@ -45,7 +45,11 @@ cloadn outn 0 5p
 
 .control
 ac dec 20 10 1meg
-let gdb = db(v(outp)-v(outn))
+
+* sign the gain by its in-phase part
+* With CH_fb wired straight the .ac operating point is the loop's metastable
+* centre, where the magnitude still reads Cin/Cfb; only the sign shows it.
+let gdb = (2*pos(real(v(outp)-v(outn)))-1)*db(v(outp)-v(outn))
 meas ac gain_db find gdb at=1e3
 .endc
 .end
