@@ -50,6 +50,11 @@ meas ac mid_fast find gdb at=20e3
 let rel_fast = gdb-mid_fast
 meas ac f3_fast when rel_fast=-3 rise=1
 set f3_fast = $&f3_fast
+let gph = 180/pi*cph(v(outp)-v(outn))
+meas ac ph_mid_fast find gph at=20e3
+let lead = gph-ph_mid_fast
+meas ac lead_fast find lead at=$f3_fast
+set lead_fast = $&lead_fast
 
 * servo running, slow setting
 alter iitf dc=0
@@ -60,6 +65,11 @@ meas ac mid_slow find gdb at=20e3
 let rel_slow = gdb-mid_slow
 meas ac f3_slow when rel_slow=-3 rise=1
 set f3_slow = $&f3_slow
+let gph = 180/pi*cph(v(outp)-v(outn))
+meas ac ph_mid_slow find gph at=20e3
+let lead = gph-ph_mid_slow
+meas ac lead_slow find lead at=$f3_slow
+set lead_slow = $&lead_slow
 
 * servo held
 alter vhold dc=$&vsup
@@ -70,11 +80,24 @@ meas ac mid_held find gdb at=20e3
 let rel_held = gdb-mid_held
 meas ac f3_held when rel_held=-3 rise=1
 set f3_held = $&f3_held
+let gph = 180/pi*cph(v(outp)-v(outn))
+meas ac ph_mid_held find gph at=20e3
+let lead = gph-ph_mid_held
+meas ac lead_held find lead at=$f3_held
+set lead_held = $&lead_held
 
-let fc_fast_hz = $f3_fast - $f3_held
-let fc_slow_hz = $f3_slow - $f3_held
+* sign each corner by the phase lead at it
+* A servo of the right sign and Rfb each give a high-pass, whose phase leads
+* the midband's by 45 degrees at the corner. A servo of the wrong sign puts a
+* pole in the right half plane: the magnitude is alike, but the phase lags.
+* A corner whose phase lags is printed negative.
+let fc_fast_hz = (2*pos($lead_fast)-1)*($f3_fast - $f3_held)
+let fc_slow_hz = (2*pos($lead_slow)-1)*($f3_slow - $f3_held)
 echo "fc_fast_hz = $&fc_fast_hz"
 echo "fc_slow_hz = $&fc_slow_hz"
 echo "fc_held_hz = $f3_held"
+echo "lead_fast_deg = $lead_fast"
+echo "lead_slow_deg = $lead_slow"
+echo "lead_held_deg = $lead_held"
 .endc
 .end
