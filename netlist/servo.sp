@@ -22,7 +22,7 @@ xmpbc ib ib rb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xmpa vnb ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit, 0.5 uA
 xmna ra vnb sa vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit of every nmos source
 xrna sa vss vss sky130_fd_pr__res_high_po w=0.35 l=400 ; 400 kOhm unit degeneration
-xmnac vnb vnb ra vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copies the cascodes, so ra sits at the folding nodes' level
+xmnac vnb vnb ra vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; copies the cascodes, so ra sits at the folding nodes' level
 xmnd vpc vnb sd vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA into the cascode bias
 xrnd sd vss vss sky130_fd_pr__res_high_po w=0.35 l=400 ; unit degeneration
 xmpd vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak W/L leaves the sources 0.35 to 0.5 V
@@ -40,10 +40,10 @@ xml1 d1 vnb sl1 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4
 xrl1 sl1 vss vss sky130_fd_pr__res_high_po w=0.35 l=400 m=8 mult=8 ; 50 kOhm
 xml2 d2 vnb sl2 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 ; matches xml1
 xrl2 sl2 vss vss sky130_fd_pr__res_high_po w=0.35 l=400 m=8 mult=8 ; matches xrl1
-xmd1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5 ; 5 units, 0.42 uA
-xmd2 d2 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5 ; matches xmd1
-xmx1 d1 d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit, a fifth of the diode's gm
-xmx2 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xmx1
+xmd1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5 ; 5 units, 0.4 uA, standard Vt holds d1 high enough for xml1
+xmd2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5 mult=5 ; matches xmd1
+xmx1 d1 d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit, a fifth of the diode's gm
+xmx2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xmx1
 
 * second-stage pair, folded into the output branches, tail 2 uA
 * Each side's first-stage drain drives the far side's second-stage device,
@@ -57,10 +57,12 @@ xmn1 f1 vnb s1 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.
 xrn1 s1 vss vss sky130_fd_pr__res_high_po w=0.35 l=400 m=2 mult=2 ; 200 kOhm
 xmn2 f2 vnb s2 vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 ; matches xmn1
 xrn2 s2 vss vss sky130_fd_pr__res_high_po w=0.35 l=400 m=2 mult=2 ; matches xrn1
-* The lvt cascodes share the sinks' gate: the Vgs gap between the two device
-* types keeps the sinks saturated without a bias branch of their own.
-xmn3 op vnb f1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xmnac, 0.5 uA
-xmn4 on vnb f2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xmn3
+* The lvt cascodes share the sinks' gate, and the Vgs gap between the two
+* device types keeps the sinks saturated without a bias branch of their own.
+* The cascodes are wide so that they run in weak inversion at a low Vgs,
+* which leaves every unit 100 mV or more beyond vdsat at every corner.
+xmn3 op vnb f1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as xmnac, 0.5 uA in weak inversion
+xmn4 on vnb f2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xmn3
 
 * fixed pmos sources and their cascodes
 xmp3 pc1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit, 0.5 uA
@@ -86,12 +88,12 @@ xcs2 cms on sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=1 mult=1 mf=1 ; matches xcs1
 
 * common-mode amplifier, sense against vcm, degenerated nmos diode loads
 xmct ct ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 ; 2 units, 1 uA
-xmc1 vcd cms ct ct sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; weak inversion
-xmc2 cmo vcm ct ct sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches xmc1
-xmcc cmo cmo rc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xmnac, so rc sits at the folding nodes' level
+xmc1 vcd cms ct ct sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; weak inversion, short for a low Vsg that leaves xmct 100 mV at ss_cold
+xmc2 cmo vcm ct ct sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches xmc1
+xmcc cmo cmo rc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as xmnac, so rc sits at the folding nodes' level
 xmcn rc cmo sc vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit, copied 1:1 by xmn5 and xmn6
 xrcn sc vss vss sky130_fd_pr__res_high_po w=0.35 l=400 ; unit degeneration
-xmec vcd vcd re vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xmcc
+xmec vcd vcd re vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches xmcc
 xmen re vcd se vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xmcn
 xren se vss vss sky130_fd_pr__res_high_po w=0.35 l=400 ; matches xrcn
 
