@@ -10,7 +10,7 @@ xmnb1 vbtc vbn  vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=
 xmnb3 vbt  vbnc vbtc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, keeps vds near the replica's
 xmpt0 vbt  vbt  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ tail replica, 1/40 of tail
 xmnb2 vbpc vbn  vss  vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 uA for pmos cascode bias
-xmpc0 vbpc vbpc vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low w/l sets source headroom
+xmpc0 vbpc vbpc vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ w/l of 0.1 keeps xmp3 and xmp4 100 mV beyond vdsat
 xmpb2 vbnc ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=14 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 1.5 uA for nmos cascode bias
 xmnc0 vbnc vbnc vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=9 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low w/l sets folding node
 
