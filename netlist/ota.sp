@@ -22,8 +22,8 @@ xmp2  foldp vin tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=0.5 nf=8 ad=92.8 a
 * folding sinks
 xmn1  foldn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=26 l=8 nf=13 ad=4.06 as=4.06 pd=32.06 ps=32.06 $ fixed share, high overdrive, area for 1/f
 xmn2  foldp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=26 l=8 nf=13 ad=4.06 as=4.06 pd=32.06 ps=32.06 $ fixed share, high overdrive, area for 1/f
-xmn3  foldn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=8 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ steered share, 6x the cmfb diode for cm loop gain
-xmn4  foldp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=8 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ steered share, 6x the cmfb diode for cm loop gain
+xmn3  foldn cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=8 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ steered share, 18 uA from cmc for cm loop gain
+xmn4  foldp cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=8 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ steered share, 18 uA from cmc for cm loop gain
 
 * cascodes
 xmn5  von vbnc foldn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ gain against fold pole
