@@ -121,6 +121,20 @@ The gain bench passed with the feedback chopper wired straight
    now signs its figure by the in-phase part of the response, so the
    reversed loop reads -20.06 dB.
 
+The core gain and servo corner passed with a wrong feedback sign
+   ``core_gain`` read 20.04 dB with ``chfb_straight.patch`` applied, for the
+   reason above, and ``servo_corner`` read a fast corner of 572 Hz at tt
+   with hpp and hpn swapped at the servo's outputs (positive feedback). A
+   reversed servo puts the high-pass pole in the right half plane, so its
+   magnitude looks like a corner while its phase lags the midband's by
+   about 45 deg at the -3 dB point instead of leading by 45 deg.
+   ``core_gain`` now signs its gain as ``gain`` does, and ``servo_corner``
+   prints each corner with the sign of the phase lead at it. With the
+   faults applied the core reads -20.03 to -20.05 dB and the fast corner
+   -572, -556 and -550 Hz at tt, ss_cold and ff_hot (``signoff sim`` of
+   ``core_gain`` on the extracted core and of ``servo_corner`` on a patched
+   copy). The design reads 19.93 to 19.96 dB and 603, 574 and 635 Hz.
+
 The gain after reset missed 19.7 dB on one mismatch sample
    The ``gain_after_reset`` bench ran the servo through reset, which the
    clock logic never does. The integrator then started from its own offset
@@ -279,6 +293,16 @@ The noise stretch goal was missed at ff_hot
    falls from 63.2 to 61.2 deg, and the whole circuit's gain rises by
    0.04 dB. The transistors' large-signal THD at tt rises from -83.7 to
    -77.0 dB, now set by the second harmonic (HD2 -78.5 dB).
+
+The OTA's output sources had 54 mV beyond vdsat at ff_hot
+   The ``headroom`` bench gave xmp3 and xmp4 67, 75 and 54 mV of vds -
+   vdsat at rest at tt, ss_cold and ff_hot, and 50 mV at ff_hot with the
+   outputs at +-0.2 V per side. Their vsd is the Vsg of the cascode bias
+   diode xmpc0 less that of the cascodes xmp5 and xmp6. xmpc0 is now L = 5
+   instead of 4, which gives the sources 119 to 127 mV at rest and 112 mV
+   or more at the swing ends, and leaves the cascodes 57 to 75 mV at the
+   swing ends. With this change and the servo's below, gain, loop, noise
+   and core_gain moved by under 0.02 dB, 0.1 deg and 0.1 nV/rtHz.
 
 Choppers, pseudo-resistors and servo
 ------------------------------------
@@ -485,6 +509,32 @@ Large-signal THD at ff_hot is partly the drift removal
    not isolated. Halving the slow corner (Cint 10 pF) took it to -67.1 dB,
    and the OTA at 3 uA to -66.1 dB. The bench keeps the line, which errs on
    the pessimistic side.
+
+The servo's sinks had 20 to 71 mV beyond vdsat
+   The ``headroom`` bench gave the first-stage sinks xml1 and xml2 31 mV at
+   rest at ff_hot and 20 mV at full correction, every degenerated unit
+   66 to 71 mV at every corner, and the common-mode tail xmct 95 mV at
+   ss_cold. The first-stage drains sit one lvt diode Vgs above ground, of
+   which the 50 kOhm degeneration takes 0.2 V, and a unit's margin under an
+   lvt cascode on its own gate is the gap between the two thresholds less
+   the cascode's overdrive. The first-stage diodes and their cross-coupled
+   devices are now nfet_01v8 of the same size, the lvt cascodes (and the
+   diodes that copy them) are W = 16 instead of 4, and the common-mode pair
+   is L = 0.5 instead of 1. Every unit then keeps 114 mV or more at rest
+   and 102 mV at full correction, xml1 and xml2 129 mV or more. The servo
+   amplifier's phase margin is 62.5 to 65.9 deg, and the servo offset row
+   reads -2.74 to 2.88 mV (it read -2.43 to 2.90 mV). Diodes of W = 4,
+   L = 8 took the phase margin to 50.9 deg at tt and were dropped.
+
+Rint's input-end sinks leave saturation at the fast setting
+   At the fast setting each Rint cell's lvt diode needs 0.61 V of Vsg at
+   3.4 nA at ss_cold, so with an output at its 0.61 V low peak the gate
+   node, which is the drain of the cell's sink, sits about 25 mV above
+   ground. The first cells' sinks then read -5.8 mV of margin. No size in
+   the cell fixes it without changing Rint's range or its leakage at
+   ff_hot. The signal is measured at the slow setting, where the same sinks
+   keep 183 mV, so ``headroom`` judges Rint there and prints the fast
+   setting's margin as ``headroom_swing_fast_mv``.
 
 Clock logic
 -----------
