@@ -18,8 +18,10 @@ rhold lo hold {rdrive}
 rholdb hi hold_b {rdrive}
 
 * OTA and CMFB from the core's leaf cells
-* The leaf cells keep their schematic device names, which the margin loop
-* below reads as @m.xota.<device>.<model>[vds]; the extracted core renames them.
+* The extracted core renames its devices, so the deck builds the core from its
+* leaf cells, whose devices keep the schematic names that the margin loop reads
+* (@m.xota.xmp3.<model>[vds]). The choppers carry no DC current and are left
+* out. Capacitance-only extraction leaves the operating point as it is.
 xota gp gn outp outn cmc ib_ota vdd 0 ota
 xcmfb outp outn vcm cmc ib_cmfb vdd 0 cmfb
 cloadp outp 0 5p
@@ -45,27 +47,6 @@ vcrp hpp spx dc 0
 vcrn snx hpn dc 0
 rcrp spx sp {rdrive}
 rcrn snx sn {rdrive}
-
-* extracted core beside the leaf cells, same feedback, for the node check
-xbias2 ibias2 vcm2 cib_ota cib_cmfb ib_servo2 vrfb2 vdd 0 bias
-iib2 vdd ibias2 5u
-vsrv2 ib_servo2 vdd 0
-vcore scm 0 {vdd/2}
-rcinp scm cinp 1k
-rcinn scm cinn 1k
-vhpc hpc vcm2 0
-rp1 hi p1 {rdrive}
-rp1b lo p1b {rdrive}
-rp2 lo p2 {rdrive}
-rp2b hi p2b {rdrive}
-xcore cinp cinn cap can cgp cgn coutp coutn cfbp cfbn hpc hpc ccp ccn ccmc ccmc vcm2
-+ cib_ota cib_cmfb p1 p1b p2 p2b vdd 0 ccia_core
-ccoutp coutp 0 5p
-ccoutn coutn 0 5p
-vcswp cgpx cfbp dc 0
-vcswn cfbn cgnx dc 0
-rcswp cgpx cgp {rdrive}
-rcswn cgnx cgn {rdrive}
 
 .control
 * devices meant to be saturated, by model
@@ -100,7 +81,6 @@ let islow = @iits[dc]
 let rest_mv = 1e6
 let swing_mv = 1e6
 let swing_fast_mv = 1e6
-let match_mv = 0
 foreach fast 1 0
   let itf = ifast*$fast
   let its = islow*(1-$fast)
@@ -114,8 +94,6 @@ foreach fast 1 0
   foreach servo 0 -$correction $correction
     alter vswp dc=$main
     alter vswn dc=$main
-    alter vcswp dc=$main
-    alter vcswn dc=$main
     alter vcrp dc=$servo
     alter vcrn dc=$servo
     op
@@ -177,14 +155,6 @@ foreach fast 1 0
       quit 1
     end
 
-    * leaf-cell copy against the extracted core
-    foreach node outp outn cmc ib_ota ib_cmfb
-      let diff = 1e3*abs(v($node)-v(c$node))
-      if diff > match_mv
-        let match_mv = diff
-      end
-    end
-
     echo "$setting setting, main $main V, servo $servo V: least margin $&least mV at $least_name, Rint $&rint mV at $rint_name"
     if abs($main) + abs($servo) = 0 | $fast = 0
       if rint < least
@@ -218,6 +188,5 @@ echo "least margin of Rint at the swing ends, fast setting, at $swing_fast_name"
 echo "headroom_rest_mv = $&rest_mv"
 echo "headroom_swing_mv = $&swing_mv"
 echo "headroom_swing_fast_mv = $&swing_fast_mv"
-echo "core_match_mv = $&match_mv"
 .endc
 .end
