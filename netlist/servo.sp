@@ -8,7 +8,7 @@ xnet inp inn sp sn op on hpp hpn hold hold_b itune vcm vdd vss servo_network
 * Integrator amplifier: a gain stage on diode loads ahead of a folded cascode
 * with its own common-mode loop. The output on each side falls as that side's
 * gate rises. The folded cascode's output node is the dominant pole, with the
-* reservoirs behind the output switches as its load. The common-mode loop
+* network's 10 pF capacitors on op and on as its load. The common-mode loop
 * closes from cmo to cmi, which are split only so that a testbench can open it.
 * Every nmos current source is a degenerated unit (W=2 L=8 over 400 kOhm,
 * 0.5 uA, about 0.2 V across the resistor), which keeps the folding sinks'
