@@ -57,10 +57,12 @@ crossings: logic
 	  signoff sim bench/crossings.toml $$bench -j 3 | tee build/crossings/$$bench.log; \
 	done
 
-# Large-signal gain and THD at the three corners and both signs of sensor DC
+# Large-signal gain, THD and output DC at the three corners and both signs of
+# sensor DC, then 4 mismatch samples at tt
 large-signal: logic
 	@mkdir -p build/large_signal
 	signoff sim signoff/ccia.toml large_signal --corner tt,ss_cold,ff_hot --at vdc=-0.1,0.1 -j 3 | tee build/large_signal/large_signal.log
+	signoff sim signoff/ccia.toml large_signal --corner tt --at vdc=-0.1,0.1 --samples 4 -j 3 | tee build/large_signal/large_signal_mismatch.log
 
 # Review runs outside CI; each log is kept in build/reviews
 reviews: logic layout

@@ -1,13 +1,13 @@
-gain and distortion of 80 mVppd at 1 kHz on sensor DC, fast servo then slow
+gain, distortion and output DC of 80 mVppd at 1 kHz on sensor DC, through the servo handover
 .include $ROOT/netlist/ccia.sp
 .include $ROOT/bench/settings.inc
-.param trel=30u tchop=40u tslow=1.6m
+.param trel=30u tchop=40u
 .param servo_hold=0
 
-* supply and bias, tuning current steps from fast to slow at tslow
+* supply and bias, itune handed over from the fast to the slow setting
 vdd vdd 0 {vdd}
 iib vdd ibias 5u
-iit vdd itune pwl(0 {itune_fast} {tslow} {itune_fast} {tslow+1u} {itune_slow})
+.include $ROOT/bench/handover.inc
 
 * sensor: residual DC and 80 mVppd at 1 kHz, 1 kOhm per side at mid-supply
 vcm scm 0 {vdd/2}
@@ -31,25 +31,32 @@ cloadn outn 0 5p
 .save v(outp) v(outn)
 * Use KLU: sparse LU takes 1.7 times as long here. KLU breaks .noise, so noise decks keep sparse LU.
 .options klu
-.tran 50n 4m 0 200n
+.csparam window_start={measure_start}
+.tran 50n {measure_start+2m} 0 200n
 .control
 run
 
-* remove the slow servo's DC drift, a line through the two period means
-* The DC left when the setting steps at tslow decays over about 11 ms. Across
-* the window it is a ramp, whose Fourier terms would read as harmonics.
+* window of two periods from measure_start
+let t0 = window_start
+let t1 = window_start+1m
+let t2 = window_start+2m
+
+* output DC and its drift, a line through the two period means
+* The slow servo is still removing what the handover left. Across the window
+* that drift is a ramp, whose Fourier terms would read as harmonics, so the
+* line is subtracted first and printed as drift_mv.
 let vd0 = v(outp)-v(outn)
-meas tran mean1 avg vd0 from=2m to=3m
-meas tran mean2 avg vd0 from=3m to=4m
-let vd = vd0 - (mean1+mean2)/2 - (mean2-mean1)*(time-3m)/1m
+meas tran mean1 avg vd0 from=$&t0 to=$&t1
+meas tran mean2 avg vd0 from=$&t1 to=$&t2
+let vd = vd0 - (mean1+mean2)/2 - (mean2-mean1)*(time-t1)/1m
 
 * Fourier coefficients of harmonics 1 to 5 over two whole periods
 let k = 1
 while k <= 5
   let ws = vd*sin(2*pi*1e3*k*time)
   let wc = vd*cos(2*pi*1e3*k*time)
-  meas tran ints integ ws from=2m to=4m
-  meas tran intc integ wc from=2m to=4m
+  meas tran ints integ ws from=$&t0 to=$&t2
+  meas tran intc integ wc from=$&t0 to=$&t2
   let amp = sqrt(ints^2+intc^2)/1e-3
   if k = 1
     let a1 = amp
@@ -73,9 +80,7 @@ let large_signal_gain_db = 20*log10(a1/40m)
 let large_signal_thd_db = 20*log10(sqrt(a2^2+a3^2+a4^2+a5^2)/a1)
 let hd2_db = 20*log10(a2/a1)
 let hd3_db = 20*log10(a3/a1)
-meas tran out_dc_p avg v(outp) from=2m to=4m
-meas tran out_dc_n avg v(outn) from=2m to=4m
-let out_dc_mv = 1e3*(out_dc_p-out_dc_n)
+let out_dc_mv = 1e3*(mean1+mean2)/2
 let drift_mv = 1e3*(mean2-mean1)
 echo "large_signal_gain_db = $&large_signal_gain_db"
 echo "large_signal_thd_db = $&large_signal_thd_db"
