@@ -8,7 +8,7 @@ module ccia_model #(parameter string PARAMS = "params.txt", parameter integer SE
   (input real inp, input real inn,
    input logic p1, input logic p1b, input logic p2, input logic p2b,
    input logic rst_vg, input logic rst_vg_b, input logic hold, input logic hold_b,
-   input logic fast,            // servo setting: 1 fast, 0 slow
+   input real fast,             // servo setting: 1 fast, 0 slow, log of itune between them
    output real outp, output real outn);
 
     // Parameters from the block runs
@@ -57,6 +57,23 @@ module ccia_model #(parameter string PARAMS = "params.txt", parameter integer SE
         share = position - index;
         lookup = table_value[which*TABLE_SIZE + index]
                  + share * (table_value[which*TABLE_SIZE + index + 1] - table_value[which*TABLE_SIZE + index]);
+    endfunction
+
+    // Rint current at a setting between the two tables
+    // Interpolate geometrically, which is exact when the current goes as a
+    // power of itune, and linearly near zero where the two tables may differ
+    // in sign.
+    function automatic real rint_current(input real v, input real setting);
+        real i_fast, i_slow, polarity;
+        i_fast = lookup(RINT_FAST, v);
+        i_slow = lookup(RINT_SLOW, v);
+        polarity = i_fast > 0 ? 1.0 : -1.0;
+        if (setting >= 1.0) rint_current = i_fast;
+        else if (setting <= 0.0) rint_current = i_slow;
+        else if (i_fast * i_slow > 0)
+            rint_current = polarity * $exp(setting * $ln(polarity * i_fast)
+                                          + (1.0 - setting) * $ln(polarity * i_slow));
+        else rint_current = setting * i_fast + (1.0 - setting) * i_slow;
     endfunction
 
     function automatic int table_index(input string name);
@@ -166,7 +183,7 @@ module ccia_model #(parameter string PARAMS = "params.txt", parameter integer SE
 
         // servo: Rint onto Cint, clipped by the amplifier's transfer
         v_rint = (v_out - v_sum) / 2;
-        i_load = 2 * (fast ? lookup(RINT_FAST, v_rint) : lookup(RINT_SLOW, v_rint));
+        i_load = 2 * rint_current(v_rint, fast);
         if (hold) q_int = 0;
         else q_int = q_int + step * i_load;
         v_sum = lookup(SERVO_SUM, q_int / cint);

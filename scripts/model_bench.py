@@ -100,6 +100,47 @@ def bench_parameter(name):
     raise ModelError(f"bench/settings.inc: no parameter {name}")
 
 
+def handover_profile(path=None):
+    """itune points of the handover as (time, current), and the time that measurements start"""
+    path = path or os.path.join(ROOT, "bench/handover.inc")
+    with open(path) as handle:
+        lines = [line.split(";")[0].rstrip() for line in handle if not line.lstrip().startswith("*")]
+    text, parameters = "", {}
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0].lower() == "iit":
+            text = line
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                text += " " + more[1:]
+        if fields and fields[0].lower() == ".param":
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+                parameters[name] = spice_number(value)
+    match = re.search(r"pwl\s*\(([^)]*)\)", text, re.IGNORECASE)
+    if not match:
+        raise ModelError(f"{path}: no pwl source iit")
+    numbers = [spice_number(value) for value in match.group(1).split()]
+    if len(numbers) < 4 or len(numbers) % 2:
+        raise ModelError(f"{path}: the pwl needs pairs of time and current")
+    points = list(zip(numbers[0::2], numbers[1::2]))
+
+    # check the points against the two settings and the window parameter
+    if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise ModelError(f"{path}: the pwl times do not rise")
+    for (_, current), name in ((points[0], "itune_fast"), (points[-1], "itune_slow")):
+        if not math.isclose(current, bench_parameter(name), rel_tol=1e-6):
+            raise ModelError(f"{path}: the pwl does not end on {name}")
+    falling = [time for (time, current), later in zip(points, points[1:]) if later[1] < current]
+    if not math.isclose(parameters.get("handover_start", -1.0), falling[0], rel_tol=1e-6):
+        raise ModelError(f"{path}: handover_start is not where the pwl starts to fall")
+    if not math.isclose(parameters.get("handover_stop", -1.0), points[-1][0], rel_tol=1e-6):
+        raise ModelError(f"{path}: handover_stop is not the last pwl time")
+    if parameters.get("measure_start", -1.0) < points[-1][0]:
+        raise ModelError(f"{path}: measure_start is missing or before handover_stop")
+    return points, parameters["measure_start"]
+
+
 # Decks
 
 def deck_head(title, env):
@@ -630,9 +671,15 @@ def main(argv=None):
         coefficients, _ = sine_fit.fit(times, values, 1e3)
         model_gain = 20 * math.log10(math.hypot(coefficients[0], coefficients[1]) / 1e-3)
 
+        # large signal through the benches' own itune handover
+        profile, start = handover_profile()
+        handover = os.path.join(folder, "handover.txt")
+        with open(handover, "w") as handle:
+            handle.writelines(f"{time:.9e} {current:.9e}\n" for time, current in profile)
         large = run_model(binary, folder, "large", scalars, tables, mode="chop", vdd=vdd,
-                          vpk=20e-3, vdc=0.1, stop=4.0e6, every=SAMPLE_NS)
-        times, values = window(large, 2e-3, 4e-3)
+                          vpk=20e-3, vdc=0.1, stop=(start + 2e-3) * 1e9, every=SAMPLE_NS,
+                          handover=handover)
+        times, values = window(large, start, start + 2e-3)
         amplitudes = sine_fit.harmonics(times, values, 1e3, 5)
         distortion = sine_fit.distortion(amplitudes)
 

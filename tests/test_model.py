@@ -115,3 +115,91 @@ def test_bad_parameter_file_fails(tmp_path, what, text, message):
     result = run_icarus(binary, tmp_path)
     assert result.returncode != 0
     assert message in result.stdout + result.stderr
+
+
+# The itune handover shared by the large-signal bench and the model
+
+HANDOVER = """* test profile
+.param handover_start=1m handover_stop=2m measure_start=2.5m
+iit vdd itune pwl(0 28n 1m 28n 1.5m 5n
++ 2m 0.2n)
+"""
+
+
+def test_handover_of_the_benches():
+    print("reading bench/handover.inc")
+    points, start = model_bench.handover_profile()
+    assert start >= points[-1][0]
+    assert points[0] == (0.0, pytest.approx(model_bench.bench_parameter("itune_fast")))
+    assert points[-1][1] == pytest.approx(model_bench.bench_parameter("itune_slow"))
+    currents = [current for _, current in points]
+    assert currents == sorted(currents, reverse=True)
+    assert points[-1][0] > points[1][0] > 0
+
+
+def test_handover_points_in_order(tmp_path):
+    print("reading a handover of four points")
+    path = tmp_path / "handover.inc"
+    path.write_text(HANDOVER)
+    points, start = model_bench.handover_profile(str(path))
+    assert start == pytest.approx(2.5e-3)
+    assert [time for time, _ in points] == pytest.approx([0, 1e-3, 1.5e-3, 2e-3])
+    assert [current for _, current in points] == pytest.approx([28e-9, 28e-9, 5e-9, 0.2e-9])
+
+
+@pytest.mark.parametrize("what, old, new", [
+    ("a garbled current", "5n", "5x"),
+    ("an end off the slow setting", "0.2n)", "0.3n)"),
+    ("a start off the fast setting", "0 28n 1m", "0 20n 1m"),
+    ("times out of order", "1.5m 5n", "0.5m 5n"),
+    ("handover_stop off the last point", "handover_stop=2m", "handover_stop=2.5m"),
+    ("handover_start off the first fall", "handover_start=1m", "handover_start=0.5m"),
+    ("measurements before the end", "measure_start=2.5m", "measure_start=1.5m"),
+    ("no measure_start", " measure_start=2.5m", ""),
+    ("no pwl source", "iit vdd itune", "iib vdd itune"),
+    ("an odd count of numbers", "+ 2m 0.2n)", "+ 2m)"),
+])
+def test_bad_handover_fails(tmp_path, what, old, new):
+    print(f"reading a handover with {what}")
+    assert old in HANDOVER
+    path = tmp_path / "handover.inc"
+    path.write_text(HANDOVER.replace(old, new))
+    with pytest.raises(model_bench.ModelError):
+        model_bench.handover_profile(str(path))
+
+
+def test_missing_handover_fails(tmp_path):
+    with pytest.raises(OSError):
+        model_bench.handover_profile(str(tmp_path / "handover.inc"))
+
+
+def run_chopping(binary, folder, *extra):
+    shutil.copy(os.path.join(ROOT, "tests/cases/model_params_tt.txt"), folder / "params.txt")
+    return subprocess.run(["vvp", "-n", binary, "+mode=chop", "+stop=2000", "+tick=10",
+                           "+out=out.txt", *extra], cwd=folder, capture_output=True, text=True)
+
+
+def test_chopping_model_follows_a_handover(tmp_path):
+    print("running the chopping model for 2 us on a three-point handover")
+    (tmp_path / "handover.txt").write_text("0 2.8e-8\n1e-3 2.8e-8\n2e-3 2e-10\n")
+    result = run_chopping(icarus_model(tmp_path), tmp_path, "+handover=handover.txt")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert len((tmp_path / "out.txt").read_text().splitlines()) > 10
+
+
+@pytest.mark.parametrize("what, text, message", [
+    ("no handover", None, "needs +handover"),
+    ("times out of order", "0 2.8e-8\n2e-3 1e-9\n1e-3 2e-10\n", "bad point"),
+    ("a garbled current", "0 2.8e-8\n1e-3 2e-10x\n", "bad point"),
+    ("one setting only", "0 2.8e-8\n1e-3 2.8e-8\n", "does not go"),
+])
+def test_chopping_model_with_a_bad_handover_fails(tmp_path, what, text, message):
+    print(f"running the chopping model with {what}")
+    binary = icarus_model(tmp_path)
+    extra = []
+    if text is not None:
+        (tmp_path / "handover.txt").write_text(text)
+        extra = ["+handover=handover.txt"]
+    result = run_chopping(binary, tmp_path, *extra)
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
