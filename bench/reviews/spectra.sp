@@ -34,9 +34,10 @@ xdut inp inn outp outn p1 p1b p2 p2b rst_vg rst_vg_b hold hold_b ibias itune
 cloadp outp 0 5p
 cloadn outn 0 5p
 
+.csparam itune_ratio={itune_fast/itune_slow}
 .control
 * gain at both servo settings
-let fast = @iit[dc]*55
+let fast = @iit[dc]*itune_ratio
 ac dec 20 1 10meg
 let gain_slow_db = db(v(outp)-v(outn))
 set slow_plot = $curplot
@@ -49,7 +50,7 @@ set wr_vecnames
 wrdata spectra_gain.txt gain_slow_db gain_fast_db
 
 * input-referred noise density, slow setting
-alter iit dc=$&fast/55
+alter iit dc=$&fast/itune_ratio
 noise v(outp,outn) vin dec 20 100 1meg 1
 setplot previous
 wrdata spectra_noise.txt inoise_spectrum
