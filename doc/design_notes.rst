@@ -486,6 +486,45 @@ Large-signal THD at ff_hot is partly the drift removal
    and the OTA at 3 uA to -66.1 dB. The bench keeps the line, which errs on
    the pessimistic side.
 
+The step to the slow setting left the tracked signal as output DC
+   At the fast setting the servo follows part of the 1 kHz signal, and a
+   step of itune from 28 nA to 0.2 nA froze the value that it held at that
+   instant. ``large_signal`` read -59.5 mV of output DC at +100 mV at tt,
+   and -57.6 to -78.6 mV on 4 mismatch samples of either sign, which the
+   slow servo takes tens of milliseconds to remove. itune now falls over
+   three signal periods once the fast servo has settled
+   (``bench/handover.inc``): 28 nA until 1 ms, then down to 0.2 nA at 4 ms,
+   with the log of the current falling as the 1.5th power of the time, in
+   12 PWL segments. A first-order servo loop, worst over the signal's
+   phase, leaves 22 mV of the 400 mV output after a geometric ramp over
+   2 ms, 5.7 mV after one over 3 ms, and 0.7 mV after the 1.5th power over
+   3 ms, which holds the corner high for longer so that the servo still
+   removes what the early part of the ramp leaves. On the extracted core
+   ``large_signal`` now reads 3.5 to 4.2 mV of output DC at the three
+   corners, with the sign of the sensor DC, which is what the servo's finite
+   DC gain leaves. On 4 mismatch samples at tt it reads 1.96 to 6.04 mV at
+   +100 mV and -6.81 to 0.10 mV at -100 mV.
+
+The servo's tuning bias settles after itune stops moving
+   At 0.2 nA the itune node, which carries the gates of the Rint cells'
+   sinks, settles for about 0.5 ms at tt and 1 ms at ff_hot after itune
+   stops moving, and the servo corner moves while it does. A window that
+   starts within that time reads a second harmonic. Copies of
+   ``large_signal`` at +100 mV were run to 8.5 or 10 ms and measured with
+   the bench's line and Fourier terms over windows that start every 0.5 ms.
+   At tt, with the ramp ending at 4.5 ms, the window from 4.5 ms read
+   -69.3 dB of THD (HD2 -71.9 dB), and every window from 5.0 ms on -82.2 to
+   -82.8 dB. The step at 1.6 ms that the bench used before did the same at
+   ff_hot: its window from 2 ms read -66.7 dB (HD2 -67.3 dB), the -66.1 dB
+   of ``make large-signal``, and the window from 2.5 ms -74.9 dB (HD2
+   -76.3 dB). This settling, not the amplifier, was the second harmonic at
+   ff_hot that the entry above could not place. The bench and the model now
+   measure from ``measure_start``, 0.5 ms after the ramp ends, where
+   ``large_signal`` reads -73.3 to -80.5 dB at the three corners and both
+   signs. At ss_cold every window from 4.5 ms to 6.5 ms reads -74.7 to
+   -75.0 dB, so the -73.3 dB there is the amplifier's own distortion, with
+   HD2 and HD3 near -77 dB.
+
 Clock logic
 -----------
 
