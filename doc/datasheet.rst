@@ -138,18 +138,75 @@ within that leakage over temperature.
 Intended sequence
 ~~~~~~~~~~~~~~~~~
 
-#. Hold ``rst_n`` low while the supply, ``ibias`` and the sensor settle, and
-   switch sensors only under reset.
+#. Hold ``rst_n`` low while the supply rises, and while ``ibias`` and the
+   sensor settle. The clock logic has no power-on reset, so it must see
+   ``rst_n`` low before it runs. Switch sensors only under reset.
 #. Release ``rst_n`` with ``chop_en`` high and ``itune`` at the fast
    setting. Chopping starts about five clock periods later.
-#. Keep the fast setting for at least 4 ms, after which +-100 mV of sensor
-   DC is within 10 mV at the output.
-#. Change ``itune`` to the slow setting and measure. The correction that was
-   reached is kept and drifts with the slow corner (about 15 Hz at tt).
+#. Hand over to the slow setting with the itune profile of
+   `Servo handover`_, starting at least 1 ms after the release (4 ms
+   takes +-100 mV of sensor DC within 10 mV at the fast setting alone).
+#. Measure from 0.5 ms after the profile ends. The correction reached is
+   kept and follows the slow corner from then on.
 
 To switch sensors again, go back to step 1. Holding the servo with
 ``servo_hold`` freezes nothing: it disconnects the correction, so the
 output then carries the sensor's DC times ten.
+
+Servo handover
+~~~~~~~~~~~~~~
+
+At the fast setting the servo follows part of the signal itself (about
+600 Hz against a 1 kHz signal), so a step of ``itune`` to the slow setting
+freezes the instantaneous value of that signal in the integrator and leaves
+it at the output as DC: -59.5 mV on a 400 mV-peak output at tt, which the
+slow servo takes tens of milliseconds to remove. Lower ``itune`` over
+several signal periods instead, with the log of the current falling as the
+1.5th power of the time. The benches and the model use exactly this
+profile (``bench/handover.inc``), from 1 ms after reset release:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after start (ms)
+     - 0
+     - 0.25
+     - 0.5
+     - 0.75
+     - 1.0
+     - 1.25
+     - 1.5
+     - 1.75
+     - 2.0
+     - 2.25
+     - 2.5
+     - 2.75
+     - 3.0
+   * - itune (nA)
+     - 28
+     - 24.86
+     - 20
+     - 15.1
+     - 10.82
+     - 7.412
+     - 4.88
+     - 3.097
+     - 1.901
+     - 1.13
+     - 0.6524
+     - 0.3661
+     - 0.2
+
+The points follow itune = 28 nA x (0.2 / 28)^(u^1.5), with u the time since
+the start over 3 ms, and the source interpolates linearly between them. The
+servo corner then stays high long enough to remove what the start of the
+ramp leaves. A first-order servo loop, worst over the signal's phase, keeps
+0.7 mV of a 400 mV output with this profile, 5.7 mV with a geometric ramp
+over the same 3 ms, and 22 mV with one over 2 ms. On transistors the
+profile leaves 3.5 to 4.2 mV of output DC at the three corners, with the
+sign of the sensor DC (`Large signal`_). The profile spans three periods of
+a 1 kHz signal, and what it leaves depends on that count, so for a lower
+signal frequency stretch it to three of its periods. Only 1 kHz was run.
 
 Reset and start-up
 ~~~~~~~~~~~~~~~~~~
@@ -537,14 +594,16 @@ Large signal
 ------------
 
 With 80 mVppd at 1 kHz on +-100 mV of sensor DC, after reset, settled at the
-fast servo setting until 1.6 ms and measured at the slow one over the two
-whole periods from 2 to 4 ms, the amplifier keeps its gain and stays under
--60 dB of THD (harmonics 2 to 5). The ``large_signal`` bench removes the slow
-servo's DC drift (the correction frozen when the setting changes) as a
-straight line before the Fourier integrals. Figures are on the extracted
-core, from ``make large-signal`` (``signoff sim signoff/ccia.toml
-large_signal`` at the three corners and both signs of DC) on the present
-netlists:
+fast servo setting and handed over to the slow one by the itune profile of
+`Servo handover`_, the amplifier keeps its gain, stays under -60 dB of THD
+(harmonics 2 to 5) and leaves a few millivolts of output DC. The
+``large_signal`` bench measures over the two whole periods from 4.5 to
+6.5 ms. It removes a straight line through the two period means before the
+Fourier integrals, and prints that line's rise (``drift_mv``) beside the
+output DC (``out_dc_mv``), the mean over the window. Gain, THD and output
+DC at +100 mV are rows at the three corners. The figures below are on the
+extracted core, from ``signoff sim signoff/ccia.toml large_signal`` at the
+three corners and both signs of DC (the runs of ``make large-signal``):
 
 .. list-table::
    :header-rows: 1
@@ -554,46 +613,65 @@ netlists:
      - THD (dB)
      - HD2 (dB)
      - HD3 (dB)
+     - Output DC (mV)
+     - Drift (mV)
    * - tt, +100 mV
      - 19.83
-     - -77.0
-     - -78.5
-     - -82.7
+     - -79.5
+     - -82.4
+     - -83.2
+     - 3.83
+     - 0.045
    * - tt, -100 mV
      - 19.83
-     - -80.1
-     - -94.4
-     - -80.7
+     - -80.5
+     - -83.3
+     - -84.5
+     - -3.53
+     - -0.015
    * - ss_cold, +100 mV
      - 19.84
-     - -69.5
-     - -70.3
-     - -78.9
+     - -73.3
+     - -76.6
+     - -76.2
+     - 4.24
+     - 0.039
    * - ss_cold, -100 mV
      - 19.84
-     - -75.0
-     - -83.1
-     - -75.9
+     - -73.3
+     - -76.7
+     - -76.1
+     - -3.88
+     - -0.037
    * - ff_hot, +100 mV
      - 19.82
-     - -66.1
-     - -66.7
-     - -79.8
+     - -76.8
+     - -88.0
+     - -77.9
+     - 3.57
+     - 0.055
    * - ff_hot, -100 mV
-     - 19.81
-     - -68.2
-     - -69.2
-     - -81.4
+     - 19.82
+     - -76.0
+     - -81.1
+     - -77.7
+     - -3.51
+     - 0.014
 
-With +100 mV of sensor DC the second harmonic dominates at every corner. Its
-source has not been isolated; with the OTA biased at 2 uA instead of 3 uA
-the same runs read -83.7, -70.9 and -67.1 dB at tt, ss_cold and ff_hot. Part of it is the drift removal: the correction frozen at the
-change of setting decays with the slow corner, so the drift is curved over
-the window. With Cint at 5 pF the slow corner was near 80 Hz at ff_hot and
-the same run read -61.8 dB (HD2 -62.7 dB), against -63.7 dB for a fit with
-an exponential drift on the same waveform; halving the slow corner gave
--67.1 dB. With the servo held and no sensor DC, the main path
-alone gave 19.79 dB and -102.6 dB of THD (HD3 -105.9 dB) at tt.
+The output DC takes the sign of the sensor DC and stays near 4 mV: a copy of
+the bench at tt run to 20 ms moved it only from 3.81 to 4.02 mV. Four
+mismatch samples at tt (``--samples 4``) read 1.96 to 6.04 mV at +100 mV and
+-6.81 to 0.10 mV at -100 mV, with 19.83 dB and -77.9 dB of THD or better.
+Four samples are too few for a 3-sigma figure.
+
+The servo's tuning bias settles for about 0.5 ms at tt and 1 ms at ff_hot
+after itune stops moving, and a window that starts within that time reads a
+second harmonic, so the window starts 0.5 ms after the handover ends. The
+-66.1 dB that the earlier bench read at ff_hot, 0.4 ms after a step of the
+setting, was this settling. At ss_cold every window from 4.5 to 6.5 ms reads
+-74.7 to -75.0 dB, so -73.3 dB there is the amplifier's own distortion.
+With the servo held and no sensor DC, the main path alone gave 19.79 dB and
+-102.6 dB of THD (HD3 -105.9 dB) at tt.
 
 Model
 -----

@@ -182,7 +182,7 @@ Longer records run outside CI and keep their logs in `build/`:
 | chop_en, phase | input | chop_en low holds the choppers static in the phase that `phase` selects (0: phase 1) and holds the servo |
 | servo_hold | input | high holds the servo at zero correction |
 | ibias | input | 5 uA into the chip |
-| itune | input | servo tuning current into the chip: 28 nA fast (corner about 600 Hz at tt), 0.2 nA slow (about 7 Hz at tt); 0.05 to 40 nA in use, and 21 pA of leakage moves the slow corner by 10% |
+| itune | input | servo tuning current into the chip: 28 nA fast (corner about 600 Hz at tt), 0.2 nA slow (about 7 Hz at tt), lowered from one to the other over 3 ms by the profile of the datasheet's "Servo handover"; 0.05 to 40 nA in use, and 21 pA of leakage moves the slow corner by 10% |
 
 After `rst_n` rises, the logic keeps vg tied for two more clock periods,
 releases it with every chopper gate still on for one period, and then starts
