@@ -32,7 +32,9 @@ the per-side capacitance between nodes, as in ``netlist/ccia.sp``:
   ``rst_vg`` ties vg to VCM.
 - Rfb is a conductance from the feedback node to vg.
 - The servo integrates Rint's current onto Cint. Rint is a table of current
-  against voltage per side at each setting (``fast``). The summing node
+  against voltage per side at each setting. Between the settings the
+  current is interpolated geometrically in the log of itune (``fast``), as
+  the stack's subthreshold devices follow it. The summing node
   follows from the charge on Cint through the servo amplifier's swept
   transfer, so the output clips at the amplifier's swing. The output reaches
   the reservoir through the 100 kOhm isolation resistor. While ``hold`` is
@@ -66,8 +68,9 @@ Ports
      - input
      - high holds the servo at zero correction
    * - fast
-     - input
-     - servo setting, 1 fast (itune 28 nA), 0 slow (0.2 nA)
+     - input, real
+     - servo setting: 1 fast (itune 28 nA), 0 slow (0.2 nA), and between
+       them ln(itune / 0.2 nA) / ln(140)
    * - outp, outn
      - output, real
      - outputs, common mode VDD/2
@@ -105,10 +108,11 @@ After the block runs it runs the transistors' static .ac gain of ccia at
   20 ns step, fitted from 0.1 to 2.1 ms by ``scripts/sine_fit.py``, gives
   ``model.gain_db`` and ``model.gain_error_db``;
 - 80 mVppd at 1 kHz on 100 mV of sensor DC with the phase drive of
-  ``bench/chopping.inc``, fast servo until 1.6 ms and slow after, 10 ns step,
-  gives ``model.thd_db`` (harmonics 2 to 5), ``model.hd2_db`` and
+  ``bench/chopping.inc``, the itune handover of ``bench/handover.inc`` (read
+  from that file, and checked against the two settings), 10 ns step, gives
+  ``model.thd_db`` (harmonics 2 to 5), ``model.hd2_db`` and
   ``model.hd3_db`` from a joint fit of harmonics 1 to 5, offset and drift
-  over 2 to 4 ms.
+  over the two periods from ``measure_start`` (4.5 to 6.5 ms).
 
 At tt the bench also reads ``tests/cases/model_params_tt.txt``, the
 parameter file of the clock logic's testbench, and prints how many of its
