@@ -530,11 +530,70 @@ Rint's input-end sinks leave saturation at the fast setting
    At the fast setting each Rint cell's lvt diode needs 0.61 V of Vsg at
    3.4 nA at ss_cold, so with an output at its 0.61 V low peak the gate
    node, which is the drain of the cell's sink, sits about 25 mV above
-   ground. The first cells' sinks then read -5.8 mV of margin. No size in
-   the cell fixes it without changing Rint's range or its leakage at
-   ff_hot. The signal is measured at the slow setting, where the same sinks
-   keep 183 mV, so ``headroom`` judges Rint there and prints the fast
-   setting's margin as ``headroom_swing_fast_mv``.
+   ground. The first cells' sinks then read -5.8 mV of margin. The signal
+   is measured at the slow setting, where the same sinks keep 183 mV.
+
+   Three changes were tried on a scratch copy of the cell and none was
+   taken:
+
+   1. Lower density in xd and xr with their ratio kept, either wider
+      (W = 8, L = 8) or shorter (W = 1, L = 2).
+   2. Density graded along the stack: W = 12, 8, 6, 4, 3 and 2 in the six
+      cells next to the input and W = 1 in the other eight, L = 8
+      throughout.
+   3. Sinks and their reference (xsnk, xmt1, xmt2) of nfet_01v8_lvt.
+
+   ``headroom``, ``servo_corner``, ``rint_sweep`` and
+   ``servo_noise_inband`` were run at the three corners, ``servo``,
+   ``servo_loop`` and ``servo_offset`` at tt and ff_hot (the offset at tt
+   only):
+
+   =============================== ============== ============== ============== ============== ==============
+   Figure                          Cell as is     W = 8, L = 8   W = 1, L = 2   Graded         lvt sinks
+   =============================== ============== ============== ============== ============== ==============
+   Fast margin at ss_cold (mV)     -5.8           50.3           65.6           66.9           -3.2
+   Fast corner (Hz)                603/574/635    787/737/857    580/497/711    643/598/691    485/393/561
+   Slow corner, tt and ff_hot (Hz) 7.4/39.9       7.8/124        6.3/155        7.4/51.2       8.1/40.6
+   Fast chord/incremental, tt (%)  2.0/3.2        4.1/7.6        2.3/4.8        13.2/25.0      5.5/12.0
+   Same at ss_cold (%)             6.1/16.7       8.0/15.0       4.3/6.9        11.5/20.2      7.8/17.0
+   Same at ff_hot (%)              1.8/3.7        2.5/4.7        2.4/5.0        14.5/28.2      4.7/10.2
+   Slow chord/incremental, tt (%)  1.2/2.0        1.7/2.7        4.8/9.7        4.6/9.6        3.2/6.0
+   Servo noise at 1 kHz (nV/rtHz)  16.9/15.0/25.5 18.8/16.2/39.1 16.3/14.5/39.0 16.9/14.9/27.5 17.0/15.0/25.7
+   Output DC at +-100 mV (mV)      2.04           2.46           1.86           2.00           2.02
+   Servo phase margin (deg)        62.5           62.6           62.4           62.5           62.4
+   Servo offset, 3 sigma (mV)      2.88           2.88           2.88           2.88           2.88
+   =============================== ============== ============== ============== ============== ==============
+
+   Three figures in a cell are tt, ss_cold and ff_hot. Output DC and phase
+   margin are the worse of tt and ff_hot. The lvt sinks' margin comes from
+   a scratch copy of ``headroom`` that reads their model.
+
+   Both lower densities lift the gate node enough, but they raise Rint's
+   floor at the slow setting at ff_hot. There each diode is fed 25 pA,
+   which it carries at only 5.5 mV of Vsg (an operating point of one stack
+   side), where its current is limited by its equally small Vsd. A
+   diode-connected device cannot go to a negative Vsg, so the stack devices
+   beside it conduct at that bias whatever itune is, and that conduction
+   grows with W/L. The slow corner at ff_hot went from 39.9 Hz to 124 and
+   155 Hz and the servo's in-band noise there from 25.5 to 39 nV/rtHz.
+
+   The graded stack keeps the floor near its present value, but cells of
+   unequal conductance no longer divide the swing as the ladder does. The
+   taps then leave the devices' middles and the chord deviation at the fast
+   setting rises to 11 to 15% (72% at the slow setting at ff_hot). A split
+   of itune that differs from cell to cell would unbalance the cells in
+   the same way, so it was not run.
+
+   The lvt sinks gained 2.6 mV, because a sink in weak inversion has a
+   vdsat set by UT rather than by its threshold (30.5 mV against 30.9 mV at
+   ss_cold). Their copies of itune also changed Rint, and the fast corner
+   fell to 393 Hz at ss_cold.
+
+   The cell is kept. Lifting the gate node at ss_cold without raising the
+   floor at ff_hot needs a reference that stays saturated at a negative
+   Vsg, which a diode cannot do. ``headroom`` therefore judges Rint at the
+   slow setting and prints the fast setting's margin as
+   ``headroom_swing_fast_mv``.
 
 Clock logic
 -----------
