@@ -71,11 +71,10 @@ set cells = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 )
 set swing = 0.2
 set correction = 0.26
 
-* Rint's current sources are judged at the swing ends at the slow setting
-* only, where the signal is measured. At the fast setting the lvt diode above
-* each sink needs about 0.61 V at ss_cold, so at a 0.61 V low peak the
-* input-end sinks fall into triode. That margin is printed, not judged, as
-* headroom_swing_fast_mv.
+* Rint's current sources at the swing ends are printed apart for each setting.
+* At the fast setting the lvt diode above each sink needs about 0.61 V at
+* ss_cold, so at a 0.61 V low peak the input-end sinks fall into triode; that
+* margin, headroom_swing_fast_mv, has its own row.
 let ifast = @iitf[dc]
 let islow = @iits[dc]
 let rest_mv = 1e6
