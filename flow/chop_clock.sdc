@@ -2,7 +2,9 @@
 
 set period 10000.0
 set inputs [list [get_ports rst_n] [get_ports chop_en] [get_ports phase] [get_ports servo_hold]]
-set gate_lines [list [get_ports p1] [get_ports p1b] [get_ports p2] [get_ports p2b]]
+set input_side_lines [list [get_ports p1_in] [get_ports p1b_in] [get_ports p2_in] [get_ports p2b_in]]
+set output_side_lines [list [get_ports p1_out] [get_ports p1b_out] [get_ports p2_out] [get_ports p2b_out]]
+set gate_lines [concat $input_side_lines $output_side_lines]
 set flag_lines [list [get_ports rst_vg] [get_ports rst_vg_b] [get_ports hold] [get_ports hold_b]]
 
 # Clock
@@ -11,9 +13,13 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # Drive and load the ports
-# Each phase line carries the gates of four choppers, about 1.1 pF, and 60 fF of wire.
+# Each line is loaded with the whole gate capacitance of its choppers as if every device
+# were inverted at once (0.57 pF for CH_in and CH_hp, 0.44 pF for CH_out and CH_fb), which
+# is more than the line takes at any point of its swing. The core's bus adds up to 76 fF
+# (extracted) and the route to the core 60 fF.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat [list [get_ports clk]] $inputs]
-set_load 1.16 $gate_lines
+set_load 0.71 $input_side_lines
+set_load 0.57 $output_side_lines
 set_load 0.1 $flag_lines
 
 # Time the inputs

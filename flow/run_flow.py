@@ -118,34 +118,75 @@ def kit_drc(run_dir):
     return text.count("<item>")
 
 
-def timing(run_dir, corner, liberty):
-    env = dict(os.environ, FLOW_LIBERTY=liberty, FLOW_RESULTS=RESULTS)
-    log = f"timing_{corner}.log"
-    run(["sta", "-no_init", "-exit", os.path.join(FLOW_DIR, "timing.tcl")], run_dir, log, env)
-    text = read(os.path.join(run_dir, log))
+SECTIONS = ["disabled edges", "constraint checks", "worst paths", "electrical checks"]
+ELECTRICAL_HEADER = re.compile(r"^(max slew|max capacitance|max fanout|Pin\s+Limit\s+\w+\s+Slack|-+)$")
+ELECTRICAL_ROW = re.compile(r"^\S+\s+-?[0-9.]+\s+-?[0-9.]+\s+-?[0-9.]+ \((VIOLATED|MET)\)$")
+
+
+def sections(text, log):
+    found = {}
+    current = None
+    for line in text.splitlines():
+        if line.strip() in SECTIONS:
+            current = line.strip()
+            found[current] = []
+        elif current is not None:
+            found[current].append(line)
+    missing = [name for name in SECTIONS if name not in found]
+    if missing:
+        raise FlowError(f"{log}: no {', '.join(missing)} section")
+    return found
+
+
+def parse_timing(text, log):
+    """Slacks and the violations in one corner's timing log."""
+    found = sections(text, log)
 
     # Count the loops that the timer cuts itself
     # Such a cut, for example behind a renamed NOR, drops paths without a word, so each
     # counts as a violation.
     loop_cuts = 0
-    for line in text.splitlines():
+    for line in found["disabled edges"]:
         if re.search(r"\bloop$", line) and "constraint" not in line:
             say(f"{log}: a loop is cut by the timer, not by the SDC: {line}")
             loop_cuts += 1
-    # Check that every endpoint is constrained
-    if re.search(r"unconstrained endpoint|unclocked|no clock", text):
-        raise FlowError(f"{log}: check_setup found unconstrained or unclocked endpoints")
+
+    # Count every line of check_setup
+    # It prints nothing for a clean design, so any line is a finding, read or not.
+    setup_findings = [line for line in found["constraint checks"] if line.strip()]
+    for line in setup_findings:
+        say(f"{log}: check_setup: {line.strip()}")
+
+    # Count the slew and capacitance violators
+    electrical = 0
+    for line in found["electrical checks"]:
+        line = line.strip()
+        if not line or ELECTRICAL_HEADER.match(line) or re.match(r"^(setup|hold)_slack_ns = ", line):
+            continue
+        row = ELECTRICAL_ROW.match(line)
+        if not row:
+            raise FlowError(f"{log}: unparsed line in the electrical checks: {line}")
+        if row.group(1) == "VIOLATED":
+            say(f"{log}: {line}")
+            electrical += 1
 
     slacks = []
     for name in ("setup_slack_ns", "hold_slack_ns"):
-        found = re.search(rf"^{name} = (-?[0-9.]+)$", text, flags=re.M)
-        if not found:
+        value = re.search(rf"^{name} = (-?[0-9.]+)$", text, flags=re.M)
+        if not value:
             raise FlowError(f"no {name} in {log}")
-        slacks.append(float(found.group(1)))
-    electrical = text.split("electrical checks", 1)[-1].count("(VIOLATED)")
+        slacks.append(float(value.group(1)))
+    return slacks, loop_cuts + len(setup_findings) + electrical, electrical
+
+
+def timing(run_dir, corner, liberty):
+    env = dict(os.environ, FLOW_LIBERTY=liberty, FLOW_RESULTS=RESULTS)
+    log = f"timing_{corner}.log"
+    run(["sta", "-no_init", "-exit", os.path.join(FLOW_DIR, "timing.tcl")], run_dir, log, env)
+    slacks, violations, electrical = parse_timing(read(os.path.join(run_dir, log)), log)
     say(f"{corner} corner: setup {slacks[0]:.3f} ns, hold {slacks[1]:.3f} ns, "
-        f"{electrical} slew or capacitance violations")
-    return min(slacks), loop_cuts
+        f"{electrical} slew or capacitance violations, {violations} in all")
+    return min(slacks), violations
 
 
 def main():
@@ -192,7 +233,7 @@ def main():
         timed = {corner: timing(run_dir, corner, os.path.join(lib_dir, f"sky130_fd_sc_hd__{view}.lib"))
                  for corner, view in CORNERS.items()}
         slack = {corner: value for corner, (value, _) in timed.items()}
-        loop_cuts = max(cuts for _, cuts in timed.values())
+        timing_violations = sum(count for _, count in timed.values())
 
         if args.netlist:
             shutil.copyfile(os.path.join(run_dir, RESULTS, "6_final.v"), args.netlist)
@@ -200,7 +241,7 @@ def main():
     except (FlowError, OSError) as error:
         sys.exit(f"run_flow: error: {error}")
 
-    print(f"violations = {routing + antenna + drc + changed + loop_cuts}")
+    print(f"violations = {routing + antenna + drc + changed + timing_violations}")
     print(f"slack_slow_ns = {slack['slow']:.4f}")
     print(f"slack_fast_ns = {slack['fast']:.4f}")
 

@@ -14,10 +14,13 @@ set_timing_derate -late 1.05
 
 # Check the constraints
 # Loops left to the timer, or unclocked registers, would leave paths out of the slack.
+puts "disabled edges"
 report_disabled_edges
+puts "constraint checks"
 check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks
 
 # Report the worst paths
+puts "worst paths"
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
 

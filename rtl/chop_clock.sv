@@ -6,10 +6,14 @@ module chop_clock (
     input  wire chop_en,
     input  wire phase,
     input  wire servo_hold,
-    output wire p1,
-    output wire p1b,
-    output wire p2,
-    output wire p2b,
+    output wire p1_in,
+    output wire p1b_in,
+    output wire p2_in,
+    output wire p2b_in,
+    output wire p1_out,
+    output wire p1b_out,
+    output wire p2_out,
+    output wire p2b_out,
     output wire rst_vg,
     output wire rst_vg_b,
     output wire hold,
@@ -18,10 +22,6 @@ module chop_clock (
 
     // The chain sets the dead time between one phase falling and the other rising.
     localparam int DELAY_CELLS = 32;
-
-    localparam logic [1:0] STEP_VG_1 = 2'd0;
-    localparam logic [1:0] STEP_VG_2 = 2'd1;
-    localparam logic [1:0] STEP_DONE = 2'd3;
 
     // Buffer the clock
     // The pin arrives from off the block with edges of a few ns, so one buffer gives
@@ -53,42 +53,34 @@ module chop_clock (
     wire enable_rise = enable_q & ~enable_d;
 
     // Step through the start sequence
-    logic [1:0] step;
-    logic [1:0] step_next;
-
-    always_comb begin
-        if (!ready || enable_rise)
-            step_next = STEP_VG_1;
-        else if (step != STEP_DONE)
-            step_next = step + 2'd1;
-        else
-            step_next = STEP_DONE;
-    end
-
-    always_ff @(posedge clk_buf or negedge rst_n)
-        if (!rst_n) step <= STEP_VG_1;
-        else        step <= step_next;
-
-    // Register the all-on and vg reset flags
-    logic all_on;
+    // The sequence is a thermometer code (011, 111, 101, 100 in vg_first, vg_reset, all_on)
+    // whose bits drive the vg reset and all-on lines directly. A code or select that normal
+    // operation never holds restarts the sequence, so no power-up state can start chopping
+    // before vg has been reset.
+    logic vg_first;
     logic vg_reset;
+    logic all_on;
+    logic select;
+
+    wire code_valid = {vg_first, vg_reset, all_on} == 3'b011 ||
+                      {vg_first, vg_reset, all_on} == 3'b111 ||
+                      {vg_first, vg_reset, all_on} == 3'b101 ||
+                      {vg_first, vg_reset, all_on} == 3'b100;
+    wire restart = !(ready && sync_first) || enable_rise || !code_valid || (select && all_on);
 
     always_ff @(posedge clk_buf or negedge rst_n)
-        if (!rst_n) begin
-            all_on   <= 1'b1;
-            vg_reset <= 1'b1;
-        end else begin
-            all_on   <= step_next != STEP_DONE;
-            vg_reset <= step_next == STEP_VG_1 || step_next == STEP_VG_2;
-        end
+        if (!rst_n)       {vg_first, vg_reset, all_on} <= 3'b011;
+        else if (restart) {vg_first, vg_reset, all_on} <= 3'b011;
+        else              {vg_first, vg_reset, all_on} <= {1'b1, ~vg_first, vg_reset};
 
     // Select the phase, 0 for phase 1
-    logic select;
+    // The first chopping edge leaves the all-on state in phase 1.
     logic select_next;
+    wire  done_next = !restart && !vg_reset;
     wire  chopping = chop_en & enable_q & enable_d;
 
     always_comb begin
-        if (step_next != STEP_DONE)
+        if (!done_next)
             select_next = 1'b0;
         else if (chopping)
             select_next = all_on ? 1'b0 : ~select;
@@ -134,30 +126,45 @@ module chop_clock (
     sky130_fd_sc_hd__nor2_1 phase2_nor (.A(select_n), .B(select_late_n), .Y(phase2_on));
 
     // Force both phases on in the start sequence
+    // Each gate drives the four line drivers of its phase.
     wire p1_n;
     wire p2_n;
 
     (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__nor2_1 p1_gate (.A(phase1_on), .B(all_on), .Y(p1_n));
+    sky130_fd_sc_hd__nor2_8 p1_gate (.A(phase1_on), .B(all_on), .Y(p1_n));
 
     (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__nor2_1 p2_gate (.A(phase2_on), .B(all_on), .Y(p2_n));
+    sky130_fd_sc_hd__nor2_8 p2_gate (.A(phase2_on), .B(all_on), .Y(p2_n));
 
     // Drive the chopper gates
-    // Each true and complement pair is driven from one node to keep the two edges together.
-    // Clock inverter and buffer cells are used because their balanced rise and fall keep the
-    // p to pb skew near 0.2 ns, where inv_4 and buf_4 gave 0.7 ns at tt and 1.4 ns at ss_cold.
+    // Each phase has one line for the input side (CH_in, CH_hp) and one for the output side
+    // (CH_out, CH_fb). Each true and complement pair is driven from one node to keep the two
+    // edges together. Clock inverter and buffer cells are used because their balanced rise
+    // and fall keep the p to pb skew near 0.2 ns, where inv_4 and buf_4 gave 0.7 ns at tt and
+    // 1.4 ns at ss_cold.
     (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__clkinv_8 p1_drv (.A(p1_n), .Y(p1));
+    sky130_fd_sc_hd__clkinv_16 p1_in_drv (.A(p1_n), .Y(p1_in));
 
     (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__clkbuf_8 p1b_drv (.A(p1_n), .X(p1b));
+    sky130_fd_sc_hd__clkbuf_16 p1b_in_drv (.A(p1_n), .X(p1b_in));
 
     (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__clkinv_8 p2_drv (.A(p2_n), .Y(p2));
+    sky130_fd_sc_hd__clkinv_16 p2_in_drv (.A(p2_n), .Y(p2_in));
 
     (* keep, dont_touch = "true" *)
-    sky130_fd_sc_hd__clkbuf_8 p2b_drv (.A(p2_n), .X(p2b));
+    sky130_fd_sc_hd__clkbuf_16 p2b_in_drv (.A(p2_n), .X(p2b_in));
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__clkinv_16 p1_out_drv (.A(p1_n), .Y(p1_out));
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__clkbuf_16 p1b_out_drv (.A(p1_n), .X(p1b_out));
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__clkinv_16 p2_out_drv (.A(p2_n), .Y(p2_out));
+
+    (* keep, dont_touch = "true" *)
+    sky130_fd_sc_hd__clkbuf_16 p2b_out_drv (.A(p2_n), .X(p2b_out));
 
     // Drive the vg reset and servo hold lines
     (* keep, dont_touch = "true" *)

@@ -7,7 +7,8 @@ import re
 import sys
 
 PORTS = ["clk", "rst_n", "chop_en", "phase", "servo_hold",
-         "p1", "p1b", "p2", "p2b", "rst_vg", "rst_vg_b", "hold", "hold_b"]
+         "p1_in", "p1b_in", "p2_in", "p2b_in", "p1_out", "p1b_out", "p2_out", "p2b_out",
+         "rst_vg", "rst_vg_b", "hold", "hold_b"]
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "HI", "LO", "COUT", "SUM"}
 CELL_PREFIX = "sky130_fd_sc_hd__"
