@@ -28,10 +28,10 @@ params="$PWD/tests/cases/model_params_tt.txt"
 
 # Run one simulation and keep its two figures
 run_bench() {
-    local name=$1
-    shift
+    local name=$1 defines=$2
+    shift 2
     echo "logic.sh: $name simulation"
-    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DMODEL_PARAMS="\"$params\"" \
+    iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DMODEL_PARAMS="\"$params\"" $defines \
         -o "$build/sim/$name.vvp" -s chop_clock_tb tb/chop_clock_tb.sv model/ccia_model.sv "$@" \
         "$cells_verilog/primitives.v" "$cells_verilog/sky130_fd_sc_hd.v"
     vvp -n "$build/sim/$name.vvp" > "$build/sim/$name.log" ||
@@ -42,8 +42,8 @@ run_bench() {
         { echo "logic.sh: $name simulation printed no figures" >&2; exit 1; }
 }
 
-run_bench rtl rtl/chop_clock.sv
-run_bench gate "$routed"
+run_bench rtl "" rtl/chop_clock.sv
+run_bench gate -DGATE_LEVEL "$routed"
 
 # Report the worse of the two runs
 figure() { sed -n "s/^$1 = \([0-9]\+\)$/\1/p" "$build/sim/$2.log"; }

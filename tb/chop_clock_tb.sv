@@ -12,7 +12,7 @@ module chop_clock_tb;
     localparam int PERIOD = 10000;
     localparam int SETTLE = 1000;
     localparam int EDGE_TOLERANCE = 2;
-    localparam int WATCHDOG = 5_000_000;
+    localparam int WATCHDOG = 50_000_000;
 
     logic clk = 1'b0;
     logic rst_n;
@@ -20,13 +20,19 @@ module chop_clock_tb;
     logic phase = 1'b0;
     logic servo_hold = 1'b0;
 
-    wire p1, p1b, p2, p2b, rst_vg, rst_vg_b, hold, hold_b;
+    wire p1_in, p1b_in, p2_in, p2b_in, p1_out, p1b_out, p2_out, p2b_out;
+    wire rst_vg, rst_vg_b, hold, hold_b;
 
     chop_clock dut (
         .clk(clk), .rst_n(rst_n), .chop_en(chop_en), .phase(phase), .servo_hold(servo_hold),
-        .p1(p1), .p1b(p1b), .p2(p2), .p2b(p2b), .rst_vg(rst_vg), .rst_vg_b(rst_vg_b),
-        .hold(hold), .hold_b(hold_b)
+        .p1_in(p1_in), .p1b_in(p1b_in), .p2_in(p2_in), .p2b_in(p2b_in),
+        .p1_out(p1_out), .p1b_out(p1b_out), .p2_out(p2_out), .p2b_out(p2b_out),
+        .rst_vg(rst_vg), .rst_vg_b(rst_vg_b), .hold(hold), .hold_b(hold_b)
     );
+
+    // Judge the phases on the input side lines
+    // The output side lines are checked against them at every sample.
+    wire p1 = p1_in, p1b = p1b_in, p2 = p2_in, p2b = p2b_in;
 
     // Amplifier model on the phases, slow servo setting
     localparam real TONE_PEAK = 5e-3;
@@ -54,7 +60,9 @@ module chop_clock_tb;
     bit all_on_allowed = 1'b1;
     bit chopping = 1'b0;
 
-    always #(PERIOD / 2) clk = ~clk;
+    int half_period = PERIOD / 2;
+
+    always #(half_period) clk = ~clk;
 
     // Drive the sensor: 10 mVpp at 1 kHz about mid-supply
     initial begin
@@ -125,6 +133,8 @@ module chop_clock_tb;
                         $display("UNKNOWN at %0t: %b", $time, {p1, p1b, p2, p2b, rst_vg, rst_vg_b, hold, hold_b});
                 end
                 check(p1b === ~p1 && p2b === ~p2, "phase complements");
+                check({p1_out, p1b_out, p2_out, p2b_out} === {p1_in, p1b_in, p2_in, p2b_in},
+                      "output side lines equal to the input side");
                 check(rst_vg_b === ~rst_vg, "rst_vg complement");
                 check(hold_b === ~hold, "hold complement");
             end
@@ -171,10 +181,17 @@ module chop_clock_tb;
     endtask
 
     // Catch any overlap outside the all-on sequence
-    always @(p1 or p2) begin
+    always @(p1_in or p2_in) begin
         if (reset_seen && !all_on_allowed) begin
             overlap_checks++;
-            check(!(p1 === 1'b1 && p2 === 1'b1), "p1 and p2 high together");
+            check(!(p1_in === 1'b1 && p2_in === 1'b1), "p1_in and p2_in high together");
+        end
+    end
+
+    always @(p1_out or p2_out) begin
+        if (reset_seen && !all_on_allowed) begin
+            overlap_checks++;
+            check(!(p1_out === 1'b1 && p2_out === 1'b1), "p1_out and p2_out high together");
         end
     end
 
@@ -240,6 +257,180 @@ module chop_clock_tb;
             expect_state(!phase, phase, 0, 1, what);
         end
         check(p1_edges == start_p1 && p2_edges == start_p2, {what, ": phases toggled"});
+    endtask
+
+    // Sweep every register state with rst_n high
+    // A running state is one of the 23 states that the logic reaches from reset under some
+    // sequence of its inputs, which running_state lists. From every other state the whole
+    // start sequence must run before chopping: at least two periods with vg tied and every
+    // gate on, one period with vg released and every gate on, then chopping in phase 1. From
+    // a running state the logic must be chopping within five edges. Period 0, the loaded
+    // state's own outputs before its first edge, is judged only for a phase swap into period 1.
+    localparam int SWEEP_EDGES = 10;
+    localparam int SWEEP_PERIOD = 3000;
+    localparam int RUNNING_START = 5;
+    bit sweep_judging = 1'b0;
+    logic [7:0] sweep_state;
+    byte trace [0:SWEEP_EDGES];
+    int swept_states = 0;
+    int running_states = 0;
+    int sweep_failures = 0;
+
+    // State bits, high to low: sync_first, ready, enable_q, enable_d, vg_first, vg_reset,
+    // all_on, select
+    function automatic bit running_state(input logic [7:0] state);
+        logic sync_first, ready, enable_q, enable_d, select;
+        logic [2:0] code;
+        {sync_first, ready, enable_q, enable_d, code, select} = state;
+        if (ready)
+            return sync_first && (code == 3'b011 || code == 3'b111 || code == 3'b101 ||
+                                  code == 3'b100) && !(select && code[0]);
+        return code == 3'b011 && !select && !enable_d && (sync_first || !enable_q);
+    endfunction
+
+    // Load one state at the next clock edge
+    // Each register's D is forced over one edge, which works alike on the RTL and on the
+    // routed netlist; the gate-level names are those that synthesis gives the registers.
+    task load_state();
+        @(negedge clk);
+`ifdef GATE_LEVEL
+        force dut.\sync_first$_DFF_PN0_ .D = sweep_state[7];
+        force dut.\ready$_DFF_PN0_ .D = sweep_state[6];
+        force dut.\enable_q$_DFF_PN0_ .D = sweep_state[5];
+        force dut.\enable_d$_DFF_PN0_ .D = sweep_state[4];
+        force dut.\vg_first$_DFF_PN0_ .D = sweep_state[3];
+        force dut.\vg_reset$_DFF_PN1_ .D = sweep_state[2];
+        force dut.\all_on$_DFF_PN1_ .D = sweep_state[1];
+        force dut.\select$_DFF_PN0_ .D = sweep_state[0];
+`else
+        force dut.sync_first = sweep_state[7];
+        force dut.ready = sweep_state[6];
+        force dut.enable_q = sweep_state[5];
+        force dut.enable_d = sweep_state[4];
+        force dut.vg_first = sweep_state[3];
+        force dut.vg_reset = sweep_state[2];
+        force dut.all_on = sweep_state[1];
+        force dut.select = sweep_state[0];
+`endif
+        @(posedge clk);
+        #50;
+`ifdef GATE_LEVEL
+        release dut.\sync_first$_DFF_PN0_ .D;
+        release dut.\ready$_DFF_PN0_ .D;
+        release dut.\enable_q$_DFF_PN0_ .D;
+        release dut.\enable_d$_DFF_PN0_ .D;
+        release dut.\vg_first$_DFF_PN0_ .D;
+        release dut.\vg_reset$_DFF_PN1_ .D;
+        release dut.\all_on$_DFF_PN1_ .D;
+        release dut.\select$_DFF_PN0_ .D;
+`else
+        release dut.sync_first;
+        release dut.ready;
+        release dut.enable_q;
+        release dut.enable_d;
+        release dut.vg_first;
+        release dut.vg_reset;
+        release dut.all_on;
+        release dut.select;
+`endif
+    endtask
+
+    function automatic logic [7:0] loaded_state();
+        logic [7:0] state;
+`ifdef GATE_LEVEL
+        state[7] = dut.\sync_first$_DFF_PN0_ .Q;
+        state[6] = dut.\ready$_DFF_PN0_ .Q;
+        state[5] = dut.\enable_q$_DFF_PN0_ .Q;
+        state[4] = dut.\enable_d$_DFF_PN0_ .Q;
+        state[3] = dut.\vg_first$_DFF_PN0_ .Q;
+        state[2] = dut.\vg_reset$_DFF_PN1_ .Q;
+        state[1] = dut.\all_on$_DFF_PN1_ .Q;
+        state[0] = dut.\select$_DFF_PN0_ .Q;
+`else
+        state[7] = dut.sync_first;
+        state[6] = dut.ready;
+        state[5] = dut.enable_q;
+        state[4] = dut.enable_d;
+        state[3] = dut.vg_first;
+        state[2] = dut.vg_reset;
+        state[1] = dut.all_on;
+        state[0] = dut.select;
+`endif
+        return state;
+    endfunction
+
+    // Name the outputs of one period
+    // R: vg tied, every gate on. A: vg released, every gate on. 1, 2: that phase alone.
+    function automatic byte period_class();
+        if (p1 === 1'b1 && p2 === 1'b1) return rst_vg === 1'b1 ? "R" : (rst_vg === 1'b0 ? "A" : "X");
+        if (rst_vg !== 1'b0) return "X";
+        if (p1 === 1'b1 && p2 === 1'b0) return "1";
+        if (p1 === 1'b0 && p2 === 1'b1) return "2";
+        return "X";
+    endfunction
+
+    function automatic bit swapped(input byte first, input byte second);
+        return (first == "1" && second == "2") || (first == "2" && second == "1");
+    endfunction
+
+    // Catch a both-on without the vg reset on either side
+    always @(p1_in or p2_in or p1_out or p2_out) begin
+        if (sweep_judging && rst_vg !== 1'b1 &&
+            ((p1_in === 1'b1 && p2_in === 1'b1) || (p1_out === 1'b1 && p2_out === 1'b1))) begin
+            sweep_failures++;
+            check(0, $sformatf("state %b: both phases on without the vg reset", sweep_state));
+        end
+    end
+
+    // Judge the periods after one state
+    task automatic judge_trace(input logic [7:0] state);
+        bit running = running_state(state);
+        bit good;
+        int start = SWEEP_EDGES;
+
+        // Find the chopping that lasts to the end
+        while (start > 0 && swapped(trace[start - 1], trace[start]))
+            start--;
+        good = (trace[start] == "1" || trace[start] == "2") && SWEEP_EDGES - start >= 3;
+        for (int k = running ? 0 : 1; k <= SWEEP_EDGES; k++)
+            if (trace[k] == "X") good = 0;
+
+        // Check the start sequence ahead of it
+        if (running) begin
+            good &= start <= RUNNING_START;
+        end else begin
+            good &= start >= 3 && trace[start - 3] == "R" && trace[start - 2] == "R" &&
+                    trace[start - 1] == "A" && trace[start] == "1";
+            for (int k = 0; k + 1 < start - 2; k++)
+                if (swapped(trace[k], trace[k + 1])) good = 0;
+        end
+
+        if (!good) begin
+            failures++;
+            sweep_failures++;
+            $write("FAIL state %b (%s running): periods ", state, running ? "" : "not");
+            for (int k = 0; k <= SWEEP_EDGES; k++) $write("%c", trace[k]);
+            $display("");
+        end
+    endtask
+
+    task automatic sweep_states();
+        for (int number = 0; number < 256; number++) begin
+            sweep_state = number;
+            load_state();
+            check(loaded_state() === sweep_state, $sformatf("state %b not loaded", sweep_state));
+            #(SETTLE - 50);
+            sweep_judging = 1'b1;
+            trace[0] = period_class();
+            for (int k = 1; k <= SWEEP_EDGES; k++) begin
+                after_edges(1);
+                trace[k] = period_class();
+            end
+            sweep_judging = 1'b0;
+            judge_trace(sweep_state);
+            swept_states++;
+            if (running_state(sweep_state)) running_states++;
+        end
     endtask
 
     // Stop a stuck run
@@ -361,11 +552,23 @@ module chop_clock_tb;
         check(hold === 1'b0, "hold drops with servo_hold");
         $display("release with servo_hold: hold kept, chopping checked");
 
+        // Sweep the register states
+        // The clock runs at a third of its period here, which the unit-delay logic does not
+        // notice, to keep the amplifier model's share of the run time down.
+        @(negedge clk);
+        half_period = SWEEP_PERIOD / 2;
+        chop_en = 1'b1;
+        phase = 1'b0;
+        all_on_allowed = 1'b1;
+        sweep_states();
+        $display("state sweep: %0d states, %0d of them running, %0d failures",
+                 swept_states, running_states, sweep_failures);
+
         // Make sure every kind of check ran
         if (samples == 0 || overlap_checks == 0 || period_checks == 0 ||
-            follow_checks == 0 || zero_checks == 0) begin
-            $display("samples %0d, overlap checks %0d, period checks %0d, follow checks %0d, zero checks %0d",
-                     samples, overlap_checks, period_checks, follow_checks, zero_checks);
+            follow_checks == 0 || zero_checks == 0 || swept_states != 256 || running_states != 23) begin
+            $display("samples %0d, overlap checks %0d, period checks %0d, follow checks %0d, zero checks %0d, states %0d, running %0d",
+                     samples, overlap_checks, period_checks, follow_checks, zero_checks, swept_states, running_states);
             $display("failures = %0d", failures + 1);
             $display("unknown_outputs = %0d", unknown_outputs);
             $fatal(1, "a check did not run");
