@@ -39,7 +39,7 @@ vhp hpp vcm 0
 vhn hpn vcm 0
 
 xdut inp inn ap an vgp vgn outp outn fbp fbn hpp hpn cp cn cmc cmc vcm ib_ota ib_cmfb
-+ p1 p1b p2 p2b vdd 0 ccia_core
++ p1 p1b p2 p2b p1 p1b p2 p2b vdd 0 ccia_core
 cloadp outp 0 5p
 cloadn outn 0 5p
 

@@ -23,7 +23,7 @@ vholdb holdbs 0 pwl(0 0 {tchop} 0 {tchop+tedge} {vdd})
 rhold holds hold {rdrive}
 rholdb holdbs hold_b {rdrive}
 
-xdut inp inn outp outn p1 p1b p2 p2b rst_vg rst_vg_b hold hold_b ibias itune
+xdut inp inn outp outn p1 p1b p2 p2b p1 p1b p2 p2b rst_vg rst_vg_b hold hold_b ibias itune
 + vgp vgn vgp vgn cmc cmc vdd 0 ccia
 cloadp outp 0 5p
 cloadn outn 0 5p

@@ -166,8 +166,12 @@ CHOPPERS = [(name, CORE_SIZES[name]["wn"], CORE_SIZES[name]["wp"], CORE_SIZES[na
                                ("xchout", ["oap", "oan", "outp", "outn"]))]
 PHASES = ["p1", "p1b", "p2", "p2b"]
 
+# Phase lines of each side of the core, the input side left of the OTA
+SIDES = {"xchin": "in", "xchhp": "in", "xchout": "out", "xchfb": "out"}
+PHASE_PORTS = [f"{phase}_{side}" for side in ("in", "out") for phase in PHASES]
+
 PORTS = ("inp inn ap an gp gn outp outn fbp fbn hpp hpn cp cn cmo cmi vcm ib_ota "
-         "ib_cmfb p1 p1b p2 p2b vdd vss").split()
+         "ib_cmfb").split() + PHASE_PORTS + ["vdd", "vss"]
 
 
 def nm(value):
@@ -489,7 +493,7 @@ def build(path):
             top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, y0)))
             for phase in PHASES:
                 xt, low, _ = found.pop(phase)
-                chopper_phase_trunks.append((phase, xt + x, low + y0))
+                chopper_phase_trunks.append((f"{phase}_{SIDES[name]}", xt + x, low + y0))
             keep(found, x, y0, dict(zip(["ip", "in", "op", "on"], nets)))
             width += x
         else:
@@ -499,15 +503,17 @@ def build(path):
             keep(found)
         x = width + 3000
 
-    # Run the phase bus on met3 under the columns, a vss line between it and the rest
+    # Run each side's phase bus on met3 under its columns, a vss line between the buses and the rest
     x_bus_end = max(xt for _, xt, _ in chopper_phase_trunks) + 1000
     x_bus_start = min(xt for _, xt, _ in chopper_phase_trunks) - 1000
-    for i, phase in enumerate(PHASES):
-        yb = bus_y + i * 1000
-        canvas.box("met3", x_bus_start, yb - 250, x_bus_end, yb + 250)
-        canvas.text("met3_text", phase, x_bus_start + 200, yb)
+    for i, line in enumerate(PHASE_PORTS):
+        yb = bus_y + (i % len(PHASES)) * 1000
+        x_line = [xt for name, xt, _ in chopper_phase_trunks if name == line]
+        x_start, x_end = min(x_line) - 1000, max(x_line) + 1000
+        canvas.box("met3", x_start, yb - 250, x_end, yb + 250)
+        canvas.text("met3_text", line, x_start + 200, yb)
         for name, xt, low in chopper_phase_trunks:
-            if name == phase:
+            if name == line:
                 canvas.box("met3", xt - 200, y0 - 1000, xt + 200, low + 300)
                 canvas.via2(xt, y0 - 800)
                 canvas.box("met2", xt - 150, yb - 200, xt + 150, y0 - 600)
@@ -533,7 +539,7 @@ def build(path):
 
     # Label each port that has a single trunk at its top
     for net in PORTS:
-        if net in PHASES or net in shared:
+        if net in PHASE_PORTS or net in shared:
             continue
         xt, _, high = trunks[net][0]
         canvas.box("met3", xt - 200, high - 600, xt + 200, high)

@@ -3,7 +3,8 @@
 * gp/gn the OTA gates; cmo is the CMFB output and cmi the OTA's common-mode
 * control. Every user ties vgp=gp, vgn=gn and cmo=cmi; only the stability
 * bench opens them to inject its test signals.
-.subckt ccia inp inn outp outn p1 p1b p2 p2b rst_vg rst_vg_b hold hold_b
+.subckt ccia inp inn outp outn p1_in p1b_in p2_in p2b_in p1_out p1b_out p2_out p2b_out
++ rst_vg rst_vg_b hold hold_b
 + ibias itune vgp vgn gp gn cmo cmi vdd vss
 
 * bias and mid-supply reference
@@ -11,7 +12,7 @@ xbias ibias vcm ib_ota ib_cmfb ib_servo vrfb vdd vss bias
 
 * drawn core: OTA, CMFB and the four choppers
 xcore inp inn ap an gp gn outp outn fbp fbn hpp hpn cp cn cmo cmi vcm ib_ota ib_cmfb
-+ p1 p1b p2 p2b vdd vss ccia_core
++ p1_in p1b_in p2_in p2b_in p1_out p1b_out p2_out p2b_out vdd vss ccia_core
 
 * input capacitors (bottom plate on the chopper side)
 xcinp vgp ap sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=10 mf=10 m=10

@@ -144,7 +144,7 @@ vign gnr gn 0
 
 * core with Cfb on each feedback node and the servo side at mid-supply
 xcore inp inn ap an gp gn outp outn fbp fbn vcm vcm cp cn cmc cmc vcm ib_ota ib_cmfb
-+ p1 p1b p2 p2b vdd 0 ccia_core
++ p1 p1b p2 p2b p1 p1b p2 p2b vdd 0 ccia_core
 xcfbp fbp gcm {" ".join(cfb)}
 xcfbn fbn gcm {" ".join(cfb)}
 cwoutp outp 0 {wire_value('cwoutp')}

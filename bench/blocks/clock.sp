@@ -28,20 +28,26 @@ Rphase phase_src phase 200
 Vservo servo_src 0 0
 Rservo servo_src servo_hold 200
 
-Xdut clk rst_n chop_en phase servo_hold p1 p1b p2 p2b rst_vg rst_vg_b hold hold_b vdd vss chop_clock
+Xdut clk rst_n chop_en phase servo_hold p1_in p1b_in p2_in p2b_in p1_out p1b_out p2_out p2b_out
++ rst_vg rst_vg_b hold hold_b vdd vss chop_clock
 
-* Load the gates with the four choppers
-* Every chopper terminal sits at mid-supply, where the amplifier holds it.
-Xchin half half half half p1 p1b p2 p2b vdd vss chopper wn=12 wp=48 l=0.5 $ CH_in of ccia_core
-Xchout half half half half p1 p1b p2 p2b vdd vss chopper wn=8 wp=32 l=0.5 $ CH_out
-Xchfb half half half half p1 p1b p2 p2b vdd vss chopper wn=2 wp=8 l=0.5 $ CH_fb
-Xchhp half half half half p1 p1b p2 p2b vdd vss chopper wn=1 wp=4 l=0.5 $ CH_hp
+* Load each side's lines with its own choppers
+* Every chopper terminal sits at mid-supply, where the amplifier holds it. The figures
+* below are read on the input side, whose choppers are the heavier load.
+Xchin half half half half p1_in p1b_in p2_in p2b_in vdd vss chopper wn=12 wp=48 l=0.5 $ CH_in of ccia_core
+Xchhp half half half half p1_in p1b_in p2_in p2b_in vdd vss chopper wn=1 wp=4 l=0.5 $ CH_hp
+Xchout half half half half p1_out p1b_out p2_out p2b_out vdd vss chopper wn=8 wp=32 l=0.5 $ CH_out
+Xchfb half half half half p1_out p1b_out p2_out p2b_out vdd vss chopper wn=2 wp=8 l=0.5 $ CH_fb
 
-* Add the wire loads of jujchop.sp and the reset and hold lines
-Cwp1 p1 vss 60f
-Cwp1b p1b vss 60f
-Cwp2 p2 vss 60f
-Cwp2b p2b vss 60f
+* Add the route loads of jujchop.sp and the reset and hold lines
+Cwp1in p1_in vss 60f
+Cwp1bin p1b_in vss 60f
+Cwp2in p2_in vss 60f
+Cwp2bin p2b_in vss 60f
+Cwp1out p1_out vss 60f
+Cwp1bout p1b_out vss 60f
+Cwp2out p2_out vss 60f
+Cwp2bout p2b_out vss 60f
 Crst rst_vg 0 0.1p
 Crstb rst_vg_b 0 0.1p
 Chold hold 0 0.1p
@@ -54,7 +60,7 @@ Cholb hold_b 0 0.1p
 
 .control
 set num_threads=1
-save p1 p1b p2 p2b rst_vg hold half vdd#branch
+save p1_in p1b_in p2_in p2b_in rst_vg hold half vdd#branch
 tran 20n 170u 0 500n
 
 * Read the half-supply level
@@ -70,8 +76,8 @@ let last = length(time) - 1
 let window = time[1,last] ge 50e-6
 let vg_high = v(rst_vg) gt mid
 let hold_high = v(hold) gt mid
-let p1_high = v(p1) gt mid
-let p2_high = v(p2) gt mid
+let p1_high = v(p1_in) gt mid
+let p2_high = v(p2_in) gt mid
 let both_high = p1_high * p2_high
 let vg_steps = (vg_high[1,last] - vg_high[0,last-1]) * window
 let hold_steps = (hold_high[1,last] - hold_high[0,last-1]) * window
@@ -94,8 +100,8 @@ let k = 1
 repeat 6
   let t_fall = 1
   let t_rise = 0
-  meas tran t_fall when v(p1)=$&mid fall=$&k td=50u
-  meas tran t_rise when v(p2)=$&mid rise=$&k td=50u
+  meas tran t_fall when v(p1_in)=$&mid fall=$&k td=50u
+  meas tran t_rise when v(p2_in)=$&mid rise=$&k td=50u
   let gap = t_rise - t_fall
   if gap le 0 or gap gt 1e-6
     let misses = misses + 1
@@ -109,8 +115,8 @@ repeat 6
   end
   let t_fall = 1
   let t_rise = 0
-  meas tran t_fall when v(p2)=$&mid fall=$&k td=50u
-  meas tran t_rise when v(p1)=$&mid rise=$&k td=50u
+  meas tran t_fall when v(p2_in)=$&mid fall=$&k td=50u
+  meas tran t_rise when v(p1_in)=$&mid rise=$&k td=50u
   let gap = t_rise - t_fall
   if gap le 0 or gap gt 1e-6
     let misses = misses + 1
@@ -131,14 +137,14 @@ if misses gt 0
 end
 
 * Time the complements
-meas tran p1_fall_1 when v(p1)=$&mid fall=1 td=50u
-meas tran p1_rise_1 when v(p1)=$&mid rise=1 td=50u
-meas tran p2_fall_1 when v(p2)=$&mid fall=1 td=50u
-meas tran p2_rise_1 when v(p2)=$&mid rise=1 td=50u
-meas tran p1b_rise_1 when v(p1b)=$&mid rise=1 td=50u
-meas tran p1b_fall_1 when v(p1b)=$&mid fall=1 td=50u
-meas tran p2b_rise_1 when v(p2b)=$&mid rise=1 td=50u
-meas tran p2b_fall_1 when v(p2b)=$&mid fall=1 td=50u
+meas tran p1_fall_1 when v(p1_in)=$&mid fall=1 td=50u
+meas tran p1_rise_1 when v(p1_in)=$&mid rise=1 td=50u
+meas tran p2_fall_1 when v(p2_in)=$&mid fall=1 td=50u
+meas tran p2_rise_1 when v(p2_in)=$&mid rise=1 td=50u
+meas tran p1b_rise_1 when v(p1b_in)=$&mid rise=1 td=50u
+meas tran p1b_fall_1 when v(p1b_in)=$&mid fall=1 td=50u
+meas tran p2b_rise_1 when v(p2b_in)=$&mid rise=1 td=50u
+meas tran p2b_fall_1 when v(p2b_in)=$&mid fall=1 td=50u
 let skews = vector(4)
 let skews[0] = abs(p1b_rise_1 - p1_fall_1)
 let skews[1] = abs(p1b_fall_1 - p1_rise_1)
@@ -147,8 +153,8 @@ let skews[3] = abs(p2b_fall_1 - p2_rise_1)
 let skew_ns = vecmax(skews)*1e9
 
 * Time the p1 edges, 10 to 90 percent
-meas tran p1_rise_time trig v(p1) val=$&edge_lo rise=1 td=50u targ v(p1) val=$&edge_hi rise=1 td=50u
-meas tran p1_fall_time trig v(p1) val=$&edge_hi fall=1 td=50u targ v(p1) val=$&edge_lo fall=1 td=50u
+meas tran p1_rise_time trig v(p1_in) val=$&edge_lo rise=1 td=50u targ v(p1_in) val=$&edge_hi rise=1 td=50u
+meas tran p1_fall_time trig v(p1_in) val=$&edge_hi fall=1 td=50u targ v(p1_in) val=$&edge_lo fall=1 td=50u
 let rise_ns = p1_rise_time*1e9
 let fall_ns = p1_fall_time*1e9
 

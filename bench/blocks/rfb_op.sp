@@ -24,7 +24,7 @@ rrstb hi rst_vg_b {rdrive}
 rhold lo hold {rdrive}
 rholdb hi hold_b {rdrive}
 
-xdut inp inn outp outn p1 p1b p2 p2b rst_vg rst_vg_b hold hold_b ibias itune
+xdut inp inn outp outn p1 p1b p2 p2b p1 p1b p2 p2b rst_vg rst_vg_b hold hold_b ibias itune
 + vgp vgn vgp vgn cmc cmc vdd 0 ccia
 cloadp outp 0 5p
 cloadn outn 0 5p

@@ -28,7 +28,7 @@ rholdb holdbs hold_b {rdrive}
 
 * forced offset of 5 mV at the OTA's positive gate
 vos gpo vgp 5m
-xdut inp inn outp outn p1 p1b p2 p2b rst_vg rst_vg_b hold hold_b ibias itune
+xdut inp inn outp outn p1 p1b p2 p2b p1 p1b p2 p2b rst_vg rst_vg_b hold hold_b ibias itune
 + vgp vgn gpo vgn cmc cmc vdd 0 ccia
 cloadp outp 0 5p
 cloadn outn 0 5p
