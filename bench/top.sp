@@ -22,7 +22,8 @@ xdut inp inn outp outn clk rst_n chop_en phsel servo_hold ibias itune vdd 0 jujc
 cloadp outp 0 5p
 cloadn outn 0 5p
 
-.save v(outp) v(outn) v(xdut.p1) v(xdut.p2)
+.save v(outp) v(outn) v(xdut.p1_in) v(xdut.p1b_in) v(xdut.p2_in) v(xdut.p2b_in)
++ v(xdut.p1_out) v(xdut.p1b_out) v(xdut.p2_out) v(xdut.p2b_out)
 * Use KLU: sparse LU takes 1.7 times as long here. KLU breaks .noise, so noise decks keep sparse LU.
 .options klu
 * A 400 ns step limit, where the other transients take 200 ns: at tt the gain
@@ -32,23 +33,62 @@ cloadn outn 0 5p
 .control
 run
 
-* dead time at the chopper gates, both directions
-let vh = @vdd[dc]/2
-meas tran tf1 when v(xdut.p1)=vh fall=1 from=1m
-meas tran tr2 when v(xdut.p2)=vh rise=1 from=$&tf1
-meas tran tf2 when v(xdut.p2)=vh fall=1 from=1m
-meas tran tr1 when v(xdut.p1)=vh rise=1 from=$&tf2
-let d12 = (tr2-tf1)*1e9
-let d21 = (tr1-tf2)*1e9
-let dead_ns = d12
-if d21 < d12
-  let dead_ns = d21
+* signed dead time at the chopper gates, as bench/dead_time.sp reads it: for each of
+* eight phase swaps from 1.011 ms and each side, the time from the later of p falling and
+* pb rising on the phase that was on to the earlier of p rising and pb falling on the
+* other, all at mid-supply. Each side is read 2 us before its clock edge, and each
+* measure is preset because a failed one keeps its last value.
+let mid = @vdd[dc]/2
+let dead_min = 1
+let misses = 0
+let edge = 1011e-6
+repeat 8
+  let t_quiet = edge - 2e-6
+  let t_late = edge + 2e-6
+  foreach side in out
+    meas tran level find v(xdut.p1_$side) at=$&t_quiet
+    if level gt mid
+      set off = p1
+      set on = p2
+    else
+      set off = p2
+      set on = p1
+    end
+    let t_p_off = 1
+    let t_pb_off = 1
+    let t_p_on = 0
+    let t_pb_on = 0
+    meas tran t_p_off when v(xdut.{$off}_$side)=$&mid fall=1 td=$&t_quiet
+    meas tran t_pb_off when v(xdut.{$off}b_$side)=$&mid rise=1 td=$&t_quiet
+    meas tran t_p_on when v(xdut.{$on}_$side)=$&mid rise=1 td=$&t_quiet
+    meas tran t_pb_on when v(xdut.{$on}b_$side)=$&mid fall=1 td=$&t_quiet
+    let t_off = t_p_off
+    if t_pb_off gt t_off
+      let t_off = t_pb_off
+    end
+    let t_on = t_p_on
+    if t_pb_on lt t_on
+      let t_on = t_pb_on
+    end
+    if t_off gt t_late or t_on gt t_late or t_off lt t_quiet or t_on lt t_quiet
+      let misses = misses + 1
+    else
+      if t_on - t_off lt dead_min
+        let dead_min = t_on - t_off
+      end
+    end
+  end
+  let edge = edge + 10e-6
 end
-echo "dead_ns = $&dead_ns"
+echo "dead_misses = $&misses"
+if misses eq 0
+  let dead_ns = dead_min*1e9
+  echo "dead_ns = $&dead_ns"
+end
 
 * outputs for the gain fit and the datasheet plot
 set wr_singlescale
 set wr_vecnames
-wrdata top_out.txt v(outp) v(outn) v(xdut.p1)
+wrdata top_out.txt v(outp) v(outn) v(xdut.p1_in)
 .endc
 .end
