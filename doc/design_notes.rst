@@ -591,6 +591,40 @@ Registers lost their state at some clock edges
    second cause but takes 2.4 to 3.5 times as long in the clock bench, and
    ``chgtol=1e-17`` did not finish the clock bench in 20 minutes.
 
+No row judged the dead time
+   The clock bench skipped every dead interval that was not positive, and
+   the top bench timed each rise from the fall before it, where an overlap
+   would have read about 20 us. The logic bench passed with 2 delay cells
+   instead of 32. The ``dead_time`` bench now runs the routed logic on
+   transistors, clocked as the whole circuit is, with each side's lines
+   loaded by its own choppers, up to 76 fF of extracted bus and 60 fF of
+   route. It reads the signed time from one phase turning off to the other
+   turning on, for both sides over 16 swaps, and gives 13.3, 10.1 and
+   9.45 ns at tt, ss_cold and ff_hot. With the 2-cell chain of the planted
+   fault it reads 0.78, 0.60 and 0.50 ns, and with no chain at all -0.1 ns
+   at tt. At the default ``trtol`` of 7 it read 6.2 ns at ss_cold and
+   11.6 ns at tt, against 10.1 and 13.2 ns with ``trtol=0.3``, so the bench
+   keeps ``trtol=1``.
+
+24 register states started chopping without the vg reset
+   With rst_n high from power-up, the logic started from each of its 512
+   register states reached chopping within five clocks, but 24 states
+   (ready, sync_first, enable_q and enable_d high, step at 1 to 3, with all-on
+   and vg reset flags that disagreed with the step) started chopping without
+   resetting vg. The flags were registers of their own, loaded from the next
+   step. A power-up into a state that normal operation passes through cannot
+   be told from normal operation, so the whole sequence can only be made to
+   run from every other state. The sequence is now a thermometer code in
+   three registers (vg_first, vg_reset and all_on step through 011, 111, 101
+   and 100) whose bits drive the vg reset and all-on lines directly. A code
+   outside those four, a select set outside chopping, or ready without
+   sync_first restarts it. Of the 256 register states, 23 are reached from
+   reset under some sequence of the inputs, and the testbench loads each of
+   the 256 with rst_n high, at RTL and gate level. Every other state runs two
+   vg periods and one all-on period before chopping in phase 1, with no
+   failure in either run. With the restart terms cut back to
+   ``!ready || enable_rise``, the RTL run counts 50 failures.
+
 p to pb skew was 0.67 ns at tt
    The high-Vt PMOS of inv_4 and buf_4 rises slower than the NMOS falls.
    clkinv_8 and clkbuf_8 drivers bring it to 0.15 to 0.46 ns.
@@ -649,14 +683,26 @@ The transistor transient of the routed logic was a quarter slower
    to clkbuf_2, the same run takes 104 s and the slacks are unchanged within
    0.03 ns.
 
-The phase drivers exceed the Liberty slew and load limits
+The phase drivers exceeded the Liberty slew and load limits
    With the choppers' 1.16 pF on each phase line, clkinv_8 (0.67 pF) and
-   clkbuf_8 (0.43 pF) are over their ``max_capacitance`` at the slow corner,
-   and their edges are 2.6 to 4.0 ns against 1.5 ns. The flow cannot repair
-   this, because the drivers and their nets are dont_touch, so the script
-   reports the count for each corner. The edges under the real load are
-   judged on transistors by the ``top`` bench, which drives the choppers
-   themselves; the Liberty limits are still open.
+   clkbuf_8 (0.43 pF) were over their ``max_capacitance`` at the slow corner,
+   and their edges were 2.6 to 4.0 ns against 1.5 ns. The flow cannot repair
+   this, because the drivers and their nets are dont_touch, and the script
+   printed the count without adding it to the violations. No kit cell that
+   the flow may use drives 1.16 pF within the slow corner's limits.
+
+   Each phase is now split into two lines, one for the input side choppers
+   (CH_in and CH_hp) and one for the output side (CH_out and CH_fb), and each
+   line has its own clkinv_16 or clkbuf_16, both of a pair fed from one
+   nor2_8. The SDC loads each line with its choppers' whole gate area as if
+   every device were inverted at once (0.57 and 0.44 pF), up to 76 fF of
+   extracted bus and 60 fF of route, which gives 0.71 pF on the input side
+   and 0.57 pF on the output side. A ramp of the lines in a plain ngspice run
+   with the kit's tt models found the choppers taking at most 0.36 and
+   0.27 pF at any point of the swing. The script counts every slew and
+   capacitance violator and every line that ``check_setup`` prints, and the
+   routed logic has none. Its worst slew at the slow corner is 1.34 ns on
+   p1b_in against a limit of 1.51 ns.
 
 The routed netlist lists its ports in another order
    OpenROAD writes the ports alphabetically, and the SPICE generator refused
