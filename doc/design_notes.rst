@@ -607,8 +607,9 @@ No row judged the dead time
    keeps ``trtol=1``.
 
 24 register states started chopping without the vg reset
-   With rst_n high from power-up, the logic started from each of its 512
-   register states reached chopping within five clocks, but 24 states
+   The design review started the logic from each of its 512 register states
+   with rst_n high. Every state reached chopping within five clocks, but 24
+   states
    (ready, sync_first, enable_q and enable_d high, step at 1 to 3, with all-on
    and vg reset flags that disagreed with the step) started chopping without
    resetting vg. The flags were registers of their own, loaded from the next
