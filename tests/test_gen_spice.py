@@ -36,3 +36,32 @@ def test_devices_that_differ_stay_apart():
 def test_existing_multiplier_is_refused():
     with pytest.raises(gen_spice.NetlistError):
         gen_spice.merge_fingers([f"X0 Y A VPWR VPB {PFET} m=2"])
+
+
+CELLS = {"sky130_fd_sc_hd__clkinv_16": {"pins": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+                                        "lines": [".subckt sky130_fd_sc_hd__clkinv_16 A VGND VNB VPB VPWR Y",
+                                                  ".ends"]}}
+
+
+def routed(ports):
+    body = "".join(f"  wire {port};\n" for port in ports)
+    return (f"module chop_clock ({', '.join(ports)});\n{body}"
+            "  sky130_fd_sc_hd__clkinv_16 p1_in_drv (.A(clk), .Y(p1_in));\nendmodule\n")
+
+
+def test_split_phase_ports_in_any_order():
+    ports = sorted(gen_spice.PORTS)
+    deck, count, used = gen_spice.build(routed(ports), CELLS, "test")
+    header = deck.splitlines()[1].split()
+    print(header)
+    assert header[2:-2] == gen_spice.PORTS
+    assert "p1_out" in header and "p2b_in" in header and "p1" not in header
+    assert "Xp1_in_drv clk vss vss vdd vdd p1_in sky130_fd_sc_hd__clkinv_16" in deck
+    assert count == 1 and used == ["sky130_fd_sc_hd__clkinv_16"]
+
+
+def test_single_phase_lines_are_refused():
+    ports = [port for port in gen_spice.PORTS if not port.endswith("_out")]
+    ports = [port.replace("_in", "") if port.startswith("p") else port for port in ports]
+    with pytest.raises(gen_spice.NetlistError):
+        gen_spice.build(routed(ports), CELLS, "test")
