@@ -12,7 +12,7 @@ module chop_clock_tb;
     localparam int PERIOD = 10000;
     localparam int SETTLE = 1000;
     localparam int EDGE_TOLERANCE = 2;
-    localparam int WATCHDOG = 50_000_000;
+    localparam int WATCHDOG = 20_000_000;
 
     logic clk = 1'b0;
     logic rst_n;
@@ -264,8 +264,9 @@ module chop_clock_tb;
     // sequence of its inputs, which running_state lists. From every other state the whole
     // start sequence must run before chopping: at least two periods with vg tied and every
     // gate on, one period with vg released and every gate on, then chopping in phase 1. From
-    // a running state the logic must be chopping within five edges. Period 0, the loaded
-    // state's own outputs before its first edge, is judged only for a phase swap into period 1.
+    // a running state the logic must be chopping within five edges. Period 0 holds the loaded
+    // state's own outputs before its first edge and is judged only for a phase swap into
+    // period 1.
     localparam int SWEEP_EDGES = 10;
     localparam int SWEEP_PERIOD = 3000;
     localparam int RUNNING_START = 5;
@@ -392,7 +393,7 @@ module chop_clock_tb;
         while (start > 0 && swapped(trace[start - 1], trace[start]))
             start--;
         good = (trace[start] == "1" || trace[start] == "2") && SWEEP_EDGES - start >= 3;
-        for (int k = running ? 0 : 1; k <= SWEEP_EDGES; k++)
+        for (int k = 1; k <= SWEEP_EDGES; k++)
             if (trace[k] == "X") good = 0;
 
         // Check the start sequence ahead of it
