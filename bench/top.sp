@@ -25,7 +25,11 @@ cloadn outn 0 5p
 .save v(outp) v(outn) v(xdut.p1_in) v(xdut.p1b_in) v(xdut.p2_in) v(xdut.p2b_in)
 + v(xdut.p1_out) v(xdut.p1b_out) v(xdut.p2_out) v(xdut.p2b_out)
 * Use KLU: sparse LU takes 1.7 times as long here. KLU breaks .noise, so noise decks keep sparse LU.
-.options klu
+* Damp the trapezoidal rule (xmu=0.4 against 0.5): at ss_cold its ringing flipped the
+* vg_reset register 13 ns after the clock edge at 531 us, as the phase drivers switched,
+* and the sequence restarted. method=gear also removes it but took 1.6 to 2.7 times as
+* long.
+.options klu xmu=0.4
 * A 400 ns step limit, where the other transients take 200 ns: at tt the gain
 * moved by 0.0003 dB and the glitch depth not at all, for 8% less CPU time.
 .tran 50n 1.1m 0 400n

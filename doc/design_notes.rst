@@ -626,6 +626,21 @@ No row judged the dead time
    failure in either run. With the restart terms cut back to
    ``!ready || enable_rise``, the RTL run counts 50 failures.
 
+A register flipped when the split phase drivers switched
+   With the eight clkinv_16 and clkbuf_16 line drivers, the top bench at
+   ss_cold read 19.77 dB. A rerun that saved the registers showed vg_reset
+   rising 13 ns after the clock edge at 531 us, as the delayed select reached
+   the drivers and the lines switched, with no change at its D input. The
+   code was then invalid and the sequence restarted for 30 us. The clock was
+   high and the flip-flop's master latch was holding, and neighbouring nodes
+   rang from one time point to the next in the way of the trapezoidal rule.
+   The same run of the logic before the split (clkinv_8 and clkbuf_8 on four
+   lines) had no upset. With ``method=gear`` (115 s at ss_cold and 189 s at
+   tt, against 73 and 71 s), ``trtol=1`` (179 s at ss_cold) or ``xmu=0.4``
+   (97 s at ss_cold) no register changed after the start sequence. The top
+   bench takes ``xmu=0.4`` and reads 19.82, 19.83 and 19.80 dB at tt,
+   ss_cold and ff_hot.
+
 p to pb skew was 0.67 ns at tt
    The high-Vt PMOS of inv_4 and buf_4 rises slower than the NMOS falls.
    clkinv_8 and clkbuf_8 drivers bring it to 0.15 to 0.46 ns.
