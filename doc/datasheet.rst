@@ -272,8 +272,8 @@ Blocks
    * - Clock logic
      - ``rtl/chop_clock.sv``
      - divide by 2, break-before-make NORs on the select and the select
-       delayed by 32 dlygate4sd3_1, clkinv_8 and clkbuf_8 drivers, reset
-       and start sequence; 75 cells
+       delayed by 32 dlygate4sd3_1, a clkinv_16 and clkbuf_16 pair for each
+       phase on each side, reset and start sequence
      - 0.2 uA
 
 Performance
@@ -901,8 +901,15 @@ Clock logic
 through 32 dlygate4sd3_1 cells. Phase 1 is on while the select and its
 delayed copy are both low and phase 2 while both are high, so each phase
 turns off on the select edge and the other turns on one chain delay later,
-which sets the dead time in both directions. Matched clkinv_8 and clkbuf_8 cells drive
-each phase and its complement from one node. It goes through the stock
+which sets the dead time in both directions. Each phase drives two lines,
+one for the input side (CH_in and CH_hp) and one for the output side (CH_out
+and CH_fb), each from a clkinv_16 and clkbuf_16 pair fed by one node, so that
+each line's true and complement edges stay together and every driver stays
+within its Liberty slew and load limits at the slow corner. The start
+sequence is a thermometer code in three registers whose bits drive the vg
+reset and all-on lines, and any code or select that normal operation never
+holds restarts it, so no register state that is not a running state can
+start chopping before vg has been reset. It goes through the stock
 OpenROAD flow for sky130hd (``flow/``, ``make logic``): every cell that the
 RTL names is dont_touch with its output net, ports are not buffered, and the
 flow script compares every named cell's type and nets between synthesis and
@@ -1023,8 +1030,10 @@ From the left, CH_in and CH_hp face the capacitors, then come the tail with
 the OTA's bias, the input pair, the folding sinks with the cascodes and
 output sources, the CMFB, and CH_out and CH_fb at the outputs. The input
 pair is split into units of 80 um, ABBA over BAAB with dummies at both ends
-and equal wiring for both devices. The four phase lines run as one met3 bus
-along the chopper row, with a vss line between the bus and the gate nets.
+and equal wiring for both devices. The phase lines run as two met3 buses
+along the chopper row, one under CH_in and CH_hp and one under CH_out and
+CH_fb, each with its own pins, with a vss line between the buses and the
+gate nets.
 The CMFB's integrating gate (gc) is kept short and has no coupling to the
 outputs or the phase lines.
 

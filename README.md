@@ -20,7 +20,7 @@ III.D), moved to 1.8 V.
                               +--||-- Cfb 1p --+--[ CH_fb ]---------+
                               +-- Rfb (tuned) -+                    |
                               +--||-- Chp 2p --[ CH_hp ]--< hp <--[ servo: Rint(itune), Cint 10p ]
- clk 100 kHz --[ chop_clock: /2, non-overlap, reset sequence ]--> p1 p1b p2 p2b rst_vg hold
+ clk 100 kHz --[ chop_clock: /2, non-overlap, reset sequence ]--> p1 p1b p2 p2b (one set a side) rst_vg hold
  ibias 5 uA  --[ bias: mirrors, VCM divider, Rfb gate bias ]--> every block
 ```
 
@@ -85,8 +85,9 @@ The chopped OTA core (OTA, CMFB and the four choppers, `netlist/ccia_core.sp`)
 is drawn by one klayout.db script, `layout/ccia_core.py`, which reads every
 device's size from the netlists. It measures 443.3 um by 204.6 um
 (90,677 um2). The input pair is a common-centroid array (ABBA over BAAB, with
-dummies at both ends), the four phase lines run as one met3 bus along the
-chopper row with a vss line between the bus and the gate nets, and the
+dummies at both ends), the phase lines run as two met3 buses along the
+chopper row, one under CH_in and CH_hp and one under CH_out and CH_fb,
+with a vss line between the buses and the gate nets, and the
 CMFB sits at the output side. `signoff run signoff/ccia_core.toml` passes DRC
 (the kit's KLayout deck and Magic's full rules), LVS and extraction, and the
 core alone closed with 10 pF and 1 pF (core_gain) gives 19.93 to 19.96 dB at
@@ -162,7 +163,7 @@ Longer records run outside CI and keep their logs in `build/`:
 | `make layout-png` | the layout picture `doc/ccia_core_layout.png` |
 | `make blocks` | the block benches of `bench/blocks/` at the three corners |
 | `make crossings` | each block's shortest bench and the gain, loop, noise, servo_corner and servo benches at the crossings of `bench/crossings.toml` |
-| `make large-signal` | the large-signal gain and THD at the three corners and both signs of sensor DC |
+| `make large-signal` | the large-signal gain, THD and output DC through the servo handover at the three corners and both signs of sensor DC, and 4 mismatch samples of each sign at tt |
 | `make reviews` | the review runs of `bench/reviews.toml` (servo hold, servo time constant, common-mode step under reset, vg drift, itune range, in-band servo noise, spectra) |
 | `make model-compare` | the model beside the recorded transistor figures of `model/transistors.toml` at the three corners |
 | `make model-params` | the model's parameter file at tt that the clock logic's testbench reads, `tests/cases/model_params_tt.txt` |
@@ -184,11 +185,14 @@ Longer records run outside CI and keep their logs in `build/`:
 | ibias | input | 5 uA into the chip |
 | itune | input | servo tuning current into the chip: 28 nA fast (corner about 600 Hz at tt), 0.2 nA slow (about 7 Hz at tt), lowered from one to the other over 3 ms by the profile of the datasheet's "Servo handover"; 0.05 to 40 nA in use, and 21 pA of leakage moves the slow corner by 10% |
 
+Hold `rst_n` low while the supply rises: the logic has no power-on reset.
 After `rst_n` rises, the logic keeps vg tied for two more clock periods,
 releases it with every chopper gate still on for one period, and then starts
-chopping in phase 1. The same sequence runs whenever `chop_en` rises. Switch
-sensors with `rst_n` low, settle at the fast servo setting, then measure at
-the slow one.
+chopping in phase 1. The same sequence runs whenever `chop_en` rises, and
+from any register state that normal operation never holds. Switch sensors
+with `rst_n` low, settle at the fast servo setting, lower `itune` to the slow
+setting along the datasheet's handover profile, and measure from 0.5 ms
+after it ends.
 
 ## Bench CPU time
 
