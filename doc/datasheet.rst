@@ -478,8 +478,8 @@ Performance table (``make`` repeats it).
 
 .. image:: gain_tt.png
 
-At the fast setting the gain rises up to 0.09 dB above the slow setting's,
-with its peak near 9 kHz, from the servo's second pole (the reservoir
+At the fast setting the gain rises up to 0.16 dB above the slow setting's,
+with its peak near 11 kHz, from the servo's second pole (the reservoir
 behind its isolation resistor).
 
 .. image:: noise_tt.png
