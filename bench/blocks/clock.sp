@@ -13,9 +13,10 @@ Vhalf half 0 {vdd/2}
 
 * Clock and controls through 200 Ohm
 * tedge, the edge time of every control, is given with --at.
-* The clock is a repeating PWL with the same form as in the whole-circuit
-* benches (see bench/pins_chopping.inc): it repeats from 2.5 us, in the quiet low phase,
-* and each edge is five collinear segments.
+* The clock is a PWL that repeats from 2.5 us, in the quiet low phase, and each edge
+* is five collinear segments. Keep the run short of 1 ms: at 1092.5 and 1252.5 us the
+* repeat lands a rounding error past its last point and the source takes another
+* source's value for one time point (see bench/pins_chopping.inc).
 Vclk clk_src 0 pwl(0 0 2.5u 0 5u 0 {5u+tedge/5} {vdd/5} {5u+2*tedge/5} {2*vdd/5} {5u+3*tedge/5} {3*vdd/5} {5u+4*tedge/5} {4*vdd/5} {5u+tedge} {vdd}
 + 10u {vdd} {10u+tedge/5} {4*vdd/5} {10u+2*tedge/5} {3*vdd/5} {10u+3*tedge/5} {2*vdd/5} {10u+4*tedge/5} {vdd/5} {10u+tedge} 0 12.5u 0) r=2.5u
 Rclk clk_src clk 200
