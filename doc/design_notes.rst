@@ -789,6 +789,56 @@ A register flipped when the split phase drivers switched
    bench takes ``xmu=0.4`` and reads 19.82, 19.83 and 19.80 dB at tt,
    ss_cold and ff_hot.
 
+The clock source read 1.8 V for one time point at 1090 us
+   In the top bench the clock pin rose to 1.8 V at exactly 1090 us, in the
+   low phase, and the select register of the logic changed state. You can
+   see it without the circuit: the clock pins of ``bench/pins_chopping.inc``
+   alone, with the top bench's ``.options`` and ``.tran`` over 1.2 ms in a
+   plain ngspice run, give 242 clock edges instead of 240 and 1.8 V at
+   1090 us.
+
+   ngspice reads ``10u`` as 10 times 1e-6, one unit in the last place below
+   1e-5, and the repeating PWL sets a breakpoint at each multiple of that
+   period. At the 109th (0.0010899999999999998 s) the source's floor() of
+   time over period rounds down to 108, so the time within the period comes
+   out a rounding error past the last PWL point. No segment matches, and the
+   source keeps the value loaded for the source evaluated before it (the
+   reset source, at 1.8 V). With a 0.7 V source as the only other one in the
+   deck the point reads 0.7 V. The same happens at 1250 us. The clock
+   bench's own PWL, which repeats from 2.5 us, fails at 1092.5 and
+   1252.5 us, beyond its 170 us run, so it is left as it is.
+
+   The whole-circuit clock is now written out to 2 ms with no repeat, so the
+   source does no floor() at all. ``scripts/gen_clock_pwl.py`` writes
+   ``bench/clock_pwl.inc`` with the same edges of five collinear segments,
+   and after 2 ms the clock is held low, so a bench that includes
+   ``bench/pins_chopping.inc`` must stop before 2 ms. To change the length,
+   run ``python3 scripts/gen_clock_pwl.py --stop-us N bench/clock_pwl.inc``.
+
+   The runs below count edges of the clock pin and the select register from
+   0.1 to 1.1 ms, where one select edge a period is correct. The top bench
+   runs with the select saved used a copy of ``bench/top.sp``.
+
+   ========================  =======  ==========================  =========  ======
+   Run                       Corner   Edges (clock, select)       Gain (dB)  Wall
+   ========================  =======  ==========================  =========  ======
+   pins alone, repeating     none     242 in 1.2 ms                          0.1 s
+   pins alone, written out   none     240 in 1.2 ms                          0.2 s
+   top copy, repeating       tt       202, 101                    19.824     85 s
+   top copy, written out     tt       200, 100                    19.828     90 s
+   top copy, repeating       ss_cold  202, 104                    19.831     92 s
+   top copy, written out     ss_cold  200, 100                    19.839     87 s
+   top, written out          tt                                   19.828     113 s
+   top, written out          ss_cold                              19.839     90 s
+   ========================  =======  ==========================  =========  ======
+
+   With the repeating clock the select fell before the time point at 1090 us
+   itself (at 1089.866 us at tt and 1089.642 us at ss_cold). At tt the clock
+   edge at 1091 us toggled it from the wrong state, so the phases stayed the
+   other way round to the end of the run. At ss_cold it changed four times
+   by 1090 us and then followed the clock correctly. With the written-out clock the select did
+   not change between the edges at 1081 and 1091 us at either corner.
+
 p to pb skew was 0.67 ns at tt
    The high-Vt PMOS of inv_4 and buf_4 rises slower than the NMOS falls.
    clkinv_8 and clkbuf_8 drivers bring it to 0.15 to 0.46 ns.
