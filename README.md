@@ -56,11 +56,14 @@ gave the same figures.
 | Logic flow: violations, slack slow and fast | 0, >= 0 ns | 0, 0.666, 0.178 |  |  | flow | met |
 
 (1) The routed clock logic, whose dead time comes from one chain of 32 delay
-cells on the phase select, with 5 ns clock edges. The benches that clock the logic write the clock as a PWL in five
-segments an edge that repeats from the quiet low phase: ngspice's PULSE
+cells on the phase select, with 5 ns clock edges. The whole-circuit benches
+write the clock out in full to 2 ms as a PWL with five segments an edge
+(`bench/clock_pwl.inc`, from `scripts/gen_clock_pwl.py`): ngspice's PULSE
 source could drop the breakpoint at the end of an edge after a rounding
-error, and a flip-flop then lost its state (doc/design_notes.rst,
-"Registers lost their state at some clock edges").
+error, and its repeating PWL read another source's value for one time
+point at 1090 us, and a flip-flop then lost its state (doc/design_notes.rst,
+"Registers lost their state at some clock edges" and "The clock source read
+1.8 V for one time point at 1090 us").
 
 The project's own rows, from the same run:
 
