@@ -31,29 +31,29 @@ C) and ff_hot (1.98 V, 85 C, low R and C); where a row has two cases (both
 chopper phases, both signs of DC), the worse is shown. Unless a row says
 otherwise, every figure comes from one run of `.ci/run` on a clean clone
 (`signoff run signoff/ccia.toml`, configuration ccia, kind models) of commit
-37521ea, which ended in `SIGNOFF PASS` for ccia and ccia_core: the chopped
-OTA core is its extracted layout (capacitance only), the rest of the circuit
-its schematic. A whole `signoff run` of the same netlists before that commit
-gave the same figures.
+aaf0cdf, which ended in `SIGNOFF OPEN` for ccia (every row met but
+headroom_swing_fast, which is on the pending list) and `SIGNOFF PASS` for
+ccia_core: the chopped OTA core is its extracted layout (capacitance only),
+the rest of the circuit its schematic.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
-| Gain at 1 kHz, static phases 1 and 2 | 19.7 to 20.3 dB | 19.92 | 19.94 | 19.87 | gain | met |
-| Input noise, 45 to 55 kHz, static (.noise estimate) | <= 25 nV/rtHz | 16.7 | 14.9 | 19.4 | noise | met |
-| Output DC after 4 ms at +-100 mV input DC, fast servo | <= 10 mV | 2.11 | 1.89 | 2.24 | servo | met |
-| Servo corner, fast setting | >= 400 Hz | 603 | 573 | 635 | servo_corner | met |
-| Servo corner, slow setting | reported | 7.4 | 7.2 | 39.8 | servo_corner | reported |
-| Residual offset, servo held, mean +- 3 sigma, 20 samples | +-50 uV | -4.81 to -2.08 |  |  | offset | met |
+| Gain at 1 kHz, static phases 1 and 2 | 19.7 to 20.3 dB | 19.93 | 19.94 | 19.88 | gain | met |
+| Input noise, 45 to 55 kHz, static (.noise estimate) | <= 25 nV/rtHz | 16.8 | 14.9 | 19.4 | noise | met |
+| Output DC after 4 ms at +-100 mV input DC, fast servo | <= 10 mV | 1.82 | 2.03 | 1.86 | servo | met |
+| Servo corner, fast setting | >= 400 Hz | 603 | 574 | 635 | servo_corner | met |
+| Servo corner, slow setting | reported | 7.4 | 7.2 | 39.9 | servo_corner | reported |
+| Residual offset, servo held, mean +- 3 sigma, 20 samples | +-50 uV | -4.92 to -2.00 |  |  | offset | met |
 | Phase margin, main loop, both phases | >= 55 deg | 92.4 | 94.2 | 91.9 | loop | met |
-| Phase margin, common-mode loop, both phases | >= 55 deg | 66.7 | 74.7 | 61.2 | loop | met |
-| Phase margin, servo amplifier | >= 55 deg | 63.6 | 64.5 | 63.7 | servo_loop | met |
+| Phase margin, common-mode loop, both phases | >= 55 deg | 66.6 | 74.6 | 61.2 | loop | met |
+| Phase margin, servo amplifier | >= 55 deg | 64.3 | 65.9 | 62.5 | servo_loop | met |
 | Start-up from the supply ramp to +-50 mV of VDD/2 | <= 500 us | 75.2 | 80.5 | 64.0 | startup | met |
-| THD on the model, 80 mVppd at 1 kHz on 100 mV | <= -60 dB | -76.7 | -78.8 | -79.0 | model | met |
-| Model against transistors, static gain at 1 kHz | <= 0.2 dB | 0.021 | 0.014 | 0.045 | model | met |
-| Supply current, chopping | <= 140 uA | 116.8 |  |  | supply | met |
+| THD on the model, 80 mVppd at 1 kHz on 100 mV, through the servo handover | <= -60 dB | -69.2 | -73.4 | -71.6 | model | met |
+| Model against transistors, static gain at 1 kHz | <= 0.2 dB | 0.021 | 0.014 | 0.046 | model | met |
+| Supply current, chopping | <= 140 uA | 117.0 |  |  | supply | met |
 | Whole circuit with logic, gain of 1 kHz while chopping | 19.7 to 20.3 dB | 19.83 | 19.84 | 19.81 | top | met (1) |
 | Clock logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  | logic | met |
-| Logic flow: violations, slack slow and fast | 0, >= 0 ns | 0, 0.666, 0.178 |  |  | flow | met |
+| Logic flow: violations, slack slow and fast | 0, >= 0 ns | 0, 0.750, 0.205 |  |  | flow | met |
 
 (1) The routed clock logic, whose dead time comes from one chain of 32 delay
 cells on the phase select, with 5 ns clock edges. The whole-circuit benches
@@ -67,20 +67,40 @@ point at 1090 us, and a flip-flop then lost its state (doc/design_notes.rst,
 
 The project's own rows, from the same run:
 
-| Row | Limit | Figure | Bench | Status |
-|---|---|---|---|---|
-| Large-signal gain, 80 mVppd at 1 kHz on +100 mV, tt | 19.7 to 20.3 dB | 19.83 | large_signal | met |
-| Large-signal THD, same run | <= -60 dB | -77.0 | large_signal | met |
-| Output DC from the servo's own mismatch, 30 samples, tt | +-3 mV at 3 sigma | -2.43 to 2.90 | servo_offset | met |
-| Output common mode against VDD/2, 30 samples, tt and ss_cold | +-25 mV at 3 sigma | -14.6 to 18.9, -17.1 to 21.7 | output_cm | met |
-| Gain right after reset release, 3 samples, tt | 19.7 to 20.3 dB | 19.78 to 19.87 | gain_after_reset | met |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| Large-signal gain, 80 mVppd at 1 kHz on +100 mV, through the servo handover | 19.7 to 20.3 dB | 19.83 | 19.84 | 19.82 | large_signal | met |
+| Large-signal THD, same runs | <= -60 dB | -78.8 | -73.2 | -77.4 | large_signal | met |
+| Large-signal output DC, same runs | +-10 mV | 3.59 | 4.30 | 2.87 | large_signal | met |
+| Dead time at the chopper gates, signed, every phase line, routed logic on transistors | >= 5 ns | 13.3 | 10.1 | 9.47 | dead_time | met |
+| Least vds - vdsat of the saturated devices, outputs at rest | >= 100 mV | 119.6 | 114.1 | 117.8 | headroom | met |
+| Same, outputs at +-0.2 V and servo at +-0.26 V a side, Rint at the slow setting | >= 50 mV | 57.4 | 55.7 | 58.6 | headroom | met |
+| Same, Rint's current sinks at the fast setting | >= 50 mV | 288.9 | -5.8 | 573.6 | headroom | not met (2) |
+| Output DC from the servo's own mismatch, 30 samples | +-3 mV at 3 sigma | -2.74 to 2.88 |  |  | servo_offset | met |
+| Output common mode against VDD/2, 30 samples | +-25 mV at 3 sigma | -14.6 to 18.9 | -17.1 to 21.8 |  | output_cm | met |
+| Gain right after reset release, 3 samples | 19.7 to 20.3 dB | 19.78 to 19.87 |  |  | gain_after_reset | met |
+| Parameters of the logic testbench's model file more than 1% off | 0 | 0 |  |  | model | met |
+
+(2) Each Rint cell's lvt diode needs 0.61 V of Vsg at ss_cold at the fast
+setting, so with an output at its low swing end the cell's sink, whose drain
+is the diode's gate, leaves saturation. Three recorded attempts (lower
+density in the diode and the stack device, density graded along the stack,
+lvt sinks) each lost the slow corner at ff_hot, the stack's linearity or the
+fast corner (doc/design_notes.rst, "Rint's input-end sinks leave saturation
+at the fast setting"); the row stays on `signoff/pending`.
 
 The drawn core alone (`signoff run signoff/ccia_core.toml`, kind analog)
 passes DRC, LVS and extraction, and its gain (core_gain) is 19.93 to
-19.96 dB at the three corners in both phases. Items not met are listed in
-`signoff/pending` with their reasons and figures: the servo's in-band
-noise and the model's THD against the transistors'. Both stretch rows are
-met: the residual offset within 10 uV and the noise within 20 nV/rtHz.
+19.96 dB at the three corners in both phases, signed by its in-phase part.
+The planted faults are caught in the same run: CH_fb wired straight (gain,
+and core_gain in ccia_core), the OTA's output swing lost (the model's THD),
+the servo's outputs swapped (the signed servo corner), a delay chain of 2
+cells (dead time), the hold that ignores chop_en (the logic bench), and a
+pair finger on the wrong gate (LVS). Items not met are listed in
+`signoff/pending` with their reasons and figures: Rint's sinks at the fast
+setting, the servo's in-band noise and the model's THD against the
+transistors'. Both stretch rows are met: the residual offset within 10 uV
+and the noise within 20 nV/rtHz.
 
 ## Layout
 
@@ -116,21 +136,25 @@ Every cell that the RTL instantiates by name (the clock buffer, the select
 inverters, the phase NORs, the delay cells, the gate NORs and the line drivers)
 is kept dont_touch from synthesis on, together with its output nets, and the
 ports are not buffered. The script counts every named cell that the flow
-changed, removed or moved off its nets as a violation. The logic has no
-combinational loop: the dead time comes from one delay chain on the phase
-select, and the path from the select register through the chain to every
-phase line is timed.
+changed, removed or moved off its nets as a violation, and so is every slew,
+capacitance or `check_setup` finding of OpenSTA at either corner, and any
+line of those reports that it cannot read. The logic has no combinational
+loop: the dead time comes from one delay chain on the phase select, and the
+path from the select register through the chain to every phase line is
+timed. Each phase drives two lines (input side and output side), each from
+a clkinv_16 and clkbuf_16 pair, and the SDC loads every line with its
+choppers' gates, its bus in the core and its route.
 
 | Figure | Limit | Value |
 |---|---|---|
-| Routing, antenna and DRC violations, changed named cells | 0 | 0 |
-| Worst setup or hold slack, slow corner | >= 0 ns | 0.666 ns (hold) |
-| Worst setup or hold slack, fast corner | >= 0 ns | 0.178 ns (hold) |
+| Routing, antenna and DRC violations, changed named cells, slew and capacitance findings | 0 | 0 |
+| Worst setup or hold slack, slow corner | >= 0 ns | 0.750 ns (hold) |
+| Worst setup or hold slack, fast corner | >= 0 ns | 0.205 ns (hold) |
+| Worst slew of a phase line, slow corner | <= Liberty limit | 1.34 ns against 1.51 ns |
 
-These figures come from `signoff sim signoff/ccia.toml flow`, which took
-3.7 minutes of wall time and 3.2 CPU minutes on a loaded machine. At the slow corner the four
-phase drivers are over their Liberty slew and capacitance limits with the
-choppers' 1.16 pF; their edges under that load are judged on transistors.
+These figures come from the `flow` bench of the `.ci/run` of aaf0cdf (the
+slew from `signoff sim signoff/ccia.toml flow` of the same netlists), which
+took 78 s of wall time.
 
 ## Getting started
 
@@ -199,40 +223,44 @@ after it ends.
 
 ## Bench CPU time
 
-The `.ci/run` of commit 37521ea on a clean clone with an empty HOME took
-21 minutes on eight cores and 104 CPU minutes of user time, with no other
-work on the machine (99 CPU minutes for commit c477a5f, with the OTA at
-2 uA). A 2-core machine needs about 55 minutes for the same run. Eight simulations at once slow each one down here: eight copies of one
+The `.ci/run` of commit aaf0cdf on a clean clone with an empty HOME took
+24 minutes on eight cores and 92 CPU minutes of user time, with no other
+work on the machine. A 2-core machine needs about 50 minutes for the same
+run. Eight simulations at once slow each one down here: eight copies of one
 offset sample took 1.3 to 1.7 times its CPU time alone, so on a loaded
-machine the same run takes about 170 CPU minutes, under the 200 that keep a
-2-core machine inside CI's limit. The `.ci/run` of commit 9ea01b1, which ran
-while a whole `signoff run` shared the machine, took 133 CPU minutes.
+machine the same run takes about 120 to 160 CPU minutes, under the 200 that
+keep a 2-core machine inside CI's limit.
 
 The table gives the elapsed time of each single-threaded run of that CI run,
 from its files' times, with up to eight runs sharing the machine:
 
 | Bench | Runs | Elapsed per run |
 |---|---|---|
-| top | 3 corners | 8.7 to 11.4 min |
-| servo | 6 (3 corners, both signs of DC) | 4.0 to 5.0 min |
-| large_signal | 1 at tt | 3.6 min |
-| supply | 1 at tt | 2.8 min |
-| startup | 3 corners | 0.8 to 2.1 min |
-| model | 3 corners | 1.3 to 1.7 min |
-| gain_after_reset | 3 mismatch samples at tt | 1.0 to 1.2 min |
-| offset | 20 mismatch samples at tt | 35 to 43 s |
-| output_cm | 60 mismatch samples at tt and ss_cold | 3 to 6 s |
-| loop, gain, noise, servo_corner, servo_loop | 24 runs | 3 to 14 s |
+| large_signal | 3 corners | 4.4 to 5.0 min |
+| top | 3 corners | 3.3 to 4.9 min |
+| model | 3 corners | 2.7 to 3.1 min |
+| servo | 6 (3 corners, both signs of DC) | 2.3 to 2.7 min |
+| supply | 1 at tt | 58 s |
+| startup | 3 corners | 21 to 58 s |
+| gain_after_reset | 3 mismatch samples at tt | 36 to 46 s |
+| dead_time | 3 corners | 41 to 46 s |
+| offset | 20 mismatch samples at tt | 20 to 29 s |
+| headroom | 3 corners | 14 to 24 s |
+| output_cm | 60 mismatch samples at tt and ss_cold | 2 to 5 s |
+| loop, gain, noise, servo_corner, servo_loop | 24 runs | 3 to 12 s |
 | servo_offset | 30 mismatch samples at tt | 1 to 2 s |
-| flow | 1 | 1.6 min (and once more in `make logic`) |
-| logic | 1 | 9 s |
-| faults | 3 in ccia (122 s), 1 in ccia_core (8 s) | each reruns its row at every corner in a copy |
+| flow | 1 | 78 s (and once more in `make logic`) |
+| logic | 1 | 52 s |
+| faults | 5 in ccia (568 s), 2 in ccia_core (9 s) | each reruns its row at every corner in a copy |
 
-The whole-circuit runs (top and supply) were half of the CPU time before the
-clock logic took one delay chain in place of two and the SPICE netlist
-merged the kit cells' parallel fingers (doc/design_notes.rst, "Two delay
-chains set most of the whole circuit's CPU time"); the run of commit 343fa17
-took 62 minutes and 262 CPU minutes with other simulations on the machine.
+The large-signal runs were one at tt until their rows covered three corners
+and their stimulus took the 3 ms servo handover, which added about 12 CPU
+minutes. The whole-circuit runs (top and supply) were half of the CPU time
+before the clock logic took one delay chain in place of two and the SPICE
+netlist merged the kit cells' parallel fingers (doc/design_notes.rst, "Two
+delay chains set most of the whole circuit's CPU time"); the run of commit
+343fa17 took 62 minutes and 262 CPU minutes with other simulations on the
+machine, and that of 37521ea 21 minutes and 104 CPU minutes on an idle one.
 
 ## Documents
 
