@@ -279,8 +279,8 @@ Blocks
 Performance
 -----------
 
-The specification's rows at each corner are below, from the CI run named
-under the table. Transistor figures are on the extracted
+The specification's rows at each corner are below, from the ``.ci/run`` of
+commit aaf0cdf on a clean clone. Transistor figures are on the extracted
 core with the rest of the circuit as its schematic; the model's are from
 the model with parameters from that corner's block runs.
 
@@ -296,29 +296,29 @@ the model with parameters from that corner's block runs.
      - Status
    * - Gain at 1 kHz, static phases 1 and 2
      - 19.7 to 20.3 dB
-     - 19.92
+     - 19.93
      - 19.94
-     - 19.87
+     - 19.88
      - gain
      - met
    * - Input noise, 45 to 55 kHz, static (.noise estimate)
      - <= 25 nV/rtHz
-     - 16.7
+     - 16.8
      - 14.9
      - 19.4
      - noise
      - met
    * - Output DC after 4 ms at +-100 mV input DC, fast servo
      - <= 10 mV
-     - 2.11
-     - 1.89
-     - 2.24
+     - 1.82
+     - 2.03
+     - 1.86
      - servo
      - met
-   * - Servo corner, fast setting
+   * - Servo corner, fast setting, signed by its phase lead
      - >= 400 Hz
      - 603
-     - 573
+     - 574
      - 635
      - servo_corner
      - met
@@ -326,12 +326,12 @@ the model with parameters from that corner's block runs.
      - reported
      - 7.4
      - 7.2
-     - 39.8
+     - 39.9
      - servo_corner
      - reported
    * - Residual offset, servo held, mean +- 3 sigma, 20 samples
      - +-50 uV
-     - -4.81 to -2.08
+     - -4.92 to -2.00
      -  
      -  
      - offset
@@ -345,16 +345,16 @@ the model with parameters from that corner's block runs.
      - met
    * - Phase margin, common-mode loop, both phases
      - >= 55 deg
-     - 66.7
-     - 74.7
+     - 66.6
+     - 74.6
      - 61.2
      - loop
      - met
    * - Phase margin, servo amplifier
      - >= 55 deg
-     - 63.6
-     - 64.5
-     - 63.7
+     - 64.3
+     - 65.9
+     - 62.5
      - servo_loop
      - met
    * - Start-up from the supply ramp to +-50 mV of VDD/2
@@ -364,23 +364,23 @@ the model with parameters from that corner's block runs.
      - 64.0
      - startup
      - met
-   * - THD on the model, 80 mVppd at 1 kHz on 100 mV
+   * - THD on the model, 80 mVppd at 1 kHz on 100 mV, through the servo handover
      - <= -60 dB
-     - -76.7
-     - -78.8
-     - -79.0
+     - -69.2
+     - -73.4
+     - -71.6
      - model
      - met
    * - Model against transistors, static gain at 1 kHz
      - <= 0.2 dB
      - 0.021
      - 0.014
-     - 0.045
+     - 0.046
      - model
      - met
    * - Supply current, chopping
      - <= 140 uA
-     - 116.8
+     - 117.0
      -  
      -  
      - supply
@@ -401,19 +401,118 @@ the model with parameters from that corner's block runs.
      - met
    * - Logic flow: violations, slack slow and fast
      - 0, >= 0 ns
-     - 0, 0.666, 0.178
+     - 0, 0.750, 0.205
      -  
      -  
      - flow
      - met
 
 (1) The routed clock logic, with one chain of 32 delay cells on the phase
-select and 5 ns clock edges written as a segmented PWL (see Clock logic).
+select and 5 ns clock edges written out in full as a PWL (see Clock logic).
 
-Every figure in this table is from the ``.ci/run`` of commit 37521ea on a
-clean clone (``SIGNOFF PASS``), with the OTA biased at 3 uA; a whole
-``signoff run`` of the same netlists before that commit gave the same
-figures. The same CI run gives these further figures:
+The project's own rows from the same run follow. ``SIGNOFF OPEN`` for ccia
+in that run comes from the one row not met, which is on
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+     - Status
+   * - Large-signal gain, 80 mVppd at 1 kHz on +100 mV, through the servo handover
+     - 19.7 to 20.3 dB
+     - 19.83
+     - 19.84
+     - 19.82
+     - large_signal
+     - met
+   * - Large-signal THD (harmonics 2 to 5), same runs
+     - <= -60 dB
+     - -78.8
+     - -73.2
+     - -77.4
+     - large_signal
+     - met
+   * - Large-signal output DC, same runs
+     - +-10 mV
+     - 3.59
+     - 4.30
+     - 2.87
+     - large_signal
+     - met
+   * - Dead time at the chopper gates, signed, every phase line
+     - >= 5 ns
+     - 13.3
+     - 10.1
+     - 9.47
+     - dead_time
+     - met
+   * - Least vds - vdsat of the saturated devices, outputs at rest
+     - >= 100 mV
+     - 119.6
+     - 114.1
+     - 117.8
+     - headroom
+     - met
+   * - Same, outputs at +-0.2 V and servo at +-0.26 V a side, Rint at the slow setting
+     - >= 50 mV
+     - 57.4
+     - 55.7
+     - 58.6
+     - headroom
+     - met
+   * - Same, Rint's current sinks at the fast setting
+     - >= 50 mV
+     - 288.9
+     - -5.8
+     - 573.6
+     - headroom
+     - not met (2)
+   * - Output DC from the servo's own mismatch, 30 samples
+     - +-3 mV at 3 sigma
+     - -2.74 to 2.88
+     -  
+     -  
+     - servo_offset
+     - met
+   * - Output common mode against VDD/2, 30 samples
+     - +-25 mV at 3 sigma
+     - -14.6 to 18.9
+     - -17.1 to 21.8
+     -  
+     - output_cm
+     - met
+   * - Gain right after reset release, 3 samples
+     - 19.7 to 20.3 dB
+     - 19.78 to 19.87
+     -  
+     -  
+     - gain_after_reset
+     - met
+   * - Parameters of the logic testbench's model file more than 1% off
+     - 0
+     - 0
+     -  
+     -  
+     - model
+     - met
+
+(2) Each Rint cell's lvt diode needs 0.61 V of Vsg at 3.4 nA at ss_cold at
+the fast setting, so with an output at its 0.61 V low swing end the cell's
+sink, whose drain is the diode's gate, leaves saturation. Lower density in
+the diode and the stack device met the margin but took the slow corner at
+ff_hot from 40 to 124 Hz or more and the servo's in-band noise there from
+25.5 to 39 nV/rtHz; grading the density along the stack lost the stack's
+linearity; lvt sinks gained 2.6 mV and took the fast corner at ss_cold under
+400 Hz (doc/design_notes.rst). At the slow setting, where the signal is
+measured, the same sinks keep 183 mV.
+
+The same CI run gives these further figures:
 
 .. list-table::
    :header-rows: 1
@@ -423,22 +522,20 @@ figures. The same CI run gives these further figures:
      - tt
      - ss_cold
      - ff_hot
-   * - Dead time at the chopper gates, whole circuit, one pair of edges at
-       the default tolerances (ns, about 1 ns resolution; see Clock logic)
+   * - Dead time at the chopper gates, whole circuit, one pair of edges at the default tolerances (ns, about 1 ns resolution)
      - top
-     - 12
-     - 7
-     - 9
-   * - Output glitch at the chopper edges near the signal peaks, depth (%)
-       and width at half depth (us)
+     - 11
+     - 5
+     - 8
+   * - Output glitch at the chopper edges near the signal peaks, depth (%) and width at half depth (us)
      - top
-     - 51.8, 0.12
-     - 53.7, 0.10
-     - 47.2, 0.14
+     - 51.1, 0.11
+     - 52.0, 0.13
+     - 47.3, 0.15
    * - OTA tail voltage after start-up (V)
      - startup
      - 1.160
-     - 1.281
+     - 1.280
      - 1.067
    * - vg common mode 0.5 ms after the vg release (V)
      - startup
@@ -452,19 +549,26 @@ figures. The same CI run gives these further figures:
      - 63.3
    * - Servo summing-node difference at full correction (mV)
      - servo
-     - 1.94
-     - 1.81
-     - 2.24
+     - 1.88
+     - 1.85
+     - 1.92
+   * - Large-signal HD2 and HD3 (dB)
+     - large_signal
+     - -86.6, -80.1
+     - -76.4, -76.0
+     - -83.6, -78.9
+   * - Large-signal drift removed before the Fourier terms (mV)
+     - large_signal
+     - 0.012
+     - 0.037
+     - -0.052
 
-The delay chain acts ahead of the phase drivers, so the dead time loses the
-fall time of each phase line under the four choppers' gates. The top bench
-reads it from one pair of edges at the default tolerances, which put up to
-4 ns of error on the delay chain at ss_cold; the clock bench with
-``trtol=1`` gives 9.5 ns there against the 7 ns read here (Clock logic).
-The vg
-common mode is left
-below VCM by the charge of the vg release and returns through Rfb over tens
-of milliseconds; the input pair keeps its tail headroom at every corner.
+The top bench reads the dead time from one pair of edges at the default
+tolerances, which put up to 5 ns of error on the delay chain at ss_cold; the
+``dead_time`` bench times it with ``trtol=1`` (Clock logic). The vg common
+mode is left below VCM by the charge of the vg release and returns through
+Rfb over tens of milliseconds; the input pair keeps its tail headroom at
+every corner.
 
 Curves
 ------
