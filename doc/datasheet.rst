@@ -1026,23 +1026,34 @@ into the kit's transistor netlists by ``scripts/gen_spice.py``.
    * - Figure
      - Value
      - Run
-   * - Routing, antenna and DRC violations, changed named cells
+   * - Routing, antenna and DRC violations, changed named cells, OpenSTA
+       slew, capacitance and ``check_setup`` findings
      - 0
-     - ``flow`` bench, ``signoff sim``
+     - ``flow`` bench, .ci/run of aaf0cdf
    * - Worst slack at ss_n40C_1v60 and ff_100C_1v95, 5% derate
-     - 0.666 ns (hold) and 0.178 ns (hold)
-     - ``flow`` bench, ``signoff sim``
-   * - Testbench failures and unknown outputs, RTL and gate level
+     - 0.750 ns (hold) and 0.205 ns (hold)
+     - same run
+   * - Worst slew of a phase line at ss_n40C_1v60
+     - 1.34 ns against a limit of 1.51 ns
+     - ``flow`` bench, ``signoff sim`` of the same netlists
+   * - Testbench failures and unknown outputs, RTL and gate level, from
+       reset and from each of the 256 register states with rst_n high
      - 0 and 0
-     - ``logic`` bench, ``signoff sim``
-   * - Dead time at the chopper gates, least of 12 intervals, tt / ss_cold
-       / ff_hot, 5 ns clock edges, the four choppers as load
-     - 12.9 / 9.5 / 9.4 ns
-     - ``clock`` bench of ``bench/blocks/blocks.toml`` with ``trtol=1``,
-       ``signoff sim`` on the routed netlist
-   * - p to pb skew, and p1's 10 to 90% rise and fall at tt
-     - 0.10 / 0.16 / 0.20 ns; 0.43 and 0.48 ns
-     - same runs
+     - ``logic`` bench, .ci/run of aaf0cdf
+   * - Dead time at the chopper gates, signed, least over every phase line
+       and both directions, tt / ss_cold / ff_hot, 5 ns clock edges, each
+       line loaded by its own choppers
+     - 13.3 / 10.1 / 9.47 ns
+     - ``dead_time`` bench with ``trtol=1``, .ci/run of aaf0cdf
+   * - p to pb skew, and the line edges, over the corners
+     - 0.10 to 0.16 ns; 0.15 to 0.26 ns
+     - ``clock`` bench of ``bench/blocks/blocks.toml``, ``signoff sim`` on
+       the routed netlist
+
+An overlap reads negative: with no delay chain the ``dead_time`` bench reads
+-0.1 ns at tt, and with 2 cells (the planted fault) 0.78, 0.60 and 0.50 ns.
+The bench times the chain at ``trtol=1``; at the default tolerance it read
+6.2 ns at ss_cold, and at ``trtol=0.3`` the same as at 1.
 
 The testbench (``tb/chop_clock_tb.sv``) checks the phases, the start
 sequence, ``servo_hold``, ``chop_en`` and reset, and drives the amplifier
@@ -1063,12 +1074,10 @@ source for one time point. In each case a flip-flop could land in the wrong
 state, which ran the start sequence again or swapped the phases (doc/design_notes.rst,
 "Registers lost their state at some clock edges" and "The clock source read
 1.8 V for one time point at 1090 us"). With this source the top bench takes
-5 ns clock edges at every corner. In ``signoff sim`` runs of the netlist with two delay chains
-(one behind each NOR of a cross-coupled pair), which the present single
-chain replaced, the registers held their state through all 220 clock edges
-of the 1.1 ms run at tt, ss_cold and ff_hot, and the first time step after
-every edge corner was 100 ps. With the single chain, the registers were not
-saved; the top bench's gain at the three corners shows no restart.
+5 ns clock edges at every corner. It also sets ``xmu=0.4``: with the
+default of 0.5, the vg reset register flipped 13 ns after one clock edge at
+ss_cold as the line drivers switched, and the start sequence ran again
+(doc/design_notes.rst).
 
 Review runs
 -----------
