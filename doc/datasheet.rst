@@ -706,8 +706,10 @@ fast servo setting and handed over to the slow one by the itune profile of
 Fourier integrals, and prints that line's rise (``drift_mv``) beside the
 output DC (``out_dc_mv``), the mean over the window. Gain, THD and output
 DC at +100 mV are rows at the three corners. The figures below are on the
-extracted core, from ``signoff sim signoff/ccia.toml large_signal`` at the
-three corners and both signs of DC (the runs of ``make large-signal``):
+extracted core, from ``make large-signal`` (``signoff sim
+signoff/ccia.toml large_signal`` at the three corners and both signs of DC)
+on the netlists of the CI run of the Performance table, whose +100 mV runs
+gave the same figures:
 
 .. list-table::
    :header-rows: 1
@@ -721,46 +723,46 @@ three corners and both signs of DC (the runs of ``make large-signal``):
      - Drift (mV)
    * - tt, +100 mV
      - 19.83
-     - -79.5
-     - -82.4
-     - -83.2
-     - 3.83
-     - 0.045
+     - -78.8
+     - -86.6
+     - -80.1
+     - 3.59
+     - 0.012
    * - tt, -100 mV
      - 19.83
-     - -80.5
-     - -83.3
-     - -84.5
-     - -3.53
-     - -0.015
+     - -76.9
+     - -91.1
+     - -78.1
+     - -3.35
+     - -0.031
    * - ss_cold, +100 mV
      - 19.84
-     - -73.3
-     - -76.6
-     - -76.2
-     - 4.24
-     - 0.039
+     - -73.2
+     - -76.4
+     - -76.0
+     - 4.30
+     - 0.037
    * - ss_cold, -100 mV
      - 19.84
-     - -73.3
-     - -76.7
-     - -76.1
-     - -3.88
-     - -0.037
+     - -73.2
+     - -76.9
+     - -75.7
+     - -3.94
+     - -0.038
    * - ff_hot, +100 mV
      - 19.82
-     - -76.8
-     - -88.0
-     - -77.9
-     - 3.57
-     - 0.055
+     - -77.4
+     - -83.6
+     - -78.9
+     - 2.87
+     - -0.052
    * - ff_hot, -100 mV
      - 19.82
-     - -76.0
+     - -77.5
      - -81.1
-     - -77.7
-     - -3.51
-     - 0.014
+     - -80.1
+     - -2.91
+     - 0.027
 
 The output DC takes the sign of the sensor DC and stays near 4 mV: a copy of
 the bench at tt run to 20 ms moved it only from 3.81 to 4.02 mV. Four
@@ -796,87 +798,47 @@ parameter files, or take ``tests/cases/model_params_tt.txt`` for tt.
 
 The ``model`` bench compares the model's static gain at 1 kHz with the
 transistors' ``.ac`` gain at the same corner (model_agreement), and gives the
-THD of 80 mVppd at 1 kHz on 100 mV of sensor DC (thd). The figures below are
-from the ``model`` bench in ``make model-compare`` on the present netlists:
+THD of 80 mVppd at 1 kHz on 100 mV of sensor DC through the servo handover
+(thd). The figures below are from the ``model`` bench in ``make
+model-compare`` on the netlists of the Performance table's CI run, and the
+transistor figures from that run:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - THD on the model (dB)
-     - Static gain, model / transistors (dB)
-     - model_agreement (dB)
+     - Large-signal gain, transistors / model (dB)
+     - Large-signal THD, transistors / model (dB)
+     - Static gain, transistors / model (dB)
+     - Top gain, transistors / model (dB)
+     - Glitch depth, transistors / model (%)
    * - tt
-     - -76.7
-     - 19.945 / 19.924
-     - 0.021
+     - 19.83 / 19.86
+     - -78.8 / -69.2
+     - 19.926 / 19.947
+     - 19.83 / 19.86
+     - 51.1 / 48.7
    * - ss_cold
-     - -78.8
-     - 19.950 / 19.936
-     - 0.014
+     - 19.84 / 19.87
+     - -73.2 / -73.4
+     - 19.939 / 19.952
+     - 19.84 / 19.86
+     - 52.0 / 58.4
    * - ff_hot
-     - -79.0
-     - 19.918 / 19.873
-     - 0.045
+     - 19.82 / 19.88
+     - -77.4 / -71.6
+     - 19.875 / 19.921
+     - 19.81 / 19.88
+     - 47.3 / 32.4
 
-On the same large-signal stimulus and on the chopping top run, the model
-reads as follows (``make model-compare``; transistors on the extracted core,
-large signal from ``make large-signal`` and top from the whole ``signoff
-run`` of the Performance table, both on the present netlists):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Large-signal gain (dB)
-     - Large-signal THD (dB)
-     - Top gain (dB)
-     - Glitch depth (%)
-     - Glitch width (us)
-   * - tt, transistors
-     - 19.83
-     - -77.0
-     - 19.83
-     - 51.8
-     - 0.12
-   * - tt, model
-     - 19.86
-     - -76.7
-     - 19.86
-     - 48.8
-     - 0.14
-   * - ss_cold, transistors
-     - 19.84
-     - -69.5
-     - 19.84
-     - 53.7
-     - 0.10
-   * - ss_cold, model
-     - 19.86
-     - -78.8
-     - 19.86
-     - 58.7
-     - 0.12
-   * - ff_hot, transistors
-     - 19.82
-     - -66.1
-     - 19.81
-     - 47.2
-     - 0.14
-   * - ff_hot, model
-     - 19.88
-     - -79.0
-     - 19.88
-     - 32.2
-     - 0.16
-
-The model agrees with the transistors within 0.1 dB of gain everywhere and
-within 0.3 dB of THD at tt. At ss_cold and ff_hot its THD is 9.3 and 12.9 dB
-below the transistors'. There the transistors' THD is set by a second
-harmonic whose source is not isolated, which the model, being differential
-only and free of offsets, does not reproduce. The thd row is judged on the
-model, as the specification asks, and the transistors' own large-signal rows
-stay in CI at tt.
+The model agrees with the transistors within 0.07 dB of gain everywhere, and
+within 0.2 dB of THD at ss_cold and 5.9 dB at ff_hot. At tt it reads 9.6 dB
+more distortion than the transistors, beyond the 6 dB that ``make
+model-compare`` allows, so that comparison is listed as open. The model's
+second harmonic grows as the servo's correction settles and has no found
+source (``doc/model.rst``). The thd row is judged on the model, as the
+specification asks, and reads the pessimistic side; the transistors' own
+large-signal rows are judged at the three corners.
 
 .. image:: model_compare.png
 
@@ -897,31 +859,31 @@ table:
      - Mean +- 3 sigma
    * - Residual input offset, servo held (uV)
      - 20
-     - -3.44
-     - 0.46
-     - -4.81 to -2.08
+     - -3.46
+     - 0.49
+     - -4.92 to -2.00
    * - Output DC from the servo's own mismatch (mV)
      - 30
-     - 0.24
-     - 0.89
-     - -2.43 to 2.90
+     - 0.07
+     - 0.94
+     - -2.74 to 2.88
    * - Output common mode against VDD/2, tt (mV)
      - 30
-     - 2.11
+     - 2.12
      - 5.58
      - -14.6 to 18.9
    * - Output common mode against VDD/2, ss_cold (mV)
      - 30
-     - 2.33
+     - 2.35
      - 6.47
-     - -17.1 to 21.7
+     - -17.1 to 21.8
    * - Gain right after reset release (dB)
      - 3
      - 19.81
      - 0.05
      - 19.78 to 19.87 (range)
 
-The residual offset's mean of -3.4 uV comes from the layout's parasitic
+The residual offset's mean of -3.5 uV comes from the layout's parasitic
 capacitance: the schematic reads 0 uV without mismatch. The gain right after
 reset is taken with the servo held and cleared until chopping starts, as the
 logic does; the output DC then stays within 4 mV of zero.

@@ -137,7 +137,9 @@ the logic's start sequence, the corner's dead time, 2.5 ns step), and writes
 ``build/model_compare/compare.md`` against the recorded transistor figures in
 ``model/transistors.toml``. The model must agree within 0.2 dB of gain and
 6 dB of THD. The figures below are transistors against model, from the
-recorded transistor runs on the extracted core and one ``make model-compare``:
+transistor runs of the .ci/run of commit aaf0cdf on the extracted core
+(the dead time from its ``dead_time`` bench) and one ``make model-compare``
+of the same netlists:
 
 .. list-table::
    :header-rows: 1
@@ -150,29 +152,30 @@ recorded transistor runs on the extracted core and one ``make model-compare``:
      - Glitch width (us)
    * - tt
      - 19.83 / 19.86
-     - -77.0 / -76.7
+     - -78.8 / -69.2
      - 19.83 / 19.86
-     - 51.8 / 48.8
-     - 0.12 / 0.14
+     - 51.1 / 48.7
+     - 0.11 / 0.14
    * - ss_cold
+     - 19.84 / 19.87
+     - -73.2 / -73.4
      - 19.84 / 19.86
-     - -69.5 / -78.8
-     - 19.84 / 19.86
-     - 53.7 / 58.7
-     - 0.10 / 0.12
+     - 52.0 / 58.4
+     - 0.13 / 0.12
    * - ff_hot
      - 19.82 / 19.88
-     - -66.1 / -79.0
+     - -77.4 / -71.6
      - 19.81 / 19.88
-     - 47.2 / 32.2
-     - 0.14 / 0.16
+     - 47.3 / 32.4
+     - 0.15 / 0.16
 
-Gain agrees within 0.07 dB everywhere, and THD at tt within 0.3 dB. At
-ss_cold and ff_hot the model reads 9.3 and 12.9 dB less distortion than the
-transistors, whose second harmonic (-70.3 and -66.7 dB) has no isolated
-source yet. The transistor figures are those of model/transistors.toml: the
-whole-circuit ones from the whole ``signoff run`` of the README's results, the
-large-signal ones from the datasheet's "Large signal" runs, both on the
-present netlists. The model has no common mode and no offsets, so it cannot make an
-even harmonic from either. Note that the row thd is judged on the model alone,
-so the model is optimistic by that much at those two corners.
+Gain agrees within 0.07 dB everywhere, and THD within 0.2 dB at ss_cold and
+5.9 dB at ff_hot. At tt the model reads 9.6 dB more distortion than the
+transistors, so make model-compare still fails there and the comparison
+stays on ``signoff/pending``. The model's THD rises as the correction reached
+by the servo settles (with the step of the setting run to 40 ms its HD2 rose
+from -83 to -78 dB), it reads -94 dB of HD2 with no sensor DC, and it moves
+by up to 5 dB with the start of its window. The source of that second
+harmonic in the model has not been found. The row thd is judged on the
+model alone, which is now the pessimistic side at every corner; the
+transistors' large-signal THD is judged by its own rows.
