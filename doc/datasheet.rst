@@ -1080,8 +1080,8 @@ core, outside CI. Each answers a case of the design review
    * - ``servo_noise_inband``
      - The servo's output noise in the signal band, referred to the input
        (static .noise, running minus held, slow setting)
-     - 16.1 / 14.1 / 25.0 nV/rtHz at 1 kHz and 12.7 / 11.1 / 14.2 nV/rtHz
-       at 5 kHz at tt / ss_cold / ff_hot
+     - 16.9 / 15.0 / 25.5 nV/rtHz at 1 kHz and 13.0 / 11.5 / 14.5 nV/rtHz
+       at 5 kHz at tt / ss_cold / ff_hot (``signoff sim``, present netlists)
    * - ``spectra``
      - Gain against frequency at both settings and the noise density, for
        the plots below
@@ -1156,8 +1156,8 @@ Limitations
 -----------
 
 - The servo's own output noise reaches the signal band, which the noise
-  row's static estimate at 45 to 55 kHz does not show: 16.1 nV/rtHz at
-  1 kHz at tt and 25.0 nV/rtHz at ff_hot, referred to the input, slow
+  row's static estimate at 45 to 55 kHz does not show: 16.9 nV/rtHz at
+  1 kHz at tt and 25.5 nV/rtHz at ff_hot, referred to the input, slow
   setting. It adds in power to the chopped OTA noise. It is listed as open.
 - The slow servo corner rises to about 40 Hz at 85 C (ff_hot), because the
   lvt stack devices conduct at zero Vsg there.
@@ -1171,14 +1171,22 @@ Limitations
 - The servo leaves 1.7 to 4.3 mV of differential output DC at +-100 mV of
   sensor DC over the corners and crossings, within the 10 mV row.
 - A leakage of about 21 pA on ``itune`` moves the slow corner by 10%.
-- The model is differential only and has no offsets. Its THD is within
-  0.3 dB of the transistors' at tt, and 9.3 and 12.9 dB below it at ss_cold
-  and ff_hot, where the transistors' second harmonic is the larger.
+- The model is differential only and has no offsets. Its THD through the
+  servo handover is within 0.2 dB of the transistors' at ss_cold, 5.9 dB
+  above it at ff_hot and 9.6 dB above it at tt.
+- Rint's input-end current sinks leave saturation at the fast setting with
+  an output at its low swing end at ss_cold (-5.8 mV of margin), which is
+  listed as open. At the slow setting they keep 183 mV.
+- The clock logic has no power-on reset: hold ``rst_n`` low while the
+  supply rises. A power-up straight into a running state cannot be told
+  from normal operation, and runs on without the vg reset.
+- A step of ``itune`` from the fast to the slow setting leaves part of the
+  signal as output DC: use the handover profile.
 - Benches that clock the logic must write the clock edges as segmented
-  PWL (see Clock logic): with ngspice's PULSE source, or one 5 ns segment,
-  the kit's flip-flops can land in the wrong state at the default
-  tolerances.
+  PWL written out in full (see Clock logic): with ngspice's PULSE source,
+  one 5 ns segment or a repeating PWL, the kit's flip-flops can land in the
+  wrong state.
 - At ngspice's default tolerances the whole-circuit dead time reads up to
-  4 ns short at ss_cold (7.4 to 13.2 ns between intervals in the clock
-  bench, against 11.3 to 11.6 ns with ``trtol=1``, for the logic with two
-  delay chains); the clock bench runs with ``trtol=1``.
+  5 ns short at ss_cold (5 ns in the top bench, against 10.1 ns in the
+  ``dead_time`` bench with ``trtol=1``); the ``dead_time`` and clock
+  benches run with ``trtol=1``.
