@@ -193,7 +193,7 @@ Longer records run outside CI and keep their logs in `build/`:
 | `make large-signal` | the large-signal gain, THD and output DC through the servo handover at the three corners and both signs of sensor DC, and 4 mismatch samples of each sign at tt |
 | `make reviews` | the review runs of `bench/reviews.toml` (servo hold, servo time constant, common-mode step under reset, vg drift, itune range, in-band servo noise, spectra) |
 | `make model-compare` | the model beside the recorded transistor figures of `model/transistors.toml` at the three corners |
-| `make model-params` | the model's parameter file at tt that the clock logic's testbench reads, `tests/cases/model_params_tt.txt` |
+| `make model-params` | the model's parameter file at tt that the clock logic's testbench reads, `tests/cases/model_params_tt.txt`, and the parameter table of `doc/model.rst`, `doc/model_values.rst`; the row model_params_current fails when the committed file is stale |
 | `make plots` | the datasheet's gain, noise and servo-settling plots from runs at tt |
 
 ![Whole-circuit outputs at tt](doc/top_tt.png)
