@@ -765,10 +765,14 @@ gave the same figures:
      - 0.027
 
 The output DC takes the sign of the sensor DC and stays near 4 mV: a copy of
-the bench at tt run to 20 ms moved it only from 3.81 to 4.02 mV. Four
-mismatch samples at tt (``--samples 4``) read 1.96 to 6.04 mV at +100 mV and
--6.81 to 0.10 mV at -100 mV, with 19.83 dB and -77.9 dB of THD or better.
-Four samples are too few for a 3-sigma figure.
+the bench at tt run to 20 ms, on the servo before its headroom repairs,
+moved it only from 3.81 to 4.02 mV. Four mismatch samples at tt
+(``make large-signal``, ``--samples 4``) read -1.17 to 7.46 mV at +100 mV
+and -8.40 to 1.20 mV at -100 mV (sigma 4.0 and 4.5 mV), with 19.83 dB and
+-76.9 dB of THD or better. Four samples are too few for a 3-sigma figure,
+but that spread, if it held, would take a 3-sigma figure past 10 mV; the
+servo's own mismatch at zero correction (``servo_offset``) accounts for
+about 1 mV of sigma.
 
 The servo's tuning bias settles for about 0.5 ms at tt and 1 ms at ff_hot
 after itune stops moving, and a window that starts within that time reads a
