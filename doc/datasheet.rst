@@ -897,12 +897,8 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench and the gain, loop,
 noise, servo_corner and servo benches at seven crossings that CI does not
-run, on the schematic (``bench/crossings.toml``). Every row holds there. The
-gain, noise, loop and servo_corner figures are from runs of the present
-netlists. The servo's output DC is from the run before the servo's isolation
-resistors went from 400 to 100 kOhm (which moved it by less than 0.2 mV at
-the three corners of the Performance table), before Cint went from 5 to
-10 pF and before the OTA's bias went from 2 to 3 uA:
+run, on the schematic (``bench/crossings.toml``), here on the netlists of the
+Performance table's CI run. Every row holds there:
 
 .. list-table::
    :header-rows: 1
@@ -915,46 +911,46 @@ the three corners of the Performance table), before Cint went from 5 to
      - Output DC at +-100 mV (mV)
    * - ss, 1.62 V, 85 C, passives high
      - 19.91
-     - 18.7
+     - 18.8
      - 93.5 / 68.3
      - 489 / 5.9
-     - 2.91
+     - 2.21
    * - ff, 1.62 V, 85 C, passives low
-     - 19.85
+     - 19.86
      - 19.7
-     - 92.6 / 60.9
+     - 92.6 / 60.8
      - 664 / 39.7
-     - 2.65
+     - 2.22
    * - ff, 1.98 V, -40 C, passives low
      - 19.93
      - 14.7
-     - 92.7 / 62.5
+     - 92.7 / 62.4
      - 754 / 9.8
-     - 2.01
+     - 1.70
    * - sf, 1.8 V, 27 C
-     - 19.93
+     - 19.94
      - 16.5
-     - 93.2 / 66.1
+     - 93.2 / 66.0
      - 589 / 7.2
-     - 2.94
+     - 1.51
    * - fs, 1.8 V, 27 C
-     - 19.91
+     - 19.92
      - 17.1
-     - 92.9 / 64.0
-     - 610 / 12.0
-     - 2.37
+     - 92.9 / 63.9
+     - 610 / 12.1
+     - 2.12
    * - ff, 1.98 V, 85 C, passives high
      - 19.90
      - 18.3
      - 92.9 / 67.3
-     - 475 / 31.3
-     - 4.33
+     - 476 / 31.3
+     - 2.52
    * - ss, 1.62 V, -40 C, passives low
      - 19.93
      - 15.6
      - 94.0 / 65.9
      - 780 / 9.2
-     - 2.12
+     - 1.73
 
 The fast servo corner keeps at least 10% above 400 Hz at every crossing
 (475 Hz at ff with 1.98 V, 85 C and high passives). Rint's conductance stays
