@@ -42,6 +42,8 @@ run
 * pb rising on the phase that was on to the earlier of p rising and pb falling on the
 * other, all at mid-supply. Each side is read 2 us before its clock edge, and each
 * measure is preset because a failed one keeps its last value.
+* No row reads this figure: at the default tolerances it reads the chain up to 5 ns
+* short at ss_cold, so the dead_time row judges the dead_time bench, run at trtol=1.
 let mid = @vdd[dc]/2
 let dead_min = 1
 let misses = 0
