@@ -57,7 +57,8 @@ Pins
        DC, signal band to 5 kHz. Each side sees 10 pF through CH_in.
    * - ``outp``, ``outn``
      - analog out
-     - Differential output at VDD/2, for up to 5 pF per side.
+     - Differential output at VDD/2, into 5 pF per side. With less load
+       the common-mode loop has less than 55 degrees of phase margin.
    * - ``clk``
      - digital in
      - 100 kHz; chopping runs at half of it. The whole-circuit benches
@@ -329,7 +330,9 @@ the model with parameters from that corner's block runs.
      - 39.9
      - servo_corner
      - reported
-   * - Residual offset, servo held, mean +- 3 sigma, 20 samples
+   * - Residual offset, servo held, mean +- 3 sigma, 20 samples; choppers
+       driven by pulse phase lines (1 ns edges, 10 ns dead time, 0.3 ns
+       skew), not the routed logic
      - +-50 uV
      - -4.92 to -2.00
      -  
@@ -861,7 +864,7 @@ table:
      - Mean
      - Sigma
      - Mean +- 3 sigma
-   * - Residual input offset, servo held (uV)
+   * - Residual input offset, servo held, pulse phase lines (uV)
      - 20
      - -3.46
      - 0.49

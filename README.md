@@ -43,7 +43,7 @@ the rest of the circuit its schematic.
 | Output DC after 4 ms at +-100 mV input DC, fast servo | <= 10 mV | 1.82 | 2.03 | 1.86 | servo | met |
 | Servo corner, fast setting | >= 400 Hz | 603 | 574 | 635 | servo_corner | met |
 | Servo corner, slow setting | reported | 7.4 | 7.2 | 39.9 | servo_corner | reported |
-| Residual offset, servo held, mean +- 3 sigma, 20 samples | +-50 uV | -4.92 to -2.00 |  |  | offset | met |
+| Residual offset, servo held, mean +- 3 sigma, 20 samples; choppers driven by pulse phase lines (1 ns edges, 10 ns dead time, 0.3 ns skew), not the routed logic | +-50 uV | -4.92 to -2.00 |  |  | offset | met |
 | Phase margin, main loop, both phases | >= 55 deg | 92.4 | 94.2 | 91.9 | loop | met |
 | Phase margin, common-mode loop, both phases | >= 55 deg | 66.6 | 74.6 | 61.2 | loop | met |
 | Phase margin, servo amplifier | >= 55 deg | 64.3 | 65.9 | 62.5 | servo_loop | met |
