@@ -58,7 +58,8 @@ Pins
    * - ``outp``, ``outn``
      - analog out
      - Differential output at VDD/2, into 5 pF per side. With less load
-       the common-mode loop has less than 55 degrees of phase margin.
+       the common-mode loop's phase margin falls, below 55 degrees at
+       some corners.
    * - ``clk``
      - digital in
      - 100 kHz; chopping runs at half of it. The whole-circuit benches
